@@ -1,0 +1,22 @@
+.subckt nentap_bias vbp vbn vdd vss
+
+* beta multiplier core
+xcore_n1 core_n core_n vss vss sg13_hv_nmos w=3u l=2u ng=3 ; three nmos units, so core_n is the unit gate voltage
+xcore_n2 core_p core_n degen vss sg13_hv_nmos w=12u l=2u ng=12 ; four times xcore_n1
+xdegen degen vss vss rppd w=1u l=21.5u b=5 ; sets 1 uA a unit at tt with the unit drain at mid-supply
+xcore_p1 core_p core_p vdd vdd sg13_hv_pmos w=6u l=2u ng=3 ; three pmos units
+xcore_p2 core_n core_p vdd vdd sg13_hv_pmos w=6u l=2u ng=3
+
+* output diodes
+xfeed_p vbn core_p vdd vdd sg13_hv_pmos w=4u l=2u ng=2 ; two units each, which keeps the lines off the core
+xdiode_n vbn vbn vss vss sg13_hv_nmos w=2u l=2u ng=2
+xfeed_n vbp core_n vss vss sg13_hv_nmos w=2u l=2u ng=2
+xdiode_p vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=2
+
+* start-up
+* static, so it kicks whenever core_n is low and not only on a fast supply edge
+xstart_load start core_n vdd vdd sg13_hv_pmos w=0.5u l=200u ; long, 60 to 220 nA left while the core runs
+xstart_sense start core_n vss vss sg13_hv_nmos w=2u l=2u ng=2 ; two units, holds start under 10 mV at every corner
+xstart_kick core_p start vss vss sg13_hv_nmos w=1u l=2u
+
+.ends
