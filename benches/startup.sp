@@ -1,0 +1,77 @@
+startup of the bias cell after a supply ramp
+
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vbias_meter supply bias_vdd 0
+xbias vbp vbn bias_vdd 0 nentap_bias
+
+* mirror loads
+xtail tail vbp supply supply sg13_hv_pmos w=20u l=2u ng=10
+vtail_meter tail tail_load 0
+xtail_load tail_load 0 0 rppd w=1u l=48u b=11
+xsink_1 sink vbn 0 0 sg13_hv_nmos w=1u l=2u
+xsink_2 sink vbn 0 0 sg13_hv_nmos w=1u l=2u
+xsink_3 sink vbn 0 0 sg13_hv_nmos w=1u l=2u
+vsink_meter sink_load sink 0
+xsink_load supply sink_load supply rppd w=1u l=48u b=11
+
+* output stage
+* nentap_output goes here, fed from supply through its own 0 V meter, so that its quiescent
+* current takes the same live-state band and 5% count as the bias current below
+
+.csparam ramp_time={ramp}
+
+* the live state, found apart from the ramp
+.nodeset v(xbias.core_n)=0.8 v(xbias.core_p)={vdd-0.9}
+
+.control
+set num_threads=1
+save supply tail sink vbias_meter#branch vtail_meter#branch vsink_meter#branch xbias.core_n
+
+* live state
+op
+let ilive_ua = i(vbias_meter)*1e6
+let live_gate = v(xbias.core_n)
+echo "ilive_ua = $&ilive_ua"
+set ilive = $&ilive_ua
+if live_gate < 0.4
+  echo "error: the operating point did not find the live state"
+  quit 1
+end
+
+* supply ramp
+let tstop = ramp_time + 100e-6
+let tail_start = tstop - 10e-6
+set tstop = $&tstop
+set tail_start = $&tail_start
+set ramp = $&ramp_time
+tran 20n $tstop 0 100n
+meas tran ifinal avg i(vbias_meter) from=$tail_start to=$tstop
+let ibias_ua = ifinal*1e6
+echo "ibias_ua = $&ibias_ua"
+
+* unit currents of the loads
+meas tran itail avg i(vtail_meter) from=$tail_start to=$tstop
+meas tran isink avg i(vsink_meter) from=$tail_start to=$tstop
+meas tran vtail avg v(tail) from=$tail_start to=$tstop
+meas tran vsink avg v(sink) from=$tail_start to=$tstop
+let unit_p_ua = itail*1e6/10
+let unit_n_ua = isink*1e6/3
+echo "unit_p_ua = $&unit_p_ua"
+echo "unit_n_ua = $&unit_n_ua"
+
+* settled against live
+let ratio = ibias_ua/$ilive
+let time_us = 1e6
+if ratio > 0.9
+  if ratio < 1.1
+    let band = abs(i(vbias_meter) - ifinal)/ifinal
+    meas tran tlast when band=0.05 cross=LAST
+    let time_us = (tlast - $ramp)*1e6
+    if time_us < 0
+      let time_us = 0
+    end
+  end
+end
+echo "time_us = $&time_us"
+.endc
+.end
