@@ -19,4 +19,12 @@ xstart_load start core_n vdd vdd sg13_hv_pmos w=0.5u l=200u ; long, 60 to 220 nA
 xstart_sense start core_n vss vss sg13_hv_nmos w=2u l=2u ng=2 ; two units, holds start under 10 mV at every corner
 xstart_kick core_p start vss vss sg13_hv_nmos w=1u l=2u
 
+* estimated wire loads
+xwire_core_n core_n vss cparasitic c=5f
+xwire_core_p core_p vss cparasitic c=5f
+xwire_degen degen vss cparasitic c=5f
+xwire_start start vss cparasitic c=3f
+xwire_vbp vbp vss cparasitic c=20f
+xwire_vbn vbn vss cparasitic c=20f
+
 .ends
