@@ -1,0 +1,27 @@
+CONTROL_IVERILOG ?= iverilog
+CONTROL_VVP ?= vvp
+CONTROL_NGSPICE ?= ngspice
+
+CONTROL_RTL := rtl/nentap_control.sv
+CONTROL_TB := tb/nentap_control_tb.sv
+CONTROL_LOGIC_DIR := build/logic
+CONTROL_COSIM_DIR := build/cosim
+
+.PHONY: logic cosim cosim-test
+
+logic: $(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp
+	$(CONTROL_VVP) -n $<
+
+$(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp: $(CONTROL_RTL) $(CONTROL_TB)
+	@mkdir -p $(@D)
+	$(CONTROL_IVERILOG) -g2012 -Wall -o $@ $(CONTROL_RTL) $(CONTROL_TB)
+
+# d_cosim needs the controller alone as the root module
+cosim: $(CONTROL_COSIM_DIR)/nentap_control.vvp
+
+$(CONTROL_COSIM_DIR)/nentap_control.vvp: $(CONTROL_RTL)
+	@mkdir -p $(@D)
+	$(CONTROL_IVERILOG) -g2012 -Wall -s nentap_control -o $@ $(CONTROL_RTL)
+
+cosim-test: cosim
+	NGSPICE=$(CONTROL_NGSPICE) sh tests/cosim/run_control_cosim.sh
