@@ -1,6 +1,6 @@
 CONTROL_IVERILOG ?= iverilog
 CONTROL_VVP ?= vvp
-CONTROL_NGSPICE ?= ngspice
+CONTROL_PYTHON ?= python3
 
 CONTROL_RTL := rtl/nentap_control.sv
 CONTROL_TB := tb/nentap_control_tb.sv
@@ -24,4 +24,4 @@ $(CONTROL_COSIM_DIR)/nentap_control.vvp: $(CONTROL_RTL)
 	$(CONTROL_IVERILOG) -g2012 -Wall -s nentap_control -o $@ $(CONTROL_RTL)
 
 cosim-test: cosim
-	NGSPICE=$(CONTROL_NGSPICE) sh tests/cosim/run_control_cosim.sh
+	$(CONTROL_PYTHON) tests/cosim/test_control_cosim.py
