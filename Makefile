@@ -9,12 +9,11 @@ CONTROL_COSIM_DIR := build/cosim
 
 .PHONY: logic cosim cosim-test
 
-logic: $(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp
-	$(CONTROL_VVP) -n $<
-
-$(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp: $(CONTROL_RTL) $(CONTROL_TB)
-	@mkdir -p $(@D)
-	$(CONTROL_IVERILOG) -g2012 -Wall -o $@ $(CONTROL_RTL) $(CONTROL_TB)
+# always rebuilt, so that a patched copy never runs a stale build
+logic:
+	@mkdir -p $(CONTROL_LOGIC_DIR)
+	$(CONTROL_IVERILOG) -g2012 -Wall -o $(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp $(CONTROL_RTL) $(CONTROL_TB)
+	$(CONTROL_VVP) -n $(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp
 
 # d_cosim needs the controller alone as the root module
 cosim: $(CONTROL_COSIM_DIR)/nentap_control.vvp
