@@ -38,7 +38,7 @@ module nentap_control_tb;
             $display("FAIL at %0.1f ns: %s", $realtime, message);
     endtask
 
-    // requests as any conforming design must accept them: a code seen by two consecutive clock edges
+    // requests that any conforming design accepts, codes seen by two consecutive clock edges
     localparam int LATENCY = 6;
 
     logic [2:0] pin_sample = 3'b000;
@@ -251,7 +251,7 @@ module nentap_control_tb;
             int bit_index;
             bit_index = bits[(first + step) % count];
             case (pattern)
-                // first bit just before an edge, the rest just after it
+                // first bit just before an edge, the next just after it
                 0: if (step == 0) #(PERIOD / 2 - 0.2); else if (step == 1) #0.4; else #(PERIOD - 0.4);
                 // each bit just before its own edge
                 1: if (step == 0) #(PERIOD / 2 - 0.2); else #(PERIOD);

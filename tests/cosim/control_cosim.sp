@@ -13,6 +13,7 @@ ain [clk rst_n mode sel1 sel0] [d_clk d_rst_n d_mode d_sel1 d_sel0] pin_bridge
 .model pin_bridge adc_bridge in_low=0.59 in_high=0.61 rise_delay=10p fall_delay=10p
 
 * input vector clk rst_n mode sel[1] sel[0], output vector mux_on[3:0] force_on drive_on ground_on
+* the .vvp path is opened from the folder ngspice starts in, the project's root here
 acontrol [d_clk d_rst_n d_mode d_sel1 d_sel0]
 + [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground] control
 .model control d_cosim simulation="ivlng" sim_args=["build/cosim/nentap_control.vvp"]
