@@ -1,10 +1,10 @@
 .subckt nentap_bias vbp vbn vdd vss
 
 * beta multiplier core
-xcore_n1 core_n core_n vss vss sg13_hv_nmos w=3u l=2u ng=3 ; three nmos units, so core_n is the unit gate voltage
-xcore_n2 core_p core_n degen vss sg13_hv_nmos w=12u l=2u ng=12 ; four times xcore_n1
+xcore_n1 core_n core_n vss vss sg13_hv_nmos w=3u l=2u ng=3 ; three nmos units at gm/id 8.7 (1 A/m, l=2u, tt), so core_n is the unit gate voltage
+xcore_n2 core_p core_n degen vss sg13_hv_nmos w=12u l=2u ng=12 ; four times xcore_n1, gm/id 14 at 0.25 A/m
 xdegen degen vss vss rppd w=1u l=21.5u b=5 ; sets 1 uA a unit at tt with the unit drain at mid-supply
-xcore_p1 core_p core_p vdd vdd sg13_hv_pmos w=6u l=2u ng=3 ; three pmos units
+xcore_p1 core_p core_p vdd vdd sg13_hv_pmos w=6u l=2u ng=3 ; three pmos units at gm/id 7.0 (0.5 A/m, l=2u, tt)
 xcore_p2 core_n core_p vdd vdd sg13_hv_pmos w=6u l=2u ng=3
 
 * output diodes
