@@ -1,0 +1,36 @@
+* parents of the leaf cells
+.include cells/nentap_buffer.spice
+.include cells/nentap_analog.spice
+
+* supplies
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* observed nodes behind 5 kohm
+vnode0 source0 0 {node0}
+vnode1 source1 0 {node1}
+vnode2 source2 0 {node2}
+vnode3 source3 0 {node3}
+rnode0 source0 node0 5k
+rnode1 source1 node1 5k
+rnode2 source2 node2 5k
+rnode3 source3 node3 5k
+
+* switch requests through 1 kohm in place of the controller
+vmux0 request0 0 {vddd*(sel==0)}
+vmux1 request1 0 {vddd*(sel==1)}
+vmux2 request2 0 {vddd*(sel==2)}
+vmux3 request3 0 {vddd*(sel==3)}
+vforce requestf 0 {vddd*force}
+vdrive requestd 0 {vddd*(1-force)}
+vground requestg 0 {vddd*(1-force)}
+rmux0 request0 mux_in0 1k
+rmux1 request1 mux_in1 1k
+rmux2 request2 mux_in2 1k
+rmux3 request3 mux_in3 1k
+rforce requestf force_in 1k
+rdrive requestd drive_in 1k
+rground requestg ground_in 1k
+
+xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
++ force_in drive_in ground_in vddd vdd 0 nentap_analog

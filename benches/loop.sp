@@ -1,0 +1,55 @@
+nentap loop
+.param cload=100p rload=10k
+.include cells/nentap_buffer.spice
+
+* the macro's leaves, with the string lifted off the pad for the probe
+xbias vbp vbn vdd 0 nentap_bias
+xmux node mux_out on off vdd 0 nentap_tgate
+xforce pad mux_out off on vdd 0 nentap_tgate
+xbuffer mux_out fb x on off vbp vbn vdd 0 nentap_buffer
+xprotect x pad vdd 0 nentap_pad_protect
+xstring top fb on 0 nentap_string
+xwm mux_out 0 cparasitic c=80f
+xwf fb 0 cparasitic c=30f
+xwp pad 0 cparasitic c=100f
+
+* tian probe, pad side first
+vprobe pad top dc 0 ac 0
+iprobe 0 pad dc 0 ac 0
+
+* supplies, switch levels through 1 kohm, node behind 5 kohm
+vsupply vdd 0 {vdd}
+von level_on 0 {vdd}
+voff level_off 0 0
+ron level_on on 1k
+roff level_off off 1k
+vnode source 0 0.75
+rnode source node 5k
+
+* test load
+rload pad mid {rload}
+cload pad 0 {cload}
+vmid mid 0 {vdd/2}
+
+.control
+op
+alter vprobe acmag = 1
+ac dec 20 10 1e9
+let vx1 = v(pad)
+let ix1 = i(vprobe)
+set run1 = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 10 1e9
+let loop_gain = -1/(1-1/(2*({$run1}.ix1*v(pad)-{$run1}.vx1*i(vprobe))+{$run1}.vx1+i(vprobe)))
+let gain_db = db(loop_gain)
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac crossing_hz when gain_db=0 fall=1
+meas ac crossing_phase find phase_deg at=crossing_hz
+meas ac dc_gain_db find gain_db at=10
+let phase_margin_deg = 180 + crossing_phase
+echo "dc_gain_db = $&dc_gain_db"
+echo "crossing_hz = $&crossing_hz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

@@ -1,0 +1,13 @@
+nentap quiescent
+.param sel=0 force=0 node0={vdd/4} node1=0.3 node2=0.6 node3=0.9
+.include benches/fixture.inc
+
+.control
+tran 50n 60u
+meas tran idd avg i(vsupply) from=40u to=60u
+meas tran pad_v avg v(pad) from=40u to=60u
+let idd_ua = -1e6*idd
+echo "pad_v = $&pad_v"
+echo "idd_ua = $&idd_ua"
+.endc
+.end
