@@ -18,8 +18,8 @@ meas tran vddd_level find v(vddd) at=10n
 meas tran vdd_level find v(vdd) at=10n
 let in_half = vddd_level/2
 let out_half = vdd_level/2
-meas tran rise_s trig v(in) val=$&in_half rise=1 targ v(out) val=$&out_half rise=1
-meas tran fall_s trig v(in) val=$&in_half fall=1 targ v(out) val=$&out_half fall=1
+meas tran rise_s trig v(in) val=$&in_half td=0.3u rise=1 targ v(out) val=$&out_half td=0.3u rise=1
+meas tran fall_s trig v(in) val=$&in_half td=1u fall=1 targ v(out) val=$&out_half td=1u fall=1
 let delay_ns = max(rise_s, fall_s)*1e9
 echo "delay_ns = $&delay_ns"
 
