@@ -1,26 +1,43 @@
-CONTROL_IVERILOG ?= iverilog
-CONTROL_VVP ?= vvp
-CONTROL_PYTHON ?= python3
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+SIGNOFF ?= signoff
 
-CONTROL_RTL := rtl/nentap_control.sv
-CONTROL_TB := tb/nentap_control_tb.sv
-CONTROL_LOGIC_DIR := build/logic
-CONTROL_COSIM_DIR := build/cosim
+RTL := rtl/nentap_control.sv
+TESTBENCH := tb/nentap_control_tb.sv
+TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent settling startup thd
 
-.PHONY: logic cosim cosim-test
+.PHONY: all gmid cosim logic test typical signoff clean
+
+all: gmid cosim
+
+# gm/ID tables of the hv devices, generated and not committed
+gmid: build/gmid/summary.md
+
+build/gmid/summary.md: tools/gmid.py
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# d_cosim needs the controller alone as the root module
+cosim: build/cosim/nentap_control.vvp
+
+build/cosim/nentap_control.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s nentap_control -o $@ $(RTL)
 
 # always rebuilt, so that a patched copy never runs a stale build
 logic:
-	@mkdir -p $(CONTROL_LOGIC_DIR)
-	$(CONTROL_IVERILOG) -g2012 -Wall -o $(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp $(CONTROL_RTL) $(CONTROL_TB)
-	$(CONTROL_VVP) -n $(CONTROL_LOGIC_DIR)/nentap_control_tb.vvp
+	@mkdir -p build/logic
+	$(IVERILOG) -g2012 -Wall -o build/logic/nentap_control_tb.vvp $(RTL) $(TESTBENCH)
+	$(VVP) -n build/logic/nentap_control_tb.vvp
 
-# d_cosim needs the controller alone as the root module
-cosim: $(CONTROL_COSIM_DIR)/nentap_control.vvp
+test: all
+	$(PYTHON) -m pytest -q tests
 
-$(CONTROL_COSIM_DIR)/nentap_control.vvp: $(CONTROL_RTL)
-	@mkdir -p $(@D)
-	$(CONTROL_IVERILOG) -g2012 -Wall -s nentap_control -o $@ $(CONTROL_RTL)
+typical: all
+	@for bench in $(TYPICAL_BENCHES); do $(SIGNOFF) sim signoff/nentap.toml $$bench --corner tt || exit 1; done
 
-cosim-test: cosim
-	$(CONTROL_PYTHON) tests/cosim/test_control_cosim.py
+signoff: all
+	$(SIGNOFF) run signoff/nentap.toml
+
+clean:
+	rm -rf build

@@ -1,4 +1,4 @@
-startup of the bias cell after a supply ramp
+nentap startup of the bias and the output cell after a supply ramp
 
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vbias_meter supply bias_vdd 0
@@ -14,9 +14,17 @@ xsink_3 sink vbn 0 0 sg13_hv_nmos w=1u l=2u
 vsink_meter sink_load sink 0
 xsink_load supply sink_load supply rppd w=1u l=48u b=11
 
-* output stage
-* nentap_output goes here, fed from supply through its own 0 V meter, so that its quiescent
-* current takes the same live-state band and 5% count as the bias current below
+* amplifier in its loop, the output cell on its own meter
+vout_meter supply out_vdd 0
+xinput inp fb vgn vbp supply 0 nentap_input_stage
+xmiller vgn x 0 nentap_miller
+xoutput vgn x on off vbp vbn out_vdd 0 nentap_output
+xprotect x pad supply 0 nentap_pad_protect
+xstring pad fb on 0 nentap_string
+ron supply on 1k
+roff 0 off 1k
+vnode node 0 0.75
+rnode node inp 5k
 
 .csparam ramp_time={ramp}
 
@@ -25,14 +33,17 @@ xsink_load supply sink_load supply rppd w=1u l=48u b=11
 
 .control
 set num_threads=1
-save supply tail sink vbias_meter#branch vtail_meter#branch vsink_meter#branch xbias.core_n
+save supply tail sink pad vbias_meter#branch vtail_meter#branch vsink_meter#branch vout_meter#branch xbias.core_n
 
 * live state
 op
 let ilive_ua = i(vbias_meter)*1e6
 let live_gate = v(xbias.core_n)
+let olive_ua = i(vout_meter)*1e6
 echo "ilive_ua = $&ilive_ua"
+echo "olive_ua = $&olive_ua"
 set ilive = $&ilive_ua
+set olive = $&olive_ua
 if live_gate < 0.4
   echo "error: the operating point did not find the live state"
   quit 1
@@ -59,16 +70,28 @@ let unit_n_ua = isink*1e6/3
 echo "unit_p_ua = $&unit_p_ua"
 echo "unit_n_ua = $&unit_n_ua"
 
-* settled against live
-let ratio = ibias_ua/$ilive
+* output cell current
+meas tran ofinal avg i(vout_meter) from=$tail_start to=$tstop
+let ioutput_ua = ofinal*1e6
+echo "ioutput_ua = $&ioutput_ua"
+
+* settled against live, both currents
+let bias_ratio = ibias_ua/$ilive
+let output_ratio = ioutput_ua/$olive
 let time_us = 1e6
-if ratio > 0.9
-  if ratio < 1.1
-    let band = abs(i(vbias_meter) - ifinal)/ifinal
-    meas tran tlast when band=0.05 cross=LAST
-    let time_us = (tlast - $ramp)*1e6
-    if time_us < 0
-      let time_us = 0
+if bias_ratio > 0.9
+  if bias_ratio < 1.1
+    if output_ratio > 0.9
+      if output_ratio < 1.1
+        let band = abs(i(vbias_meter) - ifinal)/ifinal
+        meas tran tlast when band=0.05 cross=LAST
+        let output_band = abs(i(vout_meter) - ofinal)/ofinal
+        meas tran olast when output_band=0.05 cross=LAST
+        let time_us = (max(tlast, olast) - $ramp)*1e6
+        if time_us < 0
+          let time_us = 0
+        end
+      end
     end
   end
 end

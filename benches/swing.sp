@@ -2,29 +2,23 @@ nentap swing
 .param sel=0 force=0 node0=0.75 node1=0.3 node2=0.6 node3=0.9
 .include benches/fixture.inc
 
-* tester load, pushing into the pad while sinking
-iload 0 pad dc 0
+* input 100 mV below its range while sinking 1 mA, 100 mV above it while sourcing 1 mA,
+* then at vdd/2 + 0.1 V while sourcing, which asks for more than vdd at every supply
+vinput input 0 pwl(0 0.75 2u 0.75 4u 0.05 10u 0.05 12u 1.45 18u 1.45 19u {vdd/2+0.1})
+rinput input node0 5k
+iload 0 pad pwl(0 0 2u 0 4u 1m 10u 1m 12u -1m)
 
 .control
-* sinking 1 mA, input 100 mV below its range
-alter iload dc = 1m
-alter vnode0 dc = 0.05
-op
-let low_v = v(pad)
+alter rnode0 r = 1e12
+tran 20n 25u
+meas tran low_v find v(pad) at=9.5u
+meas tran high_v find v(pad) at=17.5u
+meas tran deep_v find v(pad) at=24.5u
+meas tran supply_v find v(vdd) at=24.5u
+let high_margin_v = supply_v - high_v
+let deep_margin_v = supply_v - deep_v
 echo "low_v = $&low_v"
-
-* sourcing 1 mA, input 100 mV above its range
-alter iload dc = -1m
-alter vnode0 dc = 1.45
-op
-let high_margin_v = v(vdd) - v(pad)
 echo "high_margin_v = $&high_margin_v"
-
-* sourcing 1 mA with the input at vdd/2 + 0.1 V, which asks for more than vdd at every supply
-let deep = v(vdd)/2 + 0.1
-alter vnode0 dc = $&deep
-op
-let deep_margin_v = v(vdd) - v(pad)
 echo "deep_margin_v = $&deep_margin_v"
 .endc
 .end

@@ -1,4 +1,3 @@
-* nentap_analog
 .subckt nentap_analog node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
 + force_in drive_in ground_in vddd vdd vss
 

@@ -1,4 +1,3 @@
-* nentap_buffer
 .subckt nentap_buffer inp inn x drive_on drive_onb vbp vbn vdd vss
 xinput inp inn vgn vbp vdd vss nentap_input_stage
 xmiller vgn x vss nentap_miller

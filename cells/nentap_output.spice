@@ -1,10 +1,9 @@
-* nentap_output
 .subckt nentap_output vgn x drive_on drive_onb vbp vbn vdd vss
 
 * output pair
-* 50 unit fingers each; 1 mA at ss, 3.0 V, 125 C within 175 mV (Mp) and 125 mV (Mn)
+* 50 unit fingers each; 1 mA within 125 mV (Mn) at ss, 3.0 V, 125 C, and within 200 mV (Mp) at ff, 3.0 V, 125 C, where its gate drive is smallest
 xmn x vgn vss vss sg13_hv_nmos w=114u l=0.6u ng=50
-xmp x vgp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=50
+xmp x vgp vdd vdd sg13_hv_pmos w=250u l=0.5u ng=50
 
 * level shifter, own well tied to its source
 * seven replica units; vsg near 1.9 V at tt, so a long gate keeps the current near 10 uA
@@ -20,7 +19,7 @@ xmsr vss g20 vgpr vgpr sg13_hv_pmos w=1u l=16u
 xisr vgpr diode vdd vdd sg13_hv_pmos w=2u l=2u
 
 * one finger of Mp against a 1 uA sink
-xmpr dr vgpr vdd vdd sg13_hv_pmos w=4u l=0.5u
+xmpr dr vgpr vdd vdd sg13_hv_pmos w=5u l=0.5u
 xsink dr vbn vss vss sg13_hv_nmos w=1u l=2u
 
 * servo

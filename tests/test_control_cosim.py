@@ -4,8 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "tests" / "cosim" / "control_cosim.sp"
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "control_cosim.sp"
 MODEL = ROOT / "build" / "cosim" / "nentap_control.vvp"
 
 # figure: (low, high)
@@ -57,6 +57,10 @@ def main():
 
     print(f"failures = {failures}")
     return 1 if failures else 0
+
+
+def test_control_cosim():
+    assert main() == 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Each failing case below was worked through by hand from the requirements and the plan, then checked against the circuit as built. The severity is the one given when the case was found.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V at 3.6 V, so swing_high cannot be met there by any output stage.
+     - high
+     - No limit is eased. The row is run at every corner and listed as pending with its figures. First recorded attempt, the first cut: 0.406 V at tt, 0.704 V at ff, -40 C and 0.765 V at ff, 125 C, met at both ss corners. The swing deck also prints the stage driven past its range (input at vdd/2 + 0.1 V), which is bound by a project row.
+     - swing deck, every corner, rows swing_high, swing_high_3v0 and swing_deep
+   * - R2
+     - The translinear servo had no compensation, with two parasitic poles and 50 to 60 dB of loop gain.
+     - high
+     - A 1 pF MIM capacitor across Mp_r, in series with 100 kohm of rppd. The resistor was added when the servo showed 10 degrees of phase margin at ff, -40 C (see the note on the servo zero).
+     - servo bench (row servo_stability), startup deck (output cell current after both ramps)
+   * - R3
+     - The controller never starts after reset when the pins already hold the reset code.
+     - high
+     - The sequencer acts whenever the accepted request differs from the applied configuration, and reset loads an idle code that matches no request.
+     - logic bench releases reset under all eight pin codes; system deck starts from reset at the default code
+   * - R4
+     - The shifter Ms with its well on vdd has almost no overdrive at ss, 3.0 V, -40 C, so the Mp gate pole falls near the loop crossing.
+     - high
+     - Ms and Ms_r have their bodies on their sources. Their long gates (16 um) set the shifter current from 2 to 19 uA over the corners.
+     - loop bench with 100 pF at every corner; servo bench
+   * - R5
+     - Separate synchronisers for mode and sel can form a code nobody selected for one clock.
+     - medium
+     - {mode, sel} is synchronised as one word, a request is accepted after two equal samples, the gap restarts on any change, and the gate closed is the one held at the end of the gap. RTL simulation has no metastability, so the skew case shows the acceptance rule, not the synchroniser's resolution.
+     - logic bench, pin edges skewed across a clock edge
+   * - R6
+     - Without vddd the cross-coupled shifters keep their last state, so a forced node stays joined to the pad.
+     - medium
+     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised to 0.68 to 0.86 V and a capacitor from vdd lifts its sense node during a fast power-up (see the note on the detector at power-up).
+     - system deck (vddd stepped to 0 and back, power-up with both supplies together); detect bench
+   * - R7
+     - Output drive binds at ss, 125 C, where Mp's largest vsg is about 1.18 V.
+     - medium
+     - Mn is 114/0.6 um, 50 fingers, sized for 1 mA at ss, 3.0 V, 125 C. Mp, first 200/0.5 um, was widened to 250/0.5 um when the second review's case S2 showed the sourcing swing binding at ff, 125 C, 3.0 V.
+     - swing deck at every corner, and at 3.0 V for every process and temperature corner
+   * - R8
+     - A 50 ohm Rs leaves no margin in either swing budget.
+     - medium
+     - Rs is 24 ohm at typical and 26.5 ohm at worst-case resistors.
+     - protect bench (row series_resistance); swing deck
+   * - R9
+     - The offset budget gave 12.7 mV at 3 sigma, with too little margin for a 50-sample estimate.
+     - medium
+     - Pair of 30/1 um, mirror of 4/4 um (16 um2) at a gm/ID near 7.
+     - offset bench, 50 samples at typical
+   * - R10
+     - 3.6 V across an hv gate exceeds the 3.3 V rating, which holds only for lengths of at least 0.6 um (nmos) and 0.5 um (pmos).
+     - medium
+     - Every gate that sees the full supply has those lengths. The shifter's input inverter (0.45 and 0.4 um) sees only vddd. The datasheet must state the stress.
+     - cell netlists read at each landing; datasheet not written yet
+   * - R11
+     - The system deck on the kit's cell SPICE at five corners costs 40 to 60 CPU minutes.
+     - medium
+     - The controller runs as RTL through d_cosim at every corner, with a 10 MHz clock. The cell-SPICE variant as a make target is not built yet and is listed as pending.
+     - CI time of each landing
+   * - R12
+     - A force path at its 1.25 kohm budget meets an 80% check exactly.
+     - low
+     - Two gates in series measure 103 to 410 ohm. The system deck's threshold is 75%.
+     - force_path bench (row force_path); system deck
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The startup row passes a bias that never starts, because the time is counted to its own final value, which is the dead one.
+     - high
+     - The startup deck first finds the live state with a nodeset and fails unless the settled bias current and output cell current both lie within 10% of their live values. A copy of the bias without its start-up branch was run at ss, -40 C and failed on both ramps.
+     - startup deck, every corner, both ramps
+   * - S2
+     - With swing_high wholly pending, nothing gates the 1 mA sourcing swing at 3.0 V, where it can be met, and ff, 125 C, 3.0 V is never run.
+     - medium
+     - Project row swing_high_3v0 binds the specified case at 3.0 V at every process and temperature corner, ff, 125 C included. Project row swing_deep binds the stage, with the input at vdd/2 + 0.1 V, at 0.25 V. The case held: ff, 125 C, 3.0 V gave a margin of 0.255 V with Mp at 200/0.5 um, and Mp was widened (see the note on the sourcing swing).
+     - swing deck, rows swing_high_3v0 and swing_deep
+   * - S3
+     - After vddd returns the controller's flops wake in any state, and the deck could not see it because the RTL keeps its state.
+     - medium
+     - rst_n must be low from before vddd rises until vddd is valid. The system deck flips drive, force and two mux gates while vddd is under 0.5 V and holds rst_n low across the return.
+     - system deck, every corner
