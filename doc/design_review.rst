@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each failing case below was worked through by hand from the requirements and the plan, then checked against the circuit as built. The severity is the one given when the case was found.
+The plan was reviewed twice, before the first cut and during it. Each row gives a failing case found in the plan, its severity when found, the fix now in the circuit or the reason for none, and the bench or run that covers it.
 
 First review
 ------------
