@@ -37,6 +37,12 @@ meas tran vddd_at_release find v(vddd) when v(hold)=$&out_half fall=1
 let threshold_v = vddd_at_release
 echo "threshold_v = $&threshold_v"
 
+* hold after vddd falls through 0.5 V in 2 us
+meas tran vddd_gone when v(vddd)=0.5 fall=1
+meas tran hold_back when v(hold)=$&out_half rise=1 from=250u
+let fall_late_ns = max(0, hold_back - vddd_gone)*1e9
+echo "fall_late_ns = $&fall_late_ns"
+
 * detector current, vddd valid and absent
 meas tran idd_valid avg i(vdet) from=270u to=300u
 meas tran idd_absent avg i(vdet) from=370u to=400u

@@ -1,8 +1,9 @@
 .subckt nentap_vddd_detect vddd hold vdd vss
-* releases hold at 0.68 to 0.86 V of vddd over the corners, above where the controller can hold its reset
+* releases hold at 0.65 to 0.83 V of vddd over the corners, above where the controller can hold its reset
 xsense sense vddd vss vss sg13_hv_nmos w=0.3u l=4u
 * lifts sense with a fast vdd ramp, which the weak load cannot follow, so hold is high from power-up
-xcup vdd sense cap_cmim w=12u l=12u
+* kept small, because sense must also rise at the load current when vddd falls
+xcup vdd sense cap_cmim w=3u l=3u
 
 * load, 200 um long in total
 * 250 nA at ff, 3.6 V, -40 C, 85 nA at ss, 125 C

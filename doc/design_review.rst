@@ -43,8 +43,8 @@ First review
    * - R6
      - Without vddd the cross-coupled shifters keep their last state, so a forced node stays joined to the pad.
      - medium
-     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised to 0.68 to 0.86 V and a capacitor from vdd lifts its sense node during a fast power-up (see the note on the detector at power-up).
-     - system deck (vddd stepped to 0 and back, power-up with both supplies together); detect bench
+     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised to 0.65 to 0.83 V and a small capacitor from vdd lifts its sense node during a fast power-up. On a 2 us fall of vddd, hold still comes up to 352 ns after vddd passes 0.5 V at 125 C (row detect_fall, listed as pending; see the note on the detector at power-up).
+     - system deck (vddd stepped to 0 and back, power-up with both supplies together); detect bench (rows detect_threshold and detect_fall)
    * - R7
      - Output drive binds at ss, 125 C, where Mp's largest vsg is about 1.18 V.
      - medium
@@ -101,5 +101,5 @@ Second review
    * - S3
      - After vddd returns the controller's flops wake in any state, and the deck could not see it because the RTL keeps its state.
      - medium
-     - rst_n must be low from before vddd rises until vddd is valid. The system deck flips drive, force and two mux gates while vddd is under 0.5 V and holds rst_n low across the return.
+     - rst_n must be low from before vddd rises until vddd is valid. The system deck flips drive, force and two mux gates while vddd is under 0.5 V and holds rst_n low across the return. It asserts rst_n before vddd falls, so the detector's own response to a loss of vddd is timed by the detect bench instead.
      - system deck, every corner

@@ -14,4 +14,6 @@ The detector first released hold at 0.57 V of vddd (0.41 to 0.67 V over the corn
 Fix
 ---
 
-The sense nmos was made weaker (0.3/4 um in place of 2/0.6 um), which moves the release to 0.68 to 0.86 V. A 0.2 pF MIM capacitor from vdd to the sense node lifts it with a fast vdd ramp, so hold is high from the first microsecond. The capacitor also removed a time-step failure at the Schmitt trigger in the detect bench. The system deck then gave no error at typical with both supplies ramped together.
+The sense nmos was made weaker (0.3/4 um in place of 2/0.6 um), which moves the release to 0.65 to 0.83 V. A small MIM capacitor from vdd to the sense node lifts it with a fast vdd ramp, so hold is high from the first microsecond. The system deck then gave no error at typical with both supplies ramped together.
+
+The capacitor was first 0.2 pF. A sample of the system deck's waveform showed that hold then rose 3 us after vddd had fallen through 0.5 V, because sense must rise at the load's 85 to 250 nA when vddd falls. The deck had not counted it, since it asserts rst_n before vddd falls. The detect bench now times hold after a 2 us fall of vddd (row detect_fall). With 0.2 pF it read 2.8 to 5.3 us late. With the capacitor cut to 3 by 3 um it reads 1 ns at tt, 0 at ss, -40 C and ff, -40 C, and 352 ns (ss, 125 C) and 320 ns (ff, 125 C) late at the hot corners, where the load is weakest and the release lowest. That row stays on the pending list. A capacitive kick from vddd and a mirrored load were also simulated at tt. Neither brought hold in before vddd reached 0.5 V, and the kick delayed the release at power-up.
