@@ -2,20 +2,32 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 VVP ?= vvp
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 
 RTL := rtl/nentap_control.sv
 TESTBENCH := tb/nentap_control_tb.sv
 TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent settling startup thd
 
-.PHONY: all gmid cosim logic test typical signoff clean
+LAYOUT := build/gds/nentap_output.gds
 
-all: gmid cosim
+.PHONY: all gmid cosim layout picture logic test typical signoff clean
+
+all: gmid cosim layout
 
 # gm/ID tables of the hv devices, generated and not committed
 gmid: build/gmid/summary.md
 
 build/gmid/summary.md: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out build/gmid
+
+# drawn output core, and its picture for the datasheet
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/nentap_output.py
+	$(PYTHON) layout/nentap_output.py --out $@
+
+picture: $(LAYOUT)
+	$(KLAYOUT) -b -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/figures/nentap_output_layout.png -rd width=1800
 
 # d_cosim needs the controller alone as the root module
 cosim: build/cosim/nentap_control.vvp
@@ -33,8 +45,13 @@ logic:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every bench runs, and the misses are named at the end
 typical: all
-	@for bench in $(TYPICAL_BENCHES); do $(SIGNOFF) sim signoff/nentap.toml $$bench --corner tt || exit 1; done
+	@missed=""; \
+	for bench in $(TYPICAL_BENCHES); do \
+		$(SIGNOFF) sim signoff/nentap.toml $$bench --corner tt --out build/typical/$$bench || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "benches with a miss at typical:$$missed"; exit 1; fi
 
 signoff: all
 	$(SIGNOFF) run signoff/nentap.toml
