@@ -10,7 +10,7 @@ TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent 
 
 LAYOUT := build/gds/nentap_output.gds
 
-.PHONY: all gmid cosim layout picture logic test typical signoff clean
+.PHONY: all gmid cosim layout picture rules logic test typical signoff clean
 
 all: gmid cosim layout
 
@@ -25,6 +25,10 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/nentap_output.py
 	$(PYTHON) layout/nentap_output.py --out $@
+
+# the kit's latch-up and wide-metal spacing rules, measured by the project's own script
+rules: $(LAYOUT)
+	$(PYTHON) layout/rules.py $(LAYOUT) --cell nentap_output
 
 picture: $(LAYOUT)
 	$(KLAYOUT) -b -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/figures/nentap_output_layout.png -rd width=1800
