@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -120,3 +121,42 @@ def test_positive_feedback_fails(tmp_path):
     figures = run_loop(tmp_path, -100, TOP_PROBE)
     with pytest.raises(RuntimeError, match="not negative"):
         servo.loop_figures(figures)
+
+
+EXTRACTED = (ROOT / "tests" / "cases" / "servo_extracted.spice").read_text()
+
+
+def test_split_on_extracted_netlist():
+    result, moved = servo.split_gate_net(EXTRACTED)
+    assert moved == ["X24", "X150"]
+
+    lines = result.splitlines()
+    assert lines[3].startswith("X24 diode dr_probe vss vss sg13_hv_nmos ")
+    assert any(line.startswith("X150 vss dr_probe diode vss sg13_hv_nmos ") for line in lines)
+
+    # drains, the resistor bar and the coupling capacitors stay on the driven side
+    for name in ("X71 dr ", "X92 vdd vdd dr ", "X122 net_166_21 dr ", "X149 dr ",
+                 "Cw10 diode dr ", "Cw22 dr g20 "):
+        assert any(line.startswith(name) for line in lines), name
+    assert "dr_probe" not in "".join(line for line in lines if line[:1] in "C")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (re.sub(r"\bdr\b", "net_12_3", EXTRACTED), "net dr not found"),
+    (EXTRACTED.replace("subckt nentap_output", "subckt nentap_outputs"), "no .subckt"),
+])
+def test_extracted_netlist_without_the_net_fails(netlist, message):
+    with pytest.raises(servo.ProbeError, match=message):
+        servo.split_gate_net(netlist)
+
+
+def test_main_reports_a_missing_cell(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("nentap_output", "nentap_other"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert servo.main() == 1
+    captured = capsys.readouterr()
+    assert "no .subckt nentap_output" in captured.err
+    assert "phase_margin_deg" not in captured.out
