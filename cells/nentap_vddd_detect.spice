@@ -1,6 +1,6 @@
 .subckt nentap_vddd_detect vddd hold vdd vss
-* releases hold at 0.65 to 0.83 V of vddd over the corners, above where the controller can hold its reset
-xsense sense vddd vss vss sg13_hv_nmos w=0.3u l=4u
+* releases hold at 0.70 to 0.88 V of vddd over the corners, above where the controller can hold its reset
+xsense sense vddd vss vss sg13_hv_nmos w=0.3u l=5u
 * lifts sense with a fast vdd ramp, which the weak load cannot follow, so hold is high from power-up
 * kept small, because sense must also rise at the load current when vddd falls
 xcup vdd sense cap_cmim w=3u l=3u
@@ -15,12 +15,14 @@ xload5 load4 vss vdd vdd sg13_hv_pmos w=0.3u l=40u
 
 * schmitt trigger
 * sense moves at the load's current, so the output needs hysteresis
-xtn1 tail_n sense vss vss sg13_hv_nmos w=0.5u l=0.6u
-xtn2 valid sense tail_n vss sg13_hv_nmos w=0.5u l=0.6u
-xtn3 vdd valid tail_n vss sg13_hv_nmos w=0.5u l=0.6u
-xtp1 tail_p sense vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xtp2 valid sense tail_p vdd sg13_hv_pmos w=0.5u l=0.5u
-xtp3 vss valid tail_p vdd sg13_hv_pmos w=0.5u l=0.5u
+* weak feedback keeps the hysteresis small and strong nmos inputs a low trip, because on a loss
+* of vddd sense must rise that far at the load's current before hold comes up
+xtn1 tail_n sense vss vss sg13_hv_nmos w=2u l=0.6u
+xtn2 valid sense tail_n vss sg13_hv_nmos w=2u l=0.6u
+xtn3 vdd valid tail_n vss sg13_hv_nmos w=0.3u l=8u
+xtp1 tail_p sense vdd vdd sg13_hv_pmos w=0.3u l=2u
+xtp2 valid sense tail_p vdd sg13_hv_pmos w=0.3u l=2u
+xtp3 vss valid tail_p vdd sg13_hv_pmos w=0.3u l=8u
 
 * hold driver
 xon hold valid vss vss sg13_hv_nmos w=1u l=0.6u

@@ -18,7 +18,13 @@ First review
    * - R1
      - With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V at 3.6 V, so swing_high cannot be met there by any output stage.
      - high
-     - No limit is eased. The row is run at every corner and listed as pending with its figures. First recorded attempt, the first cut: 0.406 V at tt, 0.704 V at ff, -40 C and 0.765 V at ff, 125 C, met at both ss corners. The swing deck also prints the stage driven past its range (input at vdd/2 + 0.1 V), which is bound by a project row.
+     - No limit is eased. The row is run at every corner and listed as pending with its figures, and three recorded attempts show it out of reach:
+
+       1. The first cut gave 0.406 V at tt, 0.704 V at ff, -40 C and 0.765 V at ff, 125 C, met at both ss corners.
+       2. With the output core extracted from its layout, the pad was measured against twice the overdriven input (``signoff sim signoff/nentap.toml swing --corner tt,ff_cold,ff_hot``). At 3.3 V the pad sits at 2.894 V against the 2.90 V that the loop asks for, so the margin is 0.406 V. In the deeper case of the same run the stage drives the pad to 3.200 V, 0.100 V below vdd. At 3.6 V the pad reaches 2.896 V (-40 C) and 2.835 V (125 C) while the deeper case reaches 3.519 and 3.451 V. The stage is therefore never what limits the row.
+       3. Analysis of the gain. With the input at 1.45 V the row asks for 3.05 V at 3.3 V and 3.35 V at 3.6 V, which needs a closed-loop gain of 2.103 and 2.310 at the top of the range. That is a gain error of 5.2% and 15.5%, against the 0.3% of row gain_error, so no circuit meets both rows.
+
+       The best figure is 0.406 V at tt. The row stays printed as unmet. The swing deck also prints the stage driven past its range (input at vdd/2 + 0.1 V), which is bound by a project row.
      - swing deck, every corner, rows swing_high, swing_high_3v0 and swing_deep
    * - R2
      - The translinear servo had no compensation, with two parasitic poles and 50 to 60 dB of loop gain.
@@ -43,7 +49,7 @@ First review
    * - R6
      - Without vddd the cross-coupled shifters keep their last state, so a forced node stays joined to the pad.
      - medium
-     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised to 0.65 to 0.83 V and a small capacitor from vdd lifts its sense node during a fast power-up. On a 2 us fall of vddd, hold still comes up to 352 ns after vddd passes 0.5 V at 125 C (row detect_fall, listed as pending; see the note on the detector at power-up).
+     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised and a small capacitor from vdd lifts its sense node during a fast power-up. On a 2 us fall of vddd, hold came up 352 ns after vddd passed 0.5 V at 125 C in the first cut (first recorded attempt). In the second attempt the Schmitt trigger's feedback was weakened and its input trip lowered, and the sense device lengthened from 4 to 5 um. The release is now 0.70 to 0.88 V, and hold comes up 97 ns (ss, 125 C) and 54 ns (ff, 125 C) late, on time at the other corners (``signoff sim signoff/nentap.toml detect`` at all five corners). Row detect_fall stays pending (see the note on the detector at power-up).
      - system deck (vddd stepped to 0 and back, power-up with both supplies together); detect bench (rows detect_threshold and detect_fall)
    * - R7
      - Output drive binds at ss, 125 C, where Mp's largest vsg is about 1.18 V.

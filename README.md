@@ -49,7 +49,7 @@ The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above it
 | clk | logic in | 1 to 50 MHz | controller clock |
 | rst_n | logic in | vddd | asynchronous reset, active low: every switch open, drive off |
 
-rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.65 to 0.83 V (over the corners) the vddd detector holds every switch open and the drive off. On a fast loss of vddd, hold comes up to 0.35 us after vddd passes 0.5 V at 125 C (project row detect_fall, pending). Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
+rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.70 to 0.88 V (over the corners) the vddd detector holds every switch open and the drive off. On a fast loss of vddd, hold comes up to 97 ns after vddd passes 0.5 V at 125 C (project row detect_fall, pending). Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
 
 ## Operation
 
