@@ -2,7 +2,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,24 +18,12 @@ NGSPICE_FAILURES = re.compile(r"error|failed|abort|singular|too small|no such|no
                               re.IGNORECASE)
 
 
-class ProbeError(Exception):
-    pass
+# the netlist helpers are shared with the output bias measurement
+sys.path.insert(0, str(ROOT))
+from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, tokens_of  # noqa: E402
+from nentap_measure.ngspice import run_batch  # noqa: E402
 
-
-def logical_lines(text):
-    groups = []
-    for line in text.splitlines():
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def tokens_of(group):
-    joined = " ".join([group[0]] + [line[1:] for line in group[1:]])
-    joined = re.split(r";|\s\$", joined)[0]
-    return re.sub(r"\s*=\s*", "=", joined).split()
+ProbeError = NetlistError
 
 
 def mos_nodes(tokens):
@@ -59,28 +46,7 @@ def split_gate_net(text, cell=CELL, net=NET, probe_net=PROBE_NET):
     net = net.lower()
     probe_net = probe_net.lower()
 
-    # subcircuit bounds
-    heads = [[token.lower() for token in tokens_of(group)[:2]] for group in groups]
-    starts = [index for index, head in enumerate(heads) if head == [".subckt", cell]]
-    if not starts:
-        raise ProbeError(f"no .subckt {cell} in the netlist")
-    if len(starts) > 1:
-        raise ProbeError(f".subckt {cell} is defined {len(starts)} times")
-    start = starts[0]
-    depth = 0
-    end = None
-    for index in range(start, len(groups)):
-        tokens = tokens_of(groups[index])
-        keyword = tokens[0].lower() if tokens else ""
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-            if depth == 0:
-                end = index
-                break
-    if end is None:
-        raise ProbeError(f".subckt {cell} has no .ends")
+    start, end = cell_bounds(groups, cell)
 
     # nets and device names in the body
     ports = [token.lower() for token in tokens_of(groups[start])[2:] if "=" not in token]
@@ -161,29 +127,17 @@ echo "figure phase_margin_deg = $&phase_margin_deg"
 
 
 def run_ngspice(deck, folder, timeout=600):
-    folder = Path(folder)
-    log_path = folder / (Path(deck).stem + ".log")
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                             text=True, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise RuntimeError(f"ngspice did not run: {error}") from error
-    log = run.stdout + run.stderr
-    log_path.write_text(log)
-
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {run.returncode}, see {log_path}")
-    problems = [line for line in log.splitlines()
+    def problems(log):
+        return [line for line in log.splitlines()
                 if NGSPICE_FAILURES.search(line) and not line.startswith("figure ")]
-    if problems:
-        raise RuntimeError(f"ngspice reported a failure, see {log_path}: {problems[0].strip()}")
 
+    log = run_batch(deck, folder, problems, timeout)
     figures = {}
-    for match in re.finditer(r"^figure (\w+) = (\S*)\s*$", run.stdout, re.MULTILINE):
+    for match in re.finditer(r"^figure (\w+) = (\S*)\s*$", log, re.MULTILINE):
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError as error:
-            raise RuntimeError(f"figure {match.group(1)} has no value, see {log_path}") from error
+            raise RuntimeError(f"figure {match.group(1)} has no value, see the log in {folder}") from error
     return figures
 
 

@@ -1,0 +1,218 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, tokens_of
+from nentap_measure.ngspice import SimulationError, run_batch
+
+CELL = "nentap_output"
+INSTANCE = "xdut.xbuffer.xoutput"
+UNITS = 50
+TRAN = "50n 60u"
+WINDOW = ("40u", "60u")
+MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
+NGSPICE_FAILURES = re.compile(r"error|fatal|failed|aborted|interrupted|too small|no such|not found|unable to|"
+                              r"unknown subckt|undefined parameter|too (few|many) parameters", re.IGNORECASE)
+
+# found by their nets, since an extracted netlist renumbers the devices
+DEVICES = {
+    "mn": {"label": "Mn", "drain": "x", "gate": "vgn", "source": "vss"},
+    "m20": {"label": "M20", "drain": "g20", "gate": "g20", "source": "vss"},
+}
+
+
+MeasureError = NetlistError
+
+
+def net_of(node):
+    # with wire resistance, a net's other pieces are NET__*
+    return node.lower().split("__")[0]
+
+
+def cell_body(groups, cell):
+    start, end = cell_bounds(groups, cell)
+    return groups[start + 1:end]
+
+
+def subcircuit_names(groups):
+    heads = [tokens_of(group)[:2] for group in groups]
+    return {head[1].lower() for head in heads if len(head) == 2 and head[0].lower() == ".subckt"}
+
+
+def mos_of(tokens, defined):
+    """(nodes, model) of a MOS line, or None for any other element."""
+    letter = tokens[0][0].lower()
+    names = [token for token in tokens if "=" not in token]
+    if letter == "m":
+        if len(names) < 6:
+            raise MeasureError(f"{tokens[0]}: expected the pins d g s b and a model")
+        return (names[1:5], names[5].lower()) if MOS_MODEL.fullmatch(names[5].lower()) else None
+    if letter != "x" or len(names) < 2:
+        return None
+    model = names[-1].lower()
+    if model in defined:
+        raise MeasureError(f"{tokens[0]} is an instance of {model}, whose devices are not searched")
+    if not MOS_MODEL.fullmatch(model):
+        return None
+    if len(names) != 6:
+        raise MeasureError(f"{tokens[0]}: expected the pins d g s b, found {len(names) - 2} nodes")
+    return names[1:5], model
+
+
+def matches(nodes, device):
+    drain, gate, source = (net_of(node) for node in nodes[:3])
+    # drain and source are one and the same to an extractor
+    return gate == device["gate"] and {drain, source} == {device["drain"], device["source"]}
+
+
+def find_devices(text, cell=CELL, devices=DEVICES):
+    """{key: [(device, model)]} of the MOS in the cell whose nets are those of each entry of devices."""
+    groups = logical_lines(text)
+    body = cell_body(groups, cell)
+    defined = subcircuit_names(groups) - {cell}
+
+    found = {key: [] for key in devices}
+    depth = 0
+    for group in body:
+        tokens = tokens_of(group)
+        keyword = tokens[0].lower() if tokens else ""
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        if not tokens or keyword[0] in "*." or depth:
+            continue
+        mos = mos_of(tokens, defined)
+        if mos is None:
+            continue
+        nodes, model = mos
+        for key, device in devices.items():
+            if matches(nodes, device):
+                found[key].append((tokens[0].lower(), model))
+                break
+
+    missing = [f"no MOS in {cell} has drain {device['drain']}, gate {device['gate']} "
+               f"and source {device['source']} ({device['label']})"
+               for key, device in devices.items() if not found[key]]
+    if missing:
+        raise MeasureError("; ".join(missing))
+    return found
+
+
+def current_vector(instance, device, model):
+    # the kit wraps each MOS in a subcircuit around one PSP instance named n<model>; PSP reports
+    # ide with drain and source in the order of the bias, so it is the current into x or g20
+    # whichever pin the netlist calls drain
+    return f"@n.{instance}.{device}.n{model}[ide]"
+
+
+def control_lines(found, instance=INSTANCE, tran=TRAN, window=WINDOW):
+    vectors = {f"{key}{index}": current_vector(instance, device, model)
+               for key, pairs in found.items() for index, (device, model) in enumerate(pairs)}
+    lines = [f"save {' '.join(vectors.values())}", f"tran {tran}"]
+    lines += [f"meas tran probe_{name} avg {vector} from={window[0]} to={window[1]}"
+              for name, vector in vectors.items()]
+    return lines
+
+
+def bench_deck(header, netlist, testbench, found, instance=INSTANCE):
+    return "\n".join([
+        "nentap output bias",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        Path(testbench).read_text().rstrip("\n"),
+        "",
+        ".control",
+        *control_lines(found, instance),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_probes(log, found):
+    values = {}
+    for match in re.finditer(r"^probe_(\w+) += +(\S*)(.*)$", log, re.MULTILINE):
+        name, value, window = match.groups()
+        times = re.fullmatch(r"\s*from= *(\S+) +to= *(\S+)\s*", window)
+        try:
+            number, start, stop = float(value), float(times[1]), float(times[2])
+        except (TypeError, ValueError):
+            raise MeasureError(f"unreadable measure of {name}: {match.group(0).strip()}") from None
+
+        # ngspice averages a vector that it never saved to 0 over an empty window
+        if not stop > start:
+            raise MeasureError(f"no current was simulated for {name}: {match.group(0).strip()}")
+        values[name] = number
+
+    currents = {}
+    for key, pairs in found.items():
+        total = 0.0
+        for index in range(len(pairs)):
+            name = f"{key}{index}"
+            if name not in values:
+                raise MeasureError(f"ngspice printed no current for {name}")
+            if not math.isfinite(values[name]):
+                raise MeasureError(f"the current of {name} is {values[name]}")
+            total += values[name]
+        currents[key] = total
+    return currents
+
+
+def bias_figures(mn, m20, units=UNITS):
+    if not (math.isfinite(mn) and math.isfinite(m20)):
+        raise MeasureError(f"currents not finite: Mn {mn}, M20 {m20}")
+    if m20 <= 0:
+        raise MeasureError(f"M20 carries {m20 * 1e6:.6g} uA, so there is no unit current")
+    return {"mn_ua": mn * 1e6, "m20_ua": m20 * 1e6, "mn_ratio": mn / (units * m20)}
+
+
+def failures(log):
+    # a singular matrix before gmin stepping is only a warning, and the probes' own lines are ours
+    return [line for line in log.splitlines()
+            if NGSPICE_FAILURES.search(line) and not line.startswith(("Warning:", "Note:", "probe_"))]
+
+
+def run_ngspice(deck, folder, timeout=600):
+    return run_batch(deck, folder, failures, timeout)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m nentap_measure.output_bias",
+        description="Quiescent current of Mn against the unit current of M20, from a transient")
+    parser.add_argument("testbench", help="circuit around the cells, without title or control")
+    parser.add_argument("--instance", default=INSTANCE, help=f"path of the {CELL} instance")
+    parser.add_argument("--units", type=int, default=UNITS, help="unit fingers of Mn")
+    options = parser.parse_args(arguments)
+
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"output_bias: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        found = find_devices(netlist.read_text())
+        deck = folder / "output_bias.sp"
+        deck.write_text(bench_deck(header, netlist, options.testbench, found, options.instance.lower()))
+        currents = read_probes(run_ngspice(deck, folder), found)
+        figures = bias_figures(currents["mn"], currents["m20"], options.units)
+    except (OSError, MeasureError, SimulationError) as error:
+        print(f"output_bias: {error}", file=sys.stderr)
+        return 1
+
+    for key, pairs in found.items():
+        print(f"output_bias: {DEVICES[key]['label']} is {', '.join(device for device, _ in pairs)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
