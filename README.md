@@ -53,11 +53,32 @@ rst_n must be held low from before vddd rises until vddd is valid, at power-up a
 
 ## Operation
 
-In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo, so the quiescent output current is 50 times a 1 uA reference at every supply.
+In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. Over 50 mismatch samples at typical the ratio spreads from 0.72 to 1.22 (sigma over mean 0.110), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
 
 In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
 The controller synchronises {mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
+
+## Drawn output core
+
+The output stage, its level shifter and the translinear replica loop (the whole of nentap_output) are drawn by layout/nentap_output.py, a gdstk script that `make layout` runs. The transistors and ties are drawn directly on the kit's layers. The rppd bars and the MIM capacitor are the kit's PCells, generated through $PYTHON_EXE. The core is 240 by 32 um, 7,669 um2 by the LVS figure nentap_output.area_um2, and every bench of the whole circuit simulates its netlist as Magic extracts it, with wire capacitance.
+
+![nentap_output layout](doc/figures/nentap_output_layout.png)
+
+The picture is drawn by `make picture`. From the bottom up it shows the substrate tie, the Mn array with the small nmos, the wiring channel, the vdd well with the Mp and xis arrays and the small pmos, and the Ms row in its own wells. The ten rz bars and the compensation capacitor sit on the right.
+
+| Array | Fingers, left to right | Finger W/L (um) | Well |
+|---|---|---|---|
+| Mn | dummy, 24 Mn, M20, dummy, 26 Mn, dummy | 2.28/0.6 | substrate |
+| Mp | dummy, 24 Mp, Mp_r, dummy, 26 Mp, dummy | 5/0.5 | vdd |
+| xis | dummy, 4 xis, xisr, dummy, 3 xis, dummy | 2/2 | vdd |
+| Ms | dummy, 4 Ms, dummy, then dummy, Ms_r, dummy, then dummy, 3 Ms, dummy | 1/16 | vgp, vgpr and vgp, each tied to its source on Metal1 |
+
+The replicas M20, Mp_r and xisr are single fingers of their arrays, at the same pitch and orientation and near the centre, because the translinear loop holds the output current only as well as they match. The finger beside each replica's drain is a dummy with its gate off, which the schematic carries as xdn, xdp and xdis. The dummies at the ends of the arrays are shorted and LVS drops them. Ms_r has a well of its own between the two groups of Ms, which is as close to a common centroid as seven units and one replica allow. rz is ten straight 19 um bars in series, in the schematic as in the layout.
+
+The output current runs on Metal2 tracks of 0.9 um (Mn) and 1.35 um (Mp) joined by a Metal3 strap of 1.8 um, with six vias at each join. The supplies leave the arrays on Metal2 tracks of 0.9 um (vss) and 1.45 um (vdd) and Metal3 straps of 2 um, with eight and twelve vias. That carries at least 1.8 mA within the kit's 2 mA/um on Metal2 and Metal3 and 0.4 mA a via (process specification, section 2.15). A 2 V step into 50 pF draws about 65 uA at the 1.3 V/us slew rate, so the load's 1 mA sets the widths. Every port is labelled on metal in the top cell, and the inner nets dr, g20, vgp, vgpr, diode, sd and cz are labelled for probes.
+
+The kit's DRC deck finds no error and LVS matches (`signoff run signoff/nentap_output.toml`). The project measures two more rules with its own script, `make rules`. The worst distance from an N+ area outside a well to a substrate tie is 4.18 um against 20 um (LU.b), and the smallest space beside a wide line is 0.405 um on Metal1 and 0.250 um on Metal2, with no violation on any layer.
 
 ## Tools
 
@@ -66,14 +87,24 @@ The controller synchronises {mode, sel} as one word and accepts a request after 
 | signoff | the project's sign-off command, installed on the machine; only a last line `SIGNOFF PASS` is a sign-off, and `SIGNOFF OPEN` means that every failure is on signoff/pending |
 | ngspice 45 with the Icarus d_cosim shim | every bench, and the controller inside the system deck |
 | Icarus Verilog | the controller's testbench and its d_cosim model |
-| Python 3 with numpy and pytest | gm/ID tables, THD measurement, servo probe, tests |
-| IHP SG13G2 kit under PDK_ROOT | models of the hv devices, rppd, cmim and the sg13g2 standard cells |
+| Python 3 with numpy, gdstk and pytest | gm/ID tables, THD and output bias measurement, servo probe, the layout script and its rule checks, tests |
+| KLayout, with the kit's PCells through $PYTHON_EXE | rppd and cmim devices of the drawn core, its picture, and the kit's DRC deck run by signoff |
+| Magic and Netgen | extraction and LVS of the drawn core, run by signoff |
+| IHP SG13G2 kit under PDK_ROOT | models of the hv devices, rppd, cmim and the sg13g2 standard cells, PCells and rule decks |
 
 ## Running
 
-Build everything and run the whole circuit, and every bench, at the typical corner, printing their figures:
+Build everything and run the whole circuit, and every bench, at the typical corner, printing their figures. Every bench runs, and the command ends with a non-zero exit that names the benches with a miss (the swing bench misses swing_high at 3.3 V, a pending row):
 
     make typical
+
+Draw the output core into build/gds/nentap_output.gds, measure rules LU.b and the wide-metal spacing on it, and redraw its picture:
+
+    make layout rules picture
+
+Run each block's shortest bench at the crossings of the specification's ranges, outside CI (see the record of crossings in doc/crossings.rst):
+
+    make crossings
 
 Run the tests:
 
@@ -86,10 +117,11 @@ Run the tests:
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; nentap_buffer and nentap_analog are the parents |
+| layout/ | the drawing script of the output core, its rule checks (LU.b, wide-metal spacing) and its picture |
 | rtl/, tb/ | the controller in SystemVerilog and its self-checking testbench |
 | benches/ | ngspice decks, one per row of the specification, and the servo probe |
-| nentap_measure/ | THD measurement |
-| tools/ | gm/ID table generator (tables are built into build/gmid by make) |
+| nentap_measure/ | THD and output bias measurements, netlist and ngspice helpers |
+| tools/ | gm/ID table generator (tables are built into build/gmid by make) and the crossings run |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| doc/ | design review table, record of crossings, notes on design failures, figures |
 | tests/ | tests of the measurement code and the controller in d_cosim; planted faults in tests/faults |
