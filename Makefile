@@ -10,7 +10,7 @@ TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent 
 
 LAYOUT := build/gds/nentap_output.gds
 
-.PHONY: all gmid cosim layout picture rules logic test typical signoff clean
+.PHONY: all gmid cosim layout picture rules crossings logic test typical signoff clean
 
 all: gmid cosim layout
 
@@ -56,6 +56,10 @@ typical: all
 		$(SIGNOFF) sim signoff/nentap.toml $$bench --corner tt --out build/typical/$$bench || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "benches with a miss at typical:$$missed"; exit 1; fi
+
+# crossings of the ranges, run outside CI and recorded in doc/crossings.rst
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 signoff: all
 	$(SIGNOFF) run signoff/nentap.toml
