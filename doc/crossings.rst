@@ -172,7 +172,7 @@ The thd bench is left out. Its row fixes vdd at 3.0 V, so the locked ss and ff c
 Results
 -------
 
-The figures below come from ``python3 tools/crossings.py --schematic``, run on Fri Dec 25 13:05:02 UTC 2026 (``date``) in a clean copy of revision d8f35d9. The Makefile had no crossings target yet, so the tool was called directly. ``--schematic`` was given because that revision already simulates the drawn output core from its extracted layout, and this record is of the schematic. Each cell holds a row's figure at one corner, the worse of the two loads for loop, and each column heading gives the row's limit. Figures marked (miss) are missed. Offset is the nominal sample and is not judged, because its row is a 3 sigma spread over 50 mismatch samples at typical. quiescent_current is judged at the crossings although its row is specified at 3.3 V, 27 C.
+The figures below come from ``python3 tools/crossings.py --schematic``, started on Fri Dec 25 13:20:43 UTC 2026 (``date``) in a clean copy of revision ac58175 after ``make all``. ``--schematic`` was given because that revision simulates the drawn output core from its extracted layout, and this record is of the schematic. An earlier run of the same circuit on revision d8f35d9 gave the same figures in every cell. Each cell holds a row's figure at one corner, the worse of the two loads for loop, and each column heading gives the row's limit. Figures marked (miss) are missed. Offset is the nominal sample and is not judged, because its row is a 3 sigma spread over 50 mismatch samples at typical. quiescent_current is judged at the crossings although its row is specified at 3.3 V, 27 C.
 
 Level shifter
 ~~~~~~~~~~~~~
@@ -664,7 +664,7 @@ The same tool run on the previous schematic of the detector (``python3 tools/cro
 Extracted output core
 ---------------------
 
-Run without ``--schematic``, the tool takes the output core's extracted layout from the included configuration, as it will for every later run of ``make crossings``. ``python3 tools/crossings.py --out build/crossings_extracted`` (Fri Dec 25 13:09:35 UTC 2026, same copy of revision d8f35d9) gave the same misses and no failure. Figures that moved with the layout's capacitance are start-up (0.573 to 3.311 us), phase margin (73.24 to 78.96 deg) and servo phase margin (89.80 to 100.9 deg). DC figures (transfer, swing, quiescent) agree with the schematic within 0.1%.
+Run without ``--schematic``, the tool takes the output core's extracted layout from the included configuration, as it will for every later run of ``make crossings``. ``python3 tools/crossings.py --out build/crossings_extracted`` (started Fri Dec 25 13:20:43 UTC 2026 beside the schematic run, same copy of revision ac58175) gave the same misses and no failure. Figures that moved with the layout's capacitance are start-up (0.573 to 3.311 us), phase margin (73.24 to 78.96 deg) and servo phase margin (89.80 to 100.9 deg). DC figures (transfer, swing, quiescent) agree with the schematic within 0.1%.
 
 Time
 ----
@@ -676,13 +676,13 @@ Time
      - Simulations
      - Wall
      - CPU
-   * - schematic, revision d8f35d9
+   * - schematic, revision ac58175
      - 106
-     - 4 min 32 s
-     - 582 s
-   * - extracted output core, revision d8f35d9
+     - 4 min 33 s
+     - 567 s
+   * - extracted output core, revision ac58175
      - 106
-     - 8 min 59 s
-     - 1081 s
+     - 8 min 12 s
+     - 988 s
 
-The system deck takes most of either run (323 s and 666 s of CPU). Two simulations run at a time, each on one core.
+The two runs were made side by side. The system deck takes most of either run. Two simulations of each run go at a time, each on one core.
