@@ -14,27 +14,33 @@ Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. I
 
 ## Results
 
-Every figure below is from the schematic, one `signoff sim signoff/nentap.toml BENCH --corner C` run for each bench and corner, with the circuit of this revision. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C). The sign-off of a landing is the CI run of `signoff run`, whose report is in build/signoff/nentap/report.json.
+Every figure below is from the CI run of this revision (`signoff run signoff/nentap.toml` and `signoff run signoff/nentap_output.toml`, reports in build/signoff/NAME/report.json). The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C). The schematic column gives the same worst figure with nentap_output as a schematic too, from `signoff sim signoff/nentap.toml BENCH --schematic` over the same corners, with 50 samples for the mismatch rows.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| system_tt, system (failed checks of the whole circuit with its controller) | 0 | 0 | 0 at every corner | met |
-| gain_error (endpoint slope, 10 kohm to mid-supply) | 0.3 % | 0.028 % | 0.073 % (ff_hot) | met |
-| thd (10 kHz, 0.3 to 2.7 V, 3.0 V) | -60 dBc | -96.4 dBc | -78.1 dBc (ff_hot) | met |
-| swing_low (sinking 1 mA) | 0.2 V | 0.102 V | 0.117 V (ss_hot) | met |
-| swing_high (vdd less the pad, sourcing 1 mA) | 0.25 V | 0.406 V | 0.765 V (ff_hot) | unmet at 3.3 and 3.6 V, pending |
-| swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.132 V | 0.219 V (ff_hot) | met |
-| swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.149 V (ff_hot) | met |
-| phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 76.7 deg | 74.1 deg (ff_hot) | met |
-| servo_stability (replica servo) | 45 deg | 96.4 deg | 92.3 deg (ss_hot) | met |
-| offset (3 sigma about the mean, 50 samples) | 12 mV | -3.3 to 5.6 mV (sigma 1.49 mV) | typical only | met |
-| force_leakage (125 C) | 200 nA | 19.7 nA | 49.3 nA (ff) | met |
-| quiescent_current (3.3 V, 27 C) | 150 uA | 95.4 uA | typical only | met |
-| startup (bias and output cell within 5 %) | 20 us | 1.95 us | 3.60 us (ss_cold) | met |
-| settling (1 %, 2 V step, 50 pF, stretch) | 5 us | 1.83 us | 2.66 us (ss_cold) | met |
-| model_bandwidth, flow rows | | | | not built, pending |
+| Row | Limit | Typical | Worst corner | Schematic, worst | Status |
+|---|---|---|---|---|---|
+| system_tt, system (failed checks of the whole circuit with its controller) | 0 | 0 | 0 at every corner | 0 | met |
+| gain_error (endpoint slope, 10 kohm to mid-supply) | 0.3 % | 0.028 % | 0.073 % (ff_hot) | 0.073 % | met |
+| thd (10 kHz, 0.3 to 2.7 V, 3.0 V) | -60 dBc | -96.6 dBc | -78.0 dBc (ff_hot) | -78.1 dBc | met |
+| swing_low (sinking 1 mA) | 0.2 V | 0.102 V | 0.117 V (ss_hot) | 0.117 V | met |
+| swing_high (vdd less the pad, sourcing 1 mA) | 0.25 V | 0.406 V | 0.765 V (ff_hot) | 0.765 V | unmet at 3.3 and 3.6 V, out of reach after three recorded attempts, pending |
+| swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.132 V | 0.219 V (ff_hot) | 0.219 V | met |
+| swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.149 V (ff_hot) | 0.149 V | met |
+| phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 76.6 deg | 74.0 deg (ff_hot) | 74.1 deg | met |
+| servo_stability (replica servo, in both configurations) | 45 deg | 95.7 deg | 92.0 deg (ss_hot) | 92.5 deg | met |
+| offset (3 sigma about the mean, 50 samples) | 12 mV | -3.3 to 5.6 mV | typical only | -3.3 to 5.6 mV | met |
+| force_leakage (125 C) | 200 nA | 18.9 nA | 46.0 nA (ff_cold at 125 C, 3.6 V) | 49.3 nA | met |
+| quiescent_current (3.3 V, 27 C) | 150 uA | 95.4 uA | typical only | 95.4 uA | met |
+| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 79.4 to 105.2 uA | typical only | 77.6 to 121.6 uA | met |
+| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.003 to 0.179 % | typical only | 0.001 to 0.226 % | met |
+| output_bias_spread (stretch, Mn over 50 M20 currents, sigma over mean) | none | 0.110 | typical only | 0.131 | printed |
+| startup (bias and output cell within 5 %) | 20 us | 2.08 us | 3.80 us (ss_cold) | 3.60 us | met |
+| settling (stretch, 1 %, 2 V step, 50 pF) | 5 us | 1.83 us | 2.66 us (ss_cold) | 2.66 us | met |
+| detect_fall (project row, hold after a 2 us loss of vddd) | 0 ns | 0 ns | 97 ns (ss_hot) | same block | unmet at 125 C, pending |
+| model_bandwidth, flow rows | | | | | not built, pending |
 
-The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V below it at 3.6 V. The row is run at every corner and stays on the pending list. The stage itself is shown by the swing_deep row, and the specified case at 3.0 V by swing_high_3v0.
+The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V below it at 3.6 V, and a gain high enough to reach vdd less 0.25 V would miss gain_error by a factor of 17 at least (design review, R1). The row is run at every corner and stays printed as unmet. The stage itself is shown by the swing_deep row, and the specified case at 3.0 V by swing_high_3v0.
+
+The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,669 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner except detect_fall.
 
 ## Pins
 
