@@ -430,13 +430,7 @@ def build(folder):
     box(top, METAL1, mn.gate_x[10] + 0.1, y_n + 2.5, mn.gate_x[10] + 0.5, y_n + 3.4)
     channel.drop("drive_on", sw.gate_x[0] - 0.8, sw_gate[1])
     channel.drop("sd", sw.strip_x[1], y_n + 1.0)
-    pd_drop = (pd.gate_x[0] - 0.8, pd_gate[1])
-    via(top, *pd_drop, METAL1, METAL3)
-    ports["drive_onb"] = (METAL3, *pd_drop)
     channel.drop("vgn", pd.strip_x[1], y_n + 1.0)
-    sink_drop = (sink.gate_x[0] - 0.8, sink_gate[1])
-    via(top, *sink_drop, METAL1, METAL3)
-    ports["vbn"] = (METAL3, *sink_drop)
     channel.drop("dr", sink.strip_x[1], y_n + 0.5)
     channel.drop("dr", mx.gate_x[0] - 0.8, mx_gate[1])
     channel.drop("diode", mx.strip_x[1], y_n + 0.5)
@@ -451,16 +445,20 @@ def build(folder):
     box(top, METAL1, source.gate_x[2] + 0.8, bar_y, source.gate_x[2] + 1.2, y_p + 3.5)
     channel.drop("vgp", source.x1 + 0.6 + 0.05, y_p + 2.075, bottom=METAL2)
     channel.drop("g20", feed.strip_x[1], y_p + 1.0)
-    feed_drop = (feed.gate_x[0] - 0.8, feed_gate[1])
-    via(top, *feed_drop, METAL1, METAL3)
-    ports["vbp"] = (METAL3, *feed_drop)
     channel.drop("diode", diode.strip_x[1], y_p + 1.0)
     channel.drop("drive_on", pull.gate_x[0] - 0.8, pull_gate[1])
     ports["drive_on"] = (METAL2, pull.gate_x[0] - 0.8, channel.y["drive_on"])
     channel.drop("vgp", pull.strip_x[1], y_p + 1.0)
 
+    # gates that are ports of their own, labelled on Metal3 above their contacts
+    for net, device, gate in (("drive_onb", pd, pd_gate), ("vbn", sink, sink_gate),
+                              ("vbp", feed, feed_gate)):
+        x = device.gate_x[0] - 0.8
+        via(top, x, gate[1], METAL1, METAL3)
+        ports[net] = (METAL3, x, gate[1])
+
     # channel drops, Ms band
-    for row, (left, right, y), x in ((ms_a, bars[0], 99.0), (ms_b, bars[1], ms_b.x0 + 1.0)):
+    for left, _, y in bars:
         box(top, METAL1, left + 0.3, y, left + 0.7, y - 1.0)
         channel.drop("vgn", left + 0.5, y - 1.0)
     channel.drop("vgp", 99.0, y_s - 0.09, bottom=METAL2)
