@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import shutil
 import sys
@@ -21,7 +20,7 @@ NGSPICE_FAILURES = re.compile(r"error|failed|abort|singular|too small|no such|no
 # the netlist helpers are shared with the output bias measurement
 sys.path.insert(0, str(ROOT))
 from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, tokens_of  # noqa: E402
-from nentap_measure.ngspice import run_batch  # noqa: E402
+from nentap_measure.ngspice import SimulationError, command_paths, run_batch  # noqa: E402
 
 ProbeError = NetlistError
 
@@ -195,11 +194,9 @@ op
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"servo: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = command_paths()
+    except SimulationError as error:
+        print(f"servo: {error}", file=sys.stderr)
         return 1
 
     try:

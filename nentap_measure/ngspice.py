@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -24,3 +25,13 @@ def run_batch(deck, folder, problems, timeout=600):
     if found:
         raise SimulationError(f"ngspice reported a failure, see {log_path}: {found[0].strip()}")
     return log
+
+
+def command_paths():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if name not in os.environ:
+            raise SimulationError(f"{name} is not set")
+        paths.append(Path(os.environ[name]))
+    return paths

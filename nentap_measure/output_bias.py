@@ -1,12 +1,11 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, tokens_of
-from nentap_measure.ngspice import SimulationError, run_batch
+from nentap_measure.ngspice import SimulationError, command_paths, run_batch
 
 CELL = "nentap_output"
 INSTANCE = "xdut.xbuffer.xoutput"
@@ -190,11 +189,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"output_bias: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = command_paths()
+    except SimulationError as error:
+        print(f"output_bias: {error}", file=sys.stderr)
         return 1
 
     try:
