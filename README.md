@@ -59,7 +59,7 @@ rst_n must be held low from before vddd rises until vddd is valid, at power-up a
 
 ## Operation
 
-In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. Over 50 mismatch samples at typical the ratio spreads from 0.72 to 1.22 (sigma over mean 0.110), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
+In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.72 to 1.22 (sigma over mean 0.110), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
 
 In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
