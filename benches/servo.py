@@ -19,7 +19,7 @@ NGSPICE_FAILURES = re.compile(r"error|failed|abort|singular|too small|no such|no
 
 # the netlist helpers are shared with the output bias measurement
 sys.path.insert(0, str(ROOT))
-from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, tokens_of  # noqa: E402
+from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, nested, tokens_of  # noqa: E402
 from nentap_measure.ngspice import SimulationError, command_paths, run_batch  # noqa: E402
 
 ProbeError = NetlistError
@@ -67,14 +67,7 @@ def split_gate_net(text, cell=CELL, net=NET, probe_net=PROBE_NET):
     # gates
     moved = []
     body = []
-    depth = 0
-    for group in groups[start + 1:end]:
-        tokens = tokens_of(group)
-        keyword = tokens[0].lower() if tokens else ""
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
+    for group, tokens, keyword, depth in nested(groups[start + 1:end]):
         nodes = mos_nodes(tokens) if tokens and depth == 0 and keyword[:1] not in "*." else None
         if nodes is None or nodes[1].lower() != net:
             body.extend(group)

@@ -39,3 +39,16 @@ def cell_bounds(groups, cell):
             if depth == 0:
                 return starts[0], index
     raise NetlistError(f".subckt {cell} has no .ends")
+
+
+def nested(groups):
+    """(group, tokens, keyword, depth) of each line, depth counting the subcircuits opened inside."""
+    depth = 0
+    for group in groups:
+        tokens = tokens_of(group)
+        keyword = tokens[0].lower() if tokens else ""
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        yield group, tokens, keyword, depth

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, tokens_of
+from nentap_measure.netlist import NetlistError, cell_bounds, logical_lines, nested, tokens_of
 from nentap_measure.ngspice import SimulationError, command_paths, run_batch
 
 CELL = "nentap_output"
@@ -74,14 +74,7 @@ def find_devices(text, cell=CELL, devices=DEVICES):
     defined = subcircuit_names(groups) - {cell}
 
     found = {key: [] for key in devices}
-    depth = 0
-    for group in body:
-        tokens = tokens_of(group)
-        keyword = tokens[0].lower() if tokens else ""
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
+    for group, tokens, keyword, depth in nested(body):
         if not tokens or keyword[0] in "*." or depth:
             continue
         mos = mos_of(tokens, defined)

@@ -1,0 +1,240 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nentap_measure import model_fit as fit
+from nentap_measure.ngspice import run_batch
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+# bandwidth
+
+def test_one_pole_bandwidth():
+    data = fit.read_wrdata(CASES / "model_one_pole.txt")
+    assert np.iscomplexobj(data["v(pad)"])
+    assert fit.bandwidth_3db(data["frequency"], data["v(pad)"]) == pytest.approx(250e3, rel=0.005)
+
+
+def test_bandwidth_is_taken_against_the_lowest_frequency():
+    frequency = np.logspace(1, 8, 300)
+    low = 3 / (1 + 1j * frequency / 40e3)
+    high = 3 / (1 + 1j * frequency / 80e3)
+    assert fit.bandwidth_3db(frequency, low) == pytest.approx(40e3, rel=0.01)
+    assert fit.bandwidth_3db(frequency, high) == pytest.approx(80e3, rel=0.01)
+
+
+def test_bandwidth_without_a_crossing_fails():
+    frequency = np.logspace(1, 5, 100)
+    with pytest.raises(fit.FitError, match="does not fall by 3 dB"):
+        fit.bandwidth_3db(frequency, 2 / (1 + 1j * frequency / 1e6))
+
+
+def test_bandwidth_with_nan_fails():
+    frequency = np.logspace(1, 8, 100)
+    gain = 2 / (1 + 1j * frequency / 1e5)
+    gain[50] = np.nan
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.bandwidth_3db(frequency, gain)
+
+
+def test_error_pct_in_both_orders():
+    assert fit.error_pct(800e3, 760e3) == pytest.approx(5.0)
+    assert fit.error_pct(800e3, 840e3) == pytest.approx(5.0)
+    assert fit.error_pct(400e3, 800e3) == pytest.approx(100.0)
+    with pytest.raises(fit.FitError):
+        fit.error_pct(0.0, 1.0)
+
+
+# curves
+
+def test_crossing_of_a_falling_line():
+    x = np.linspace(0, 1, 101)
+    assert fit.crossing(x, 2 - 4 * x) == pytest.approx(0.5)
+    assert fit.crossing(x, 4 * x - 2) == pytest.approx(0.5)
+    assert fit.crossing(x, 2 - 4 * x, level=1.0) == pytest.approx(0.25)
+
+
+def test_crossing_takes_the_first_in_sweep_order():
+    x = np.linspace(0, 1, 1001)
+    y = np.cos(2 * math.pi * x)
+    assert fit.crossing(x, y) == pytest.approx(0.25, abs=1e-4)
+    assert fit.crossing(x[::-1], y[::-1]) == pytest.approx(0.75, abs=1e-4)
+
+
+def test_no_crossing_fails():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(fit.FitError, match="does not cross"):
+        fit.crossing(x, x + 0.1)
+
+
+def test_slope_of_an_iv_line_keeps_its_sign():
+    gate = np.arange(0.1, 1.5, 0.002)
+    current = 1.2e-3 - 2.0e-3 * gate
+    assert fit.slope_at(gate, current, 0.6, 0.01) == pytest.approx(-2.0e-3, rel=1e-9)
+    assert fit.slope_at(gate, -current, 0.6, 0.01) == pytest.approx(2.0e-3, rel=1e-9)
+
+
+def test_slope_needs_points_in_its_window():
+    with pytest.raises(fit.FitError, match="fewer than 3"):
+        fit.slope_at(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), 1.0, 0.1)
+
+
+def test_tanh_limit_recovers_its_parameters():
+    limit, scale = fit.tanh_limit(0.2, 3e-3 * math.tanh(0.2 / 0.25), 1.0, 3e-3 * math.tanh(1.0 / 0.25))
+    assert limit == pytest.approx(3e-3, rel=1e-6)
+    assert scale == pytest.approx(0.25, rel=1e-6)
+
+
+def test_tanh_limit_refuses_currents_that_do_not_saturate():
+    with pytest.raises(fit.FitError, match="rise with headroom"):
+        fit.tanh_limit(0.2, 2e-3, 1.0, 1e-3)
+    with pytest.raises(fit.FitError, match="grows faster"):
+        fit.tanh_limit(0.2, 1e-4, 1.0, 1e-3)
+
+
+def test_series_rc_and_capacitance():
+    omega = 2 * math.pi * 1e6
+    resistance, capacitance = fit.series_rc(1e6, 2.6e3 + 1 / (1j * omega * 7.35e-12))
+    assert resistance == pytest.approx(2.6e3)
+    assert capacitance == pytest.approx(7.35e-12)
+    assert fit.capacitance(1e6, 1j * omega * 0.3e-12) == pytest.approx(0.3e-12)
+    with pytest.raises(fit.FitError, match="not capacitive"):
+        fit.series_rc(1e6, 100 + 1j * omega * 1e-6)
+
+
+def test_lag_pole_of_a_one_pole_response():
+    response = 2e-3 / (1 + 1j * 1e6 / 14e6)
+    assert fit.lag_pole(1e6, response) == pytest.approx(14e6)
+    with pytest.raises(fit.FitError, match="does not lag"):
+        fit.lag_pole(1e6, np.conj(response))
+    with pytest.raises(fit.FitError, match="does not lag"):
+        fit.lag_pole(1e6, -response)
+
+
+# files
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(fit.FitError, match="do not match"):
+        fit.read_wrdata(CASES / "model_garbled.txt")
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.read_wrdata(tmp_path / "absent.txt")
+    bad = tmp_path / "nan.txt"
+    bad.write_text(" v-sweep i(vx)\n 0.1 nan\n 0.2 0.3\n")
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.read_wrdata(bad)
+    bad.write_text(" v-sweep i(vx)\n 0.1 0.2\n 0.2 volts\n")
+    with pytest.raises(fit.FitError, match="not numeric"):
+        fit.read_wrdata(bad)
+
+
+def test_figures_must_be_single_numbers():
+    log = "figure gm = 7.2E-05\nfigure tail = 1.0E-05\n"
+    assert fit.read_figures(log, ["gm", "tail"]) == {"gm": 7.2e-05, "tail": 1.0e-05}
+    with pytest.raises(fit.FitError, match="missing figures: cc"):
+        fit.read_figures(log, ["gm", "cc"])
+    with pytest.raises(fit.FitError, match="printed twice"):
+        fit.read_figures(log + "figure gm = 1\n", ["gm"])
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.read_figures("figure gm = $&gm\n", ["gm"])
+    with pytest.raises(fit.FitError, match="nan"):
+        fit.read_figures("figure gm = nan\n", ["gm"])
+
+
+def test_parameters_round_trip_and_refuse_nan(tmp_path):
+    corner, parameters = fit.read_parameters(CASES / "model_parameters.json")
+    assert corner["corner"] == "tt" and corner["vdd"] == 3.3
+    path = tmp_path / "parameters.json"
+    fit.write_parameters(path, corner, parameters)
+    assert fit.read_parameters(path) == (corner, parameters)
+    with pytest.raises(fit.FitError, match="gm2"):
+        fit.read_parameters(CASES / "model_parameters_nan.json")
+    with pytest.raises(fit.FitError, match="corner lacks vddd"):
+        fit.write_parameters(path, {"corner": "tt", "process": "tt", "vdd": 3.3, "temp": 27.0}, parameters)
+    with pytest.raises(fit.FitError):
+        fit.read_parameters(tmp_path / "absent.json")
+
+
+# netlists
+
+def test_wire_loads_of_the_parents():
+    analog = fit.wire_loads((ROOT / "cells" / "nentap_analog.spice").read_text(), "nentap_analog")
+    buffer = fit.wire_loads((ROOT / "cells" / "nentap_buffer.spice").read_text(), "nentap_buffer")
+    assert analog == pytest.approx({"mux_out": 80e-15, "fb": 30e-15, "pad": 100e-15})
+    assert buffer == pytest.approx({"vgn": 30e-15, "x": 60e-15})
+
+
+def test_wire_load_without_a_value_fails():
+    text = ".subckt top a vss\nxw a vss cparasitic\n.ends\n"
+    with pytest.raises(fit.FitError, match="c="):
+        fit.wire_loads(text, "top")
+    with pytest.raises(fit.FitError, match="not a SPICE number"):
+        fit.wire_loads(".subckt top a vss\nxw a vss cparasitic c=big\n.ends\n", "top")
+
+
+def test_spice_numbers():
+    assert fit.spice_number("80f") == pytest.approx(80e-15)
+    assert fit.spice_number("1meg") == pytest.approx(1e6)
+    assert fit.spice_number("2.5m") == pytest.approx(2.5e-3)
+
+
+def test_model_fixture_replaces_the_parents():
+    instance = fit.instance_line("nbuffer", {"gm1": 7e-5})
+    text = fit.model_fixture((ROOT / "benches" / "fixture.inc").read_text(), instance)
+    assert ".include" not in text
+    assert text.startswith(".subckt nentap_analog node0 node1")
+    assert "nbuffer node0 node1 node2 node3 pad" in text and "gm1=7e-05" in text
+    assert "xdut node0" in text
+    with pytest.raises(fit.FitError, match="0 nentap_analog"):
+        fit.model_fixture(".include cells/nentap_analog.spice\nr1 a 0 1k\n", instance)
+    with pytest.raises(fit.FitError, match="an OSDI instance"):
+        fit.instance_line("xbuffer", {"gm1": 7e-5})
+    with pytest.raises(fit.FitError, match="gm1"):
+        fit.instance_line("nbuffer", {"gm1": math.nan})
+
+
+# the model itself
+
+def test_parameter_names_of_the_model():
+    names = fit.parameter_names((ROOT / "model" / "nentap_buffer.va").read_text())
+    assert {"gm1", "itail", "cc", "rz", "gm2", "fp2", "rs", "rf", "rg", "isupply"} <= names
+    _, parameters = fit.read_parameters(CASES / "model_parameters.json")
+    assert names - set(parameters) == {"switch_width"}
+    with pytest.raises(fit.FitError, match="no real parameters"):
+        fit.parameter_names("module empty(a); endmodule")
+
+
+def test_model_closes_the_loop_with_a_gain_of_two(tmp_path):
+    corner, parameters = fit.read_parameters(CASES / "model_parameters.json")
+    osdi = fit.compile_model(ROOT / "model" / "nentap_buffer.va", tmp_path)
+    instance = fit.instance_line("nbuffer", parameters)
+    deck = tmp_path / "loop.sp"
+    deck.write_text("\n".join([
+        "model loop",
+        ".param vdd=3.3 vddd=1.2 sel=0 force=0 node0=0.5 node1=0.3 node2=0.6 node3=0.9",
+        fit.model_fixture((ROOT / "benches" / "fixture.inc").read_text(), instance),
+        f".model nentap_model {fit.MODULE}",
+        "rload pad mid 10k",
+        "vmid mid 0 1.65",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "op",
+        "let pad = v(pad)",
+        "echo \"figure pad = $&pad\"",
+        "alter vnode0 dc = 1.2",
+        "op",
+        "let pad_high = v(pad)",
+        "echo \"figure pad_high = $&pad_high\"",
+        ".endc",
+        ".end",
+    ]))
+    log = run_batch(deck, tmp_path, lambda text: [line for line in text.splitlines() if "rror" in line])
+    figures = fit.read_figures(log, ["pad", "pad_high"])
+
+    # the offset is mux_out less fb, and the finite loop gain takes 0.05 % off the pad
+    assert figures["pad"] == pytest.approx(2 * (0.5 - parameters["vos"]), abs=1e-3)
+    assert figures["pad_high"] == pytest.approx(2 * (1.2 - parameters["vos"]), abs=1.5e-3)
