@@ -1,0 +1,40 @@
+module nentap_control (clk,
+    drive_on,
+    force_on,
+    ground_on,
+    mode,
+    rst_n,
+    mux_on,
+    sel);
+ input clk;
+ output drive_on;
+ output force_on;
+ output ground_on;
+ input mode;
+ input rst_n;
+ output [3:0] mux_on;
+ input [1:0] sel;
+
+ wire \state[0] ;
+ wire net1;
+ wire _01_;
+
+ sg13g2_dfrbpq_1 \state[0]$_DFF_PN0_  (.RESET_B(rst_n),
+    .D(_01_),
+    .Q(\state[0] ),
+    .CLK(clk));
+ sg13g2_nand2_1 _10_ (.Y(_01_),
+    .A(sel[1]),
+    .B(mode));
+ sg13g2_mux2_1 _11_ (.X(mux_on[2]),
+    .A0(\state[0] ),
+    .A1(sel[0]),
+    .S(1'b1));
+ sg13g2_buf_1 output1 (.A(\state[0] ),
+    .X(force_on));
+ sg13g2_tiehi _12_ (.L_HI(net1));
+ sg13g2_buf_1 _13_ (.A(net1),
+    .X(drive_on));
+ sg13g2_inv_1 clkload0 (.A(clk));
+ sg13g2_fill_1 FILLER_0_0 ();
+endmodule
