@@ -44,6 +44,7 @@ ac dec 20 10 1e9
 let loop_gain = -1/(1-1/(2*({$run1}.ix1*v(pad)-{$run1}.vx1*i(vprobe))+{$run1}.vx1+i(vprobe)))
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
+wrdata loop.txt gain_db phase_deg
 meas ac crossing_hz when gain_db=0 fall=1
 meas ac crossing_phase find phase_deg at=crossing_hz
 meas ac dc_gain_db find gain_db at=10

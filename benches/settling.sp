@@ -11,6 +11,7 @@ cload pad 0 50p
 alter vnode0 dc = 0.25
 alter rnode0 r = 1e12
 tran 10n 35u
+wrdata settling.txt v(pad)
 meas tran rise_final find v(pad) at=19.9u
 meas tran fall_final find v(pad) at=34.9u
 let rise_error = abs(v(pad) - rise_final)

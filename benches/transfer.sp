@@ -8,7 +8,8 @@ vmid mid 0 {vdd/2}
 
 .control
 * swept downwards, because ngspice finds no operating point at 0.15 V for some mismatch samples
-dc vnode0 1.35 0.15 -0.6
+dc vnode0 1.35 0.15 -0.01
+wrdata transfer.txt v(pad)
 meas dc pad_low_v find v(pad) at=0.15
 meas dc pad_high_v find v(pad) at=1.35
 let slope = (pad_high_v - pad_low_v)/1.2
