@@ -2,7 +2,7 @@
 + force_in drive_in ground_in vddd vdd vss
 
 * supply detector and level shifters
-xdetect vddd hold vdd vss nentap_vddd_detect
+xdetect vddd hold vbp vdd vss nentap_vddd_detect
 xshift0 mux_in0 mux_on0 mux_off0 hold vddd vdd vss nentap_level_shifter
 xshift1 mux_in1 mux_on1 mux_off1 hold vddd vdd vss nentap_level_shifter
 xshift2 mux_in2 mux_on2 mux_off2 hold vddd vdd vss nentap_level_shifter

@@ -1,17 +1,15 @@
-.subckt nentap_vddd_detect vddd hold vdd vss
-* releases hold at 0.70 to 0.88 V of vddd over the corners, above where the controller can hold its reset
-xsense sense vddd vss vss sg13_hv_nmos w=0.3u l=5u
-* lifts sense with a fast vdd ramp, which the weak load cannot follow, so hold is high from power-up
-* kept small, because sense must also rise at the load current when vddd falls
+.subckt nentap_vddd_detect vddd hold vbp vdd vss
+* releases hold at 0.78 to 0.86 V of vddd over the corners, above where the controller can hold its reset
+* narrow and long, so that it matches the load's current there
+xsense sense vddd vss vss sg13_hv_nmos w=0.3u l=3.5u
+* lifts sense with a fast vdd ramp, before the bias has started, so hold is high from power-up
 xcup vdd sense cap_cmim w=3u l=3u
 
-* load, 200 um long in total
-* 250 nA at ff, 3.6 V, -40 C, 85 nA at ss, 125 C
-xload1 sense vss load1 vdd sg13_hv_pmos w=0.3u l=40u
-xload2 load1 vss load2 vdd sg13_hv_pmos w=0.3u l=40u
-xload3 load2 vss load3 vdd sg13_hv_pmos w=0.3u l=40u
-xload4 load3 vss load4 vdd sg13_hv_pmos w=0.3u l=40u
-xload5 load4 vss vdd vdd sg13_hv_pmos w=0.3u l=40u
+* load, mirrored from the bias
+* 210 to 390 nA over the corners, inside the 500 nA budget. The bias current rises with
+* temperature as the sense threshold falls, which keeps the release within 0.08 V.
+* 2 um long like the bias diodes and saturated, so sense carries little channel charge when vddd falls
+xload sense vbp vdd vdd sg13_hv_pmos w=0.45u l=2u
 
 * schmitt trigger
 * sense moves at the load's current, so the output needs hysteresis
@@ -25,6 +23,7 @@ xtp2 valid sense tail_p vdd sg13_hv_pmos w=0.3u l=2u
 xtp3 vss valid tail_p vdd sg13_hv_pmos w=0.3u l=8u
 
 * hold driver
+* shortest lengths for the full supply, the pmos wider because the rise of hold on a loss of vddd is the timed edge
 xon hold valid vss vss sg13_hv_nmos w=1u l=0.6u
 xop hold valid vdd vdd sg13_hv_pmos w=2u l=0.5u
 .ends nentap_vddd_detect

@@ -49,8 +49,8 @@ First review
    * - R6
      - Without vddd the cross-coupled shifters keep their last state, so a forced node stays joined to the pad.
      - medium
-     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised and a small capacitor from vdd lifts its sense node during a fast power-up. On a 2 us fall of vddd, hold came up 352 ns after vddd passed 0.5 V at 125 C in the first cut (first recorded attempt). In the second attempt the Schmitt trigger's feedback was weakened and its input trip lowered, and the sense device lengthened from 4 to 5 um. The release is now 0.70 to 0.88 V, and hold comes up 97 ns (ss, 125 C) and 54 ns (ff, 125 C) late, on time at the other corners (``signoff sim signoff/nentap.toml detect`` at all five corners). Row detect_fall stays pending (see the note on the detector at power-up).
-     - system deck (vddd stepped to 0 and back, power-up with both supplies together); detect bench (rows detect_threshold and detect_fall)
+     - A detector on vdd holds every shifter output off while vddd is low. Its release was later raised and a small capacitor from vdd lifts its sense node during a fast power-up. On a 2 us fall of vddd, hold came up 352 ns after vddd passed 0.5 V at 125 C in the first cut (first recorded attempt). In the second attempt the Schmitt trigger's feedback was weakened and its input trip lowered, and the sense device lengthened from 4 to 5 um. The release was then 0.70 to 0.88 V, and hold came up 97 ns (ss, 125 C) and 54 ns (ff, 125 C) late. In the third attempt the long pmos load was replaced by a 0.45/2 um pmos mirrored from the bias line vbp, which carries 210 to 390 nA and little channel charge, and the sense device was shortened to 3.5 um. The release is now 0.78 to 0.86 V, and hold comes up 214 to 412 ns before vddd passes 0.5 V (``signoff sim signoff/nentap.toml detect`` at all five corners), so row detect_fall is met. It is also met at the eighteen corners of the crossings configuration (see the note on the detector at power-up).
+     - system deck (vddd stepped to 0 and back, power-up with both supplies together); detect bench (rows detect_threshold, detect_fall and the detector's supply current); startup bench (the bias that feeds the detector's load)
    * - R7
      - Output drive binds at ss, 125 C, where Mp's largest vsg is about 1.18 V.
      - medium
