@@ -10,7 +10,10 @@ TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent 
 
 LAYOUT := build/gds/nentap_output.gds
 
-.PHONY: all gmid cosim layout picture rules crossings logic test typical signoff clean
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+FLOW_RESULTS := results/ihp-sg13g2/nentap_control/base
+
+.PHONY: all gmid cosim layout picture rules crossings logic flow top-cell system-cells test typical signoff clean
 
 all: gmid cosim layout
 
@@ -40,11 +43,55 @@ build/cosim/nentap_control.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s nentap_control -o $@ $(RTL)
 
-# always rebuilt, so that a patched copy never runs a stale build
+# always rebuilt, so that a patched copy never runs a stale build or netlist
 logic:
 	@mkdir -p build/logic
 	$(IVERILOG) -g2012 -Wall -o build/logic/nentap_control_tb.vvp $(RTL) $(TESTBENCH)
-	$(VVP) -n build/logic/nentap_control_tb.vvp
+	$(VVP) -n build/logic/nentap_control_tb.vvp > build/logic/rtl.log
+	@grep -v '^failures = ' build/logic/rtl.log || true
+	rm -rf build/logic/synth
+	flow/run.sh build/logic/synth synth > build/logic/synth.log 2>&1 || { tail -20 build/logic/synth.log; exit 1; }
+	@# the kit's cell models trip Icarus on their specify blocks, which are not used here
+	$(IVERILOG) -g2012 -o build/logic/nentap_control_gate_tb.vvp $(CELL_VERILOG)/sg13g2_stdcell.v \
+		$(CELL_VERILOG)/sg13g2_udp.v build/logic/synth/$(FLOW_RESULTS)/1_2_yosys.v $(TESTBENCH) \
+		> build/logic/gate_compile.log 2>&1 || { cat build/logic/gate_compile.log; exit 1; }
+	$(VVP) -n build/logic/nentap_control_gate_tb.vvp > build/logic/gate.log
+	@grep -v '^failures = ' build/logic/gate.log || true
+	@rtl=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' build/logic/rtl.log); \
+	gate=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' build/logic/gate.log); \
+	case "$$rtl:$$gate" in \
+		*[!0-9:]*|:*|*:) echo "logic: a simulation gave no single failure count"; exit 1 ;; \
+	esac; \
+	echo "rtl_failures = $$rtl"; \
+	echo "gate_failures = $$gate"; \
+	echo "failures = $$((rtl + gate))"
+
+# the controller through the stock flow, from scratch
+flow:
+	rm -rf build/flow/run
+	flow/run.sh build/flow/run
+
+# the committed top cell, typed out from the routed netlist
+top-cell: flow
+	$(PYTHON) tools/top_cell.py build/flow/run/$(FLOW_RESULTS)/6_final.v --out cells/nentap.spice
+
+# the whole circuit with the controller as transistors, once at typical, recorded
+SYSTEM_CELLS := $(SIGNOFF) sim benches/system_cells.toml system_cells --corner tt --out build/records/system_cells
+
+system-cells: all
+	@mkdir -p build/records
+	rm -rf build/records/system_cells
+	/usr/bin/time -v -o build/records/system_cells_time.txt $(SYSTEM_CELLS) > build/records/system_cells.log 2>&1; \
+	status=$$?; \
+	figures=$$(grep -E '^[a-z_0-9]+ += ' build/records/system_cells/spec/system_cells/tt/run.log); \
+	echo "$$figures" | grep -q '^errors = ' || status=1; \
+	{ echo "command: $(SYSTEM_CELLS)"; \
+	  echo "status: $$status"; \
+	  echo "$$figures"; \
+	  grep -E 'Elapsed|User time|System time|Maximum resident' build/records/system_cells_time.txt; \
+	} > build/records/system_cells.txt; \
+	cat build/records/system_cells.txt; \
+	exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -57,12 +104,26 @@ typical: all
 	done; \
 	if [ -n "$$missed" ]; then echo "benches with a miss at typical:$$missed"; exit 1; fi
 
+# datasheet plots from typical runs of four benches, drawn into doc/figures
+.PHONY: plots
+plots: $(LAYOUT)
+	$(PYTHON) tools/plots.py
+
 # crossings of the ranges, run outside CI and recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
 
 signoff: all
 	$(SIGNOFF) run signoff/nentap.toml
+
+# long records of the Verilog-A model, with parameters from the model bench at typical
+.PHONY: model-parameters linearity thd-sweep settling-load
+
+model-parameters: $(LAYOUT) $(wildcard model/*.va)
+	$(SIGNOFF) sim signoff/nentap.toml model --corner tt --out build/records/model
+
+linearity thd-sweep settling-load: model-parameters
+	$(PYTHON) tools/model_records.py $@
 
 clean:
 	rm -rf build
