@@ -648,6 +648,8 @@ Misses
 
 detect_fall at ff_wcs_hot_3v0 (179.4 ns), ff_hot_3v0 (160.7 ns), ss_bcs_hot_3v0 (72.8 ns) and ff_wcs_hot_3v6 (66.7 ns) is a real defect of the vddd detector. The row is already on the pending list for the locked hot corners, where the same revision gives 97.1 ns at ss_hot and 53.9 ns at ff_hot (``signoff sim build/crossings/nentap_crossings.toml detect --corner ss_hot --schematic --samples 0``, and the same at ff_hot). On a loss of vddd the sense node must rise from near ground to the Schmitt trigger's upper trip, driven only by the long pmos load. At 125 C and 3.0 V that load carries its least current (99 nA at ff, row detect_idd_valid) while the release, the vddd at which hold falls on the rising ramp, is lowest (0.643 V at ff), so only about 0.14 V of falling vddd (0.26 us on the bench's 2 us fall) separates the release from 0.5 V. Worst-case capacitors add 13 to 19 ns. The low supply is what makes the crossings at 3.0 V worse than ff_hot, where at 3.6 V the load carries 147 nA and the release is 0.697 V.
 
+The detector was changed after this run (its third attempt, in the note on the detector at power-up), and only its detect bench was run again at the 18 crossings, on the circuit of revision 8d78156 (``signoff sim build/crossings/nentap_crossings.toml detect --corner CORNER``). Every detect row was met there. The release spans 0.722 to 0.892 V, hold comes up at least 103 ns before vddd passes 0.5 V (ff_wcs_hot_3v6), and the detector draws at most 390 nA (ss_bcs_hot_3v6). The other benches of this record were not run again.
+
 A copy of the detector with three load devices of 0.3/40 um in place of five (5/3 of the current), a sense nmos of 0.5/4.75 um in place of 0.3/5 um (about the same release), and a power-up capacitor of 1.5 by 1.5 um in place of 3 by 3 um was simulated with the detect bench at the five locked corners and the ten detect crossings. Every detect row was met there, with releases from 0.648 V (ff_hot_3v0) to 0.947 V (ss_cold_3v6) and a supply current of at most 409 nA (ff, -40 C, 3.6 V). The system deck gave no error with it at tt, ss_cold, ss_hot, ff_cold, ff_hot and ff_wcs_hot_3v0. The margin to the 0.95 V limit is only 3 mV at ss_cold_3v6 and mismatch was not run, so this sizing is not robust. The release spreads over 0.30 V between ss, -40 C, 3.6 V and ff, 125 C, 3.0 V against a window of 0.35 V, and a lasting fix needs a load whose current follows neither vdd nor temperature as the pmos load does.
 
 swing_high at ss_cold_3v6 (0.703 V) is not a defect. With the input 100 mV above its range the loop asks for 2.90 V at the pad, 0.70 V below a 3.6 V supply, so no output stage can meet the row there. It is on the pending list for this reason. At every 3.0 V crossing the same row reads the figure of swing_high_3v0 and is met.

@@ -32,6 +32,15 @@ def test_typical_is_the_tt_figure():
     assert sheet.typical(values["swing"]) == "0.406"
 
 
+def test_cases_at_tt_give_their_range():
+    entries = [("tt cload=1e-11", 78.3), ("ss_hot cload=1e-11", 60.0), ("tt cload=1e-10", 90.2)]
+    assert sheet.typical(entries) == "78.3 to 90.2"
+    assert sheet.typical([("tt vdd=3.0", -96.6), ("ff_hot vdd=3.0", -78.0)]) == "-96.6"
+    assert sheet.typical([("ss_hot", 1.0)]) == "not run at tt"
+    assert sheet.typical([("tt, 3sigma of 50 samples", 6.385), ("tt, 3sigma of 50 samples", -4.101)]) == "-4.101 to 6.385"
+    assert sheet.typical([("tt rload=1e4", 0.1017), ("tt rload=1e12", 0.1017)]) == "0.1017"
+
+
 def test_samples_give_their_range_in_either_order():
     entries = [("tt sample 1", 79.4), ("tt sample 2", 105.2), ("tt sample 3", 90.0)]
     assert sheet.typical(entries) == "79.4 to 105.2"

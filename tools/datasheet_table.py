@@ -101,14 +101,12 @@ def read_pending(path):
 
 
 def typical(entries):
-    """The tt figure, or the range over the samples drawn at tt."""
-    plain = [value for where, value in entries if where == "tt"]
-    if plain:
-        return number(plain[0])
-    sampled = [value for where, value in entries if where.startswith("tt sample ")]
-    if sampled:
-        return f"{number(min(sampled))} to {number(max(sampled))}"
-    return "not run at tt"
+    """The tt figure, or the range over the cases and samples run at tt."""
+    found = [value for where, value in entries if where == "tt" or where.startswith(("tt ", "tt,"))]
+    if not found:
+        return "not run at tt"
+    low, high = number(min(found)), number(max(found))
+    return low if low == high else f"{low} to {high}"
 
 
 def number(value):
