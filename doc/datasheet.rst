@@ -1,0 +1,402 @@
+Nentap analog test-pad buffer
+=============================
+
+Nentap brings one of four internal nodes of a power-management chip to a bond pad. In measure mode it buffers the selected node (0.15 to 1.35 V, 5 kohm source) with a gain of 2 and a rail-to-rail output stage. In force mode the buffer goes high-impedance and the pad drives the selected node through the same multiplexer, so that a tester can force it. The analog macro is built from sg13_hv devices of IHP SG13G2 on a 3.0 to 3.6 V supply over -40 to 125 C. A small controller of sg13g2 standard cells on the 1.2 V logic supply decodes the pins and sequences every switch break-before-make.
+
+Block diagram
+-------------
+
+::
+
+   node0..3 --5k-- [tgate x4] --mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
+                                         |               (-)                  |  [translinear replica and servo ]             |
+                                         +--[force tgate]-|-------------------|-----------------------------------------------+
+                                                          fb                  +--[Rc Cc]-- x                                  |
+                                                          +--[string: pad--Rf--fb--Rg--ground switch]------------[clamps]----+
+   mode sel clk rst_n --[nentap_control, vddd]--[7 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on
+                                            [bias: beta multiplier with start-up] --> vbp, vbn
+
+The top cell nentap contains the analog macro nentap_analog and the controller nentap_control, placed and routed from the kit's standard cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 25 45
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - controller and level-shifter input supply
+   * - node0 to node3
+     - analog in
+     - 0.15 to 1.35 V, 5 kohm source
+     - nodes to observe or force
+   * - pad
+     - analog in/out
+     - 0 V to vdd
+     - bond pad
+   * - mode
+     - logic in
+     - vddd
+     - 0 for measure, 1 for force
+   * - sel0, sel1
+     - logic in
+     - vddd
+     - selected node
+   * - clk
+     - logic in
+     - 1 to 50 MHz
+     - controller clock
+   * - rst_n
+     - logic in
+     - vddd
+     - asynchronous reset, active low, which opens every switch and turns the drive off
+
+Operation
+---------
+
+Measure mode
+~~~~~~~~~~~~
+
+The selected transmission gate joins its node to mux_out, the non-inverting input of a p-input pair. The feedback string is taken from the pad side of the series resistor Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The first stage drives a class-AB output. Mn takes the first-stage output vgn directly and Mp takes it through the source follower Ms. A translinear replica servo sets the follower's current, so the output pair carries close to 50 times the 1 uA reference at any supply and the follower's voltage absorbs the supply change. A Miller capacitor Cc of 7.35 pF with its nulling resistor Rc compensates the loop for 10 to 100 pF at the pad, with or without a 10 kohm load.
+
+Force mode
+~~~~~~~~~~
+
+With drive_on low, Mp's gate is pulled to vdd, Mn's gate to vss and the follower's drain path is opened, so the output stage is off. The string's ground switch opens so that the string carries no current. The force gate joins the pad to mux_out and, through the selected gate, to the node. The pad sees the force gate, one mux gate and the node's own 5 kohm, and leaks into the three unselected gates and the clamps.
+
+Controller sequence
+~~~~~~~~~~~~~~~~~~~
+
+The controller synchronises {mode, sel} as one word through two flip-flops and accepts a request after two equal samples, so a change of several pins across a clock edge never forms a code that was not asked for. When the accepted request differs from the applied configuration the controller steps through the following sequence. A new request inside the gap restarts it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Clock after acceptance
+     - Action
+     - At 10 MHz
+     - At 50 MHz
+   * - 1
+     - every mux gate and the force gate open, and the drive turns off when the new mode is force
+     - 0.1 us
+     - 20 ns
+   * - 9
+     - ground switch set for the new mode, 8 clocks after the gates opened
+     - 0.9 us
+     - 180 ns
+   * - 10
+     - drive (measure) or force gate (force) turned on, and the selected mux gate closed
+     - 1.0 us
+     - 200 ns
+
+A request is accepted on the fourth clock edge after a pin change, so the new configuration is applied 14 clocks after it (1.4 us at 10 MHz, 280 ns at 50 MHz). Reset loads an idle code that matches no request, so the configuration on the pins is applied after every reset, including measure mode on node0.
+
+Power-up and loss of vddd
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flip-flops wake in any state. A detector on vdd holds every level shifter's output off, which opens every switch and turns the drive off, while vddd is below its release voltage of 0.78 to 0.86 V over the corners. On a 2 us fall of vddd, hold comes up 214 to 412 ns before vddd passes 0.5 V (row detect_fall, ``signoff sim signoff/nentap.toml detect`` at the five corners). The detector's load is a pmos on the bias line, so the bias must be running while vddd is absent, which it is whenever vdd is present. At power-up a small capacitor from vdd lifts the detector's sense node, so hold is high before the bias has started.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and every project row. Unless a row says otherwise, the conditions are the five corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, wcs passives, -40 and 125 C) and fast (ff, 3.6 V, bcs passives, -40 and 125 C), with vddd at 1.2, 1.08 and 1.32 V. The typical column is the tt corner. The worst column is the figure nearest its limit over the corners, or over the 50 fixed-seed mismatch samples drawn at tt, with the corner or sample named. The netlist column tells whether the figure comes from the schematic, from the whole circuit with the output core extracted from its layout (the other blocks as schematics), from the Verilog-A model, or from the controller's flow.
+
+Every figure below is from ``signoff run signoff/nentap.toml`` and ``signoff run signoff/nentap_output.toml`` on revision c741834, the run that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
+
+.. include:: datasheet_table.rst
+
+Quiescent current
+~~~~~~~~~~~~~~~~~
+
+The quiescent bench's supply current in measure mode, with the feedback string and the output at mid-supply, at each process and temperature corner and each supply (``signoff sim signoff/nentap.toml quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=3.0,3.3,3.6 --samples 0`` on revision c741834, extracted core). The specification's limit of 150 uA holds at 3.3 V and 27 C. The current rises with the supply, because the shifter's current follows the supply by design and the string carries half of it. It comes within 5 uA of 150 uA at ff, 125 C, 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3.0 V (uA)
+     - 3.3 V (uA)
+     - 3.6 V (uA)
+   * - tt, 27 C
+     - 87.0
+     - 95.6
+     - 105.4
+   * - ss, -40 C
+     - 63.6
+     - 71.7
+     - 81.4
+   * - ss, 125 C
+     - 93.7
+     - 100.5
+     - 108.2
+   * - ff, -40 C
+     - 89.8
+     - 100.7
+     - 113.2
+   * - ff, 125 C
+     - 127.0
+     - 135.6
+     - 145.2
+
+Gate stress at 3.6 V
+~~~~~~~~~~~~~~~~~~~~
+
+The kit's thick gate oxide is rated for a 3.3 V supply (SG13G2 Process Specification, section 1). Every gate that sees the full supply has a length of at least 0.6 um (nmos) or 0.5 um (pmos), the lengths at which the kit rates its hv devices. Above 3.3 V these gates are stressed beyond that rating: the transmission gates, the level shifters' outputs and latches, the output stage's Mn and Mp and their pulls in force mode, the clamps, the vddd detector and the string's ground switch all see up to 3.6 V from gate to source or drain at the top of the supply range. The specification asks for 3.6 V operation, and no simulation flags the stress, so it stands as a reliability limit of the macro at the high supply.
+
+Verilog-A model
+---------------
+
+The model in model/nentap_buffer.va stands in for nentap_analog, with the same pins. It is continuous-time Verilog-A compiled by OpenVAF and contains:
+
+- the mux gates, the force gate and the string's ground switch as conductances between their on resistance and their leakage, switched by the request pins against half of vddd;
+- the feedback string Rf and Rg;
+- the input pair as a transconductance gm1 limited by its tail current itail (so the slew rate is itail/Cc), the first stage's output resistance ro1 and the input offset;
+- the Miller capacitor Cc in series with its nulling resistor Rz;
+- the output stage as a transconductance gm2 behind one pole fp2, with its output resistance ro2, soft current limits near each rail, and a class-AB split in which the product of the two device currents is held at iq squared;
+- the series resistor Rs, the node capacitances, and the supply current of the bias, tail and replica branches.
+
+Every parameter is taken at each corner from simulations of the blocks in the model bench (``signoff sim signoff/nentap.toml model``), which then simulates the closed loop on the transistors and on the model with 10 kohm and 50 pF at the pad and compares their -3 dB bandwidths. No parameter is typed in. The vddd detector and the level shifters' delays are not modelled, and gm2 does not grow with the output current as the transistors' class-AB stage does, so the model's distortion is lower than the transistors'.
+
+The agreement and the main parameters at each corner are from the model bench in ``signoff run signoff/nentap.toml`` on revision c741834 (row model_bandwidth, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, -3 dB (kHz)
+     - Model, -3 dB (kHz)
+     - Difference (%)
+     - gm1 (uS)
+     - itail (uA)
+     - Cc (pF)
+     - Rz (kohm)
+     - gm2 (uS)
+     - fp2 (MHz)
+     - Offset (mV)
+     - Supply, transistors (uA)
+     - Supply, model (uA)
+   * - tt
+     - 801.9
+     - 790.9
+     - 1.37
+     - 71.9
+     - 10.14
+     - 7.36
+     - 2.64
+     - 1999
+     - 14.0
+     - 1.00
+     - 87.6
+     - 87.7
+   * - ss_cold
+     - 654.2
+     - 642.4
+     - 1.80
+     - 65.6
+     - 7.20
+     - 8.09
+     - 2.87
+     - 1863
+     - 11.8
+     - 0.70
+     - 63.6
+     - 64.1
+   * - ss_hot
+     - 616.9
+     - 606.4
+     - 1.70
+     - 61.6
+     - 11.05
+     - 8.10
+     - 2.95
+     - 1593
+     - 9.6
+     - 1.25
+     - 93.6
+     - 93.7
+   * - ff_cold
+     - 1,072.0
+     - 1,059.9
+     - 1.13
+     - 85.5
+     - 10.34
+     - 6.62
+     - 2.36
+     - 2580
+     - 20.1
+     - 0.99
+     - 98.2
+     - 98.4
+   * - ff_hot
+     - 1,014.2
+     - 999.5
+     - 1.44
+     - 79.3
+     - 15.29
+     - 6.63
+     - 2.42
+     - 2096
+     - 14.6
+     - 1.87
+     - 129.4
+     - 129.7
+
+Long records
+~~~~~~~~~~~~
+
+The records below would take too long on the transistors, so they are run through the model with the parameters of the model bench at tt. Each is a make target that runs that bench first and writes its figures under build/records/.
+
+All three ran on revision c741834 (``make linearity thd-sweep settling-load``, 9.5 s of wall time together with the model bench) and none of their points failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Record (make target)
+     - Conditions
+     - Result
+   * - linearity
+     - 1,000 input points from 0.15 to 1.35 V, 10 kohm to mid-supply, 3.3 V
+     - endpoint gain error -0.050 %, largest deviation from the endpoint line 0.25 uV (at 1.005 V)
+   * - thd-sweep
+     - 0.3 to 2.7 V at the pad, 10 kohm to mid-supply with 50 pF, 3.0 V
+     - -135.7, -134.7, -127.8, -108.9, -90.2, -65.9 and -46.7 dBc at 1, 2, 5, 10, 20, 50 and 100 kHz
+   * - settling-load
+     - 2 V step, settling to 1 %, 3.3 V
+     - 1.88, 1.87, 1.85, 1.79 and 1.71 us with 10, 22, 50, 100 and 220 pF
+
+The model's gain is 0.050 % low, which is its 66 dB of loop gain alone, against 0.028 % low for the transistors at tt. Its distortion rises with frequency where the pair's tail current limits the slew of vgn. Below about 20 kHz it lies far under the transistors' -96.6 dBc at 10 kHz, because the model holds gm2 constant where the transistors' class-AB stage does not, so the THD record bounds the slew-rate limit and not the low-frequency distortion. The settling record agrees with the transistors' 1.83 us at 50 pF (settling bench, tt).
+
+Controller
+----------
+
+The controller is rtl/nentap_control.sv, synthesised, placed and routed by the stock OpenROAD flow for the ihp-sg13g2 platform (``make flow``, settings in flow/config.mk and constraints in flow/constraint.sdc) with a 20 ns clock, the fastest of the pin table. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The flow bench (``signoff sim signoff/nentap.toml flow``) runs it from scratch and times the routed netlist with OpenSTA at each corner alone, with the routed parasitics and a derate of 0.95 early and 1.05 late.
+
+The pins mode, sel and rst_n change with no relation to clk. Their paths to the first flip-flops, and every output path, are bounded to half a period (10 ns) with no hold check, so that the bits of one code reach the synchroniser together and every switch request has settled before the next step of the gap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (flow bench in ``signoff run`` on revision c741834)
+     - Slow, 1.08 V, 125 C
+     - Fast, 1.32 V, -40 C
+     - Row
+   * - worst setup slack, 20 ns clock, 5 % derate
+     - 8.78 ns
+     - 9.49 ns
+     - flow_setup_slack, met
+   * - worst hold slack, 5 % derate
+     - 0.277 ns
+     - 0.117 ns
+     - flow_hold_slack, met
+
+The detailed router leaves no violation (row flow_violations, met). The routed controller has 111 cells, 31 of them flip-flops, in 2,290 um2 of cells on a core of 3,484 um2. The flow takes 43 s of wall time and 50 s of CPU time on this machine.
+
+The logic bench (``make -s logic``) runs the self-checking testbench on the RTL and on the synthesised netlist with the kit's cell models in Icarus. Its reset test fails on any unknown output in both. The top cell nentap (cells/nentap.spice) joins nentap_analog and the routed controller as the kit's cell SPICE. It is typed out by ``make top-cell`` from the routed netlist, which leaves out the fill cells.
+
+``make system-cells`` runs the system deck once at typical on the top cell, with the controller as transistors. Its only run so far (38 min 48 s of wall time, 2,325 s of CPU time, on the detector before its third attempt) passed reset and measure mode on all four nodes, with the pad within -2.15 to -1.96 mV of twice its node, and then stopped with ``Timestep too small`` at 32.55 us, at the first change to force mode. The whole-circuit rows system and system_tt are therefore met with the controller through d_cosim only, and the run on the cell SPICE stays an open item (see the note on the system deck on the kit's cell SPICE).
+
+Area
+----
+
+The drawn output core nentap_output measures 240 by 32 um, 7,669.4 um2 by the LVS figure nentap_output.area_um2 of ``signoff run signoff/nentap_output.toml``. The rest of the macro is not drawn yet, so its area is an estimate. ``python3 tools/area_estimate.py --drawn-area 7669.4 cells/*.spice`` sums the footprint of every device of each block (gate area with one contacted diffusion strip a finger, resistor bars with their heads, MIM capacitors with their enclosure), and scales the footprint of every device other than a MIM capacitor by the drawn core's own ratio of area to footprint (7.74). MIM capacitors keep their own footprint, because they cannot be packed closer. The controller's figure is the core area of its routed layout from the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Block
+     - Instances
+     - Devices other than MIM (um2 each)
+     - MIM (um2 each)
+     - Area (um2)
+   * - nentap_output (drawn)
+     - 1
+     - 895
+     - 740
+     - 7,669
+   * - nentap_miller
+     - 1
+     - 11
+     - 5,069
+     - 5,155
+   * - nentap_string
+     - 1
+     - 696
+     - 0
+     - 5,386
+   * - nentap_pad_protect
+     - 1
+     - 641
+     - 0
+     - 4,962
+   * - nentap_tgate
+     - 5
+     - 111
+     - 0
+     - 4,297
+   * - nentap_level_shifter
+     - 7
+     - 61
+     - 0
+     - 3,330
+   * - nentap_bias
+     - 1
+     - 258
+     - 0
+     - 1,996
+   * - nentap_input_stage
+     - 1
+     - 229
+     - 0
+     - 1,774
+   * - nentap_vddd_detect
+     - 1
+     - 28
+     - 18
+     - 235
+   * - nentap_analog, estimated
+     -
+     -
+     -
+     - 34,804
+   * - nentap_control, core of its routed layout (111 cells, 65.7 % utilisation)
+     - 1
+     -
+     -
+     - 3,484
+   * - nentap, estimated
+     -
+     -
+     -
+     - 38,288
+
+The estimate leaves out the wiring between the blocks and any guard rings around them.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` from runs of ``signoff sim signoff/nentap.toml BENCH --corner tt --samples 0``, with the output core extracted from its layout.
+
+.. image:: figures/transfer.png
+
+.. image:: figures/loop.png
+
+.. image:: figures/step.png
+
+.. image:: figures/thd_spectrum.png
+
+.. image:: figures/nentap_output_layout.png

@@ -14,33 +14,36 @@ Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. I
 
 ## Results
 
-Every figure below is from the CI run of this revision (`signoff run signoff/nentap.toml` and `signoff run signoff/nentap_output.toml`, reports in build/signoff/NAME/report.json). The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C). The schematic column gives the same worst figure with nentap_output as a schematic too, from `signoff sim signoff/nentap.toml BENCH --schematic` over the same corners, with 50 samples for the mismatch rows.
+The full table of every row, with its limit, typical and worst figure, corner and netlist, is in the datasheet (doc/datasheet.rst). The main rows are below, from `signoff run signoff/nentap.toml` and `signoff run signoff/nentap_output.toml` on revision c741834, the run that CI makes. The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C), or of the 50 fixed-seed mismatch samples at tt.
 
-| Row | Limit | Typical | Worst corner | Schematic, worst | Status |
-|---|---|---|---|---|---|
-| system_tt, system (failed checks of the whole circuit with its controller) | 0 | 0 | 0 at every corner | 0 | met |
-| gain_error (endpoint slope, 10 kohm to mid-supply) | 0.3 % | 0.028 % | 0.073 % (ff_hot) | 0.073 % | met |
-| thd (10 kHz, 0.3 to 2.7 V, 3.0 V) | -60 dBc | -96.6 dBc | -78.0 dBc (ff_hot) | -78.1 dBc | met |
-| swing_low (sinking 1 mA) | 0.2 V | 0.102 V | 0.117 V (ss_hot) | 0.117 V | met |
-| swing_high (vdd less the pad, sourcing 1 mA) | 0.25 V | 0.406 V | 0.765 V (ff_hot) | 0.765 V | unmet at 3.3 and 3.6 V, out of reach after three recorded attempts, pending |
-| swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.132 V | 0.219 V (ff_hot) | 0.219 V | met |
-| swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.149 V (ff_hot) | 0.149 V | met |
-| phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 76.6 deg | 74.0 deg (ff_hot) | 74.1 deg | met |
-| servo_stability (replica servo, in both configurations) | 45 deg | 95.7 deg | 92.0 deg (ss_hot) | 92.5 deg | met |
-| offset (3 sigma about the mean, 50 samples) | 12 mV | -3.3 to 5.6 mV | typical only | -3.3 to 5.6 mV | met |
-| force_leakage (125 C) | 200 nA | 18.9 nA | 46.0 nA (ff_cold at 125 C, 3.6 V) | 49.3 nA | met |
-| quiescent_current (3.3 V, 27 C) | 150 uA | 95.4 uA | typical only | 95.4 uA | met |
-| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 79.4 to 105.2 uA | typical only | 77.6 to 121.6 uA | met |
-| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.003 to 0.179 % | typical only | 0.001 to 0.226 % | met |
-| output_bias_spread (stretch, Mn over 50 M20 currents, sigma over mean) | none | 0.110 | typical only | 0.131 | printed |
-| startup (bias and output cell within 5 %) | 20 us | 2.08 us | 3.80 us (ss_cold) | 3.60 us | met |
-| settling (stretch, 1 %, 2 V step, 50 pF) | 5 us | 1.83 us | 2.66 us (ss_cold) | 2.66 us | met |
-| detect_fall (project row, hold after a 2 us loss of vddd) | 0 ns | 0 ns | 97 ns (ss_hot) | same block | unmet at 125 C, pending |
-| model_bandwidth, flow rows | | | | | not built, pending |
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| system_tt, system (failed checks of the whole circuit with its controller) | 0 | 0 | 0 at every corner | met |
+| gain_error (endpoint slope, 10 kohm to mid-supply) | 0.3 % | 0.028 % | 0.073 % (ff_hot) | met |
+| thd (10 kHz, 0.3 to 2.7 V, 3.0 V) | -60 dBc | -96.6 dBc | -78.0 dBc (ff_hot) | met |
+| swing_low (sinking 1 mA) | 0.2 V | 0.102 V | 0.117 V (ss_hot) | met |
+| swing_high (vdd less the pad, sourcing 1 mA) | 0.25 V | 0.406 V | 0.765 V (ff_hot) | unmet at 3.3 and 3.6 V, out of reach after three recorded attempts, pending |
+| swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.132 V | 0.219 V (ff_hot) | met |
+| swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.149 V (ff_hot) | met |
+| phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 76.6 deg | 74.0 deg (ff_hot) | met |
+| servo_stability (replica servo, in both configurations) | 45 deg | 95.7 deg | 92.0 deg (ss_hot) | met |
+| offset (3 sigma about the mean, 50 samples) | 12 mV | -4.1 to 6.4 mV | typical only | met |
+| force_leakage (125 C) | 200 nA | 18.9 nA | 46.0 nA (ff_cold at 125 C, 3.6 V) | met |
+| quiescent_current (3.3 V, 27 C) | 150 uA | 95.6 uA | typical only | met |
+| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 81.8 to 116.9 uA | typical only | met |
+| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.001 to 0.171 % | typical only | met |
+| output_bias_spread (stretch, Mn over 50 M20 currents, sigma over mean) | none | 0.143 | typical only | printed |
+| startup (bias and output cell within 5 %) | 20 us | 2.08 us | 3.80 us (ss_cold) | met |
+| settling (stretch, 1 %, 2 V step, 50 pF) | 5 us | 1.83 us | 2.66 us (ss_cold) | met |
+| detect_fall (project row, hold after a 2 us loss of vddd) | 0 ns | 0 ns | 0 ns at every corner | met |
+| model_bandwidth (Verilog-A model against the transistors, 10 kohm and 50 pF) | 15 % | 1.37 % | 1.80 % (ss_cold) | met |
+| logic_bench (RTL and synthesised netlist) | 0 | 0 | | met |
+| flow_setup_slack, flow_hold_slack (routed controller, 50 MHz, 5 % derate) | 0 ns | 8.78 ns, 0.117 ns | worst of the slow and fast corners | met |
+| flow_violations (detailed routing) | 0 | 0 | | met |
 
 The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V below it at 3.6 V, and a gain high enough to reach vdd less 0.25 V would miss gain_error by a factor of 17 at least (design review, R1). The row is run at every corner and stays printed as unmet. The stage itself is shown by the swing_deep row, and the specified case at 3.0 V by swing_high_3v0.
 
-The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,669 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner except detect_fall.
+The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,669 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner.
 
 ## Pins
 
@@ -55,15 +58,23 @@ The drawn core has its own configuration, whose CI run gives zero DRC errors in 
 | clk | logic in | 1 to 50 MHz | controller clock |
 | rst_n | logic in | vddd | asynchronous reset, active low: every switch open, drive off |
 
-rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.70 to 0.88 V (over the corners) the vddd detector holds every switch open and the drive off. On a fast loss of vddd, hold comes up to 97 ns after vddd passes 0.5 V at 125 C (project row detect_fall, pending). Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
+rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.78 to 0.86 V (over the corners) the vddd detector holds every switch open and the drive off. On a 2 us fall of vddd, hold comes up at least 214 ns before vddd passes 0.5 V (project row detect_fall). The detector's load is a small pmos on the bias line vbp, so hold relies on the bias running while vddd is absent. Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
 
 ## Operation
 
-In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.72 to 1.22 (sigma over mean 0.110), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
+In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.71 to 1.30 (sigma over mean 0.143, `signoff run signoff/nentap.toml` on revision c741834), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
 
 In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
 The controller synchronises {mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
+
+## Verilog-A model
+
+model/nentap_buffer.va stands in for nentap_analog with the same pins. It holds the input pair's transconductance with its tail-current limit, the Miller capacitor with its nulling resistor, the output stage's transconductance, pole and output resistance, its rail limits and class-AB split, Rs, the string with its ground switch, the input offset, the gates as resistances with their leakage, and the supply current. The model bench (`benches/model.py`) takes every parameter from simulations of the blocks at the corner being run, compiles the model with OpenVAF, and compares the closed-loop -3 dB bandwidth of the model and of the transistors with 10 kohm and 50 pF at the pad. The datasheet lists the parameters and the agreement at each corner, and the long records run through the model.
+
+## Controller
+
+The controller is placed and routed by the stock OpenROAD flow for ihp-sg13g2 with a 20 ns clock (`make flow`, flow/). The flow bench runs it from scratch and times the routed netlist at the slow and fast Liberty corners with a 5 % derate. The logic bench runs the testbench on the RTL and on the synthesised netlist with the kit's cell models. cells/nentap.spice joins nentap_analog and the routed controller as the kit's cell SPICE. The system deck on that top cell (`make system-cells`) has not yet run to its end: ngspice stopped at the first change to force mode, after measure mode had passed on all four nodes, so it stays on the pending list.
 
 ## Drawn output core
 
@@ -92,11 +103,14 @@ The kit's DRC deck finds no error and LVS matches (`signoff run signoff/nentap_o
 |---|---|
 | signoff | the project's sign-off command, installed on the machine; only a last line `SIGNOFF PASS` is a sign-off, and `SIGNOFF OPEN` means that every failure is on signoff/pending |
 | ngspice 45 with the Icarus d_cosim shim | every bench, and the controller inside the system deck |
-| Icarus Verilog | the controller's testbench and its d_cosim model |
-| Python 3 with numpy, gdstk and pytest | gm/ID tables, THD and output bias measurement, servo probe, the layout script and its rule checks, tests |
+| Icarus Verilog | the controller's testbench on the RTL and on the synthesised netlist, and its d_cosim model |
+| Python 3 with numpy, gdstk and pytest | gm/ID tables, THD and output bias measurement, servo probe, model bench, the layout script and its rule checks, tests |
+| matplotlib | the datasheet's curves (`make plots`), outside CI |
+| OpenVAF | compiles the Verilog-A model in the model bench |
+| OpenROAD-flow-scripts with Yosys, OpenROAD and OpenSTA, ihp-sg13g2 platform | the controller's synthesis, placement and routing, and its timing at the slow and fast corners |
 | KLayout, with the kit's PCells through $PYTHON_EXE | rppd and cmim devices of the drawn core, its picture, and the kit's DRC deck run by signoff |
 | Magic and Netgen | extraction and LVS of the drawn core, run by signoff |
-| IHP SG13G2 kit under PDK_ROOT | models of the hv devices, rppd, cmim and the sg13g2 standard cells, PCells and rule decks |
+| IHP SG13G2 kit under PDK_ROOT | models of the hv devices, rppd, cmim and the sg13g2 standard cells (SPICE and Verilog), PCells and rule decks |
 
 ## Running
 
@@ -112,6 +126,19 @@ Run each block's shortest bench at the crossings of the specification's ranges, 
 
     make crossings
 
+Run the controller through the stock flow, and type the top cell cells/nentap.spice out of its routed netlist (the file is generated, and committed with its generator tools/top_cell.py):
+
+    make top-cell
+
+Run the long records through the Verilog-A model at typical (linearity over 1,000 input points, THD from 1 to 100 kHz, settling against load capacitance), and the whole circuit with the controller as the kit's cell SPICE once at typical. Their results are written to build/records/ and recorded in the datasheet:
+
+    make linearity thd-sweep settling-load
+    make system-cells
+
+Draw the datasheet's curves into doc/figures (matplotlib must be installed):
+
+    make plots
+
 Run the tests:
 
     make test
@@ -122,12 +149,14 @@ Run the tests:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block; nentap_buffer and nentap_analog are the parents |
+| cells/ | one hand-written SPICE subcircuit per block; nentap_buffer and nentap_analog are the parents, and nentap.spice, the top cell, is generated |
+| model/ | the Verilog-A model of nentap_analog |
+| flow/ | the controller's settings, constraints and timing script for the stock flow, and the flow bench |
 | layout/ | the drawing script of the output core, its rule checks (LU.b, wide-metal spacing) and its picture |
 | rtl/, tb/ | the controller in SystemVerilog and its self-checking testbench |
-| benches/ | ngspice decks, one per row of the specification, and the servo probe |
-| nentap_measure/ | THD and output bias measurements, netlist and ngspice helpers |
-| tools/ | gm/ID table generator (tables are built into build/gmid by make) and the crossings run |
+| benches/ | ngspice decks, one per row of the specification, the servo probe and the model bench |
+| nentap_measure/ | THD and output bias measurements, the model's parameter extraction, netlist and ngspice helpers |
+| tools/ | gm/ID table generator (tables are built into build/gmid by make), the crossings run, the model's long records, the top cell writer, the datasheet's table, curves and area estimate |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, record of crossings, notes on design failures, figures |
+| doc/ | datasheet, design review table, record of crossings, notes on design failures, figures |
 | tests/ | tests of the measurement code and the controller in d_cosim; planted faults in tests/faults |
