@@ -13,7 +13,7 @@ LAYOUT := build/gds/nentap_output.gds
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 FLOW_RESULTS := results/ihp-sg13g2/nentap_control/base
 
-.PHONY: all gmid cosim layout picture rules crossings logic flow top-cell system-cells test typical signoff clean
+.PHONY: all gmid cosim layout picture rules crossings logic flow top-cell system-cells kit-flops test typical signoff clean
 
 all: gmid cosim layout
 
@@ -75,23 +75,32 @@ flow:
 top-cell: flow
 	$(PYTHON) tools/top_cell.py build/flow/run/$(FLOW_RESULTS)/6_final.v --out cells/nentap.spice
 
-# the whole circuit with the controller as transistors, once at typical, recorded
-SYSTEM_CELLS := $(SIGNOFF) sim benches/system_cells.toml system_cells --corner tt --out build/records/system_cells
-
-system-cells: all
+# a bench of benches/system_cells.toml, run once at typical, with its figures and times recorded;
+# the second argument decides whether the record passes
+define record_bench
 	@mkdir -p build/records
-	rm -rf build/records/system_cells
-	/usr/bin/time -v -o build/records/system_cells_time.txt $(SYSTEM_CELLS) > build/records/system_cells.log 2>&1; \
+	rm -rf build/records/$(1)
+	command="$(SIGNOFF) sim benches/system_cells.toml $(1) --corner tt --out build/records/$(1)"; \
+	/usr/bin/time -v -o build/records/$(1)_time.txt $$command > build/records/$(1).log 2>&1; \
 	status=$$?; \
-	figures=$$(grep -E '^[a-z_0-9]+ += ' build/records/system_cells/spec/system_cells/tt/run.log); \
-	echo "$$figures" | grep -q '^errors = ' || status=1; \
-	{ echo "command: $(SYSTEM_CELLS)"; \
+	figures=$$(grep -E '^[a-z_0-9]+ *= ' build/records/$(1)/spec/$(1)/tt/run.log); \
+	{ echo "command: $$command"; \
 	  echo "status: $$status"; \
 	  echo "$$figures"; \
-	  grep -E 'Elapsed|User time|System time|Maximum resident' build/records/system_cells_time.txt; \
-	} > build/records/system_cells.txt; \
-	cat build/records/system_cells.txt; \
-	exit $$status
+	  grep -E 'Elapsed|User time|System time|Maximum resident' build/records/$(1)_time.txt; \
+	} > build/records/$(1).txt; \
+	cat build/records/$(1).txt; \
+	$(2)
+endef
+
+# the whole circuit with the controller as transistors
+system-cells: all
+	$(call record_bench,system_cells,test $$status = 0 && echo "$$figures" | grep -q '^errors = 0$$')
+
+# the kit's flip-flops alone with slow and fast clock edges; ngspice's stop in the slow-edge
+# run is part of the record, so only a missing figure fails the target
+kit-flops: all
+	$(call record_bench,kit_flops,for run in slow_edges fast_edges chgtol; do echo "$$figures" | grep -q "^$${run}_finished_us = " || exit 1; done)
 
 test: all
 	$(PYTHON) -m pytest -q tests

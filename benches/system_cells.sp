@@ -31,9 +31,10 @@ rmode mode mode_pin 1k
 rsel0 sel0 sel0_pin 1k
 rsel1 sel1 sel1_pin 1k
 
-* the clock drives clk directly. behind 1 kohm, ngspice stopped on clk within a rising
-* edge with a timestep too small (at 4.75, 8.05 and 8.65 us in three tries).
-vclk clk 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+* the clock drives clk directly with 0.2 ns edges. with 2 ns edges ngspice stopped with a
+* timestep too small within a clock edge, inside the kit's cells (see make kit-flops), and
+* behind 1 kohm it stopped on clk itself
+vclk clk 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
 
 * pin wiring
 crst rst_n 0 100f
@@ -58,7 +59,10 @@ save pad node0 node1 node2 node3 vdd vddd
 + xdut.xanalog.force_on xdut.xanalog.drive_on xdut.xanalog.ground_on
 tran 10n 80u 0 20n
 
-let errors = 0
+* a run that stopped early voids the figures
+let finished_us = 1e6*time[length(time)-1]
+echo "finished_us = $&finished_us"
+let errors = (finished_us lt 79.99)
 let half = vecmax(v(vdd))/2
 
 * measure mode: pad within 30 mV of twice its node

@@ -307,7 +307,9 @@ The detailed router leaves no violation (row flow_violations, met). The routed c
 
 The logic bench (``make -s logic``) runs the self-checking testbench on the RTL and on the synthesised netlist with the kit's cell models in Icarus. Its reset test fails on any unknown output in both. The top cell nentap (cells/nentap.spice) joins nentap_analog and the routed controller as the kit's cell SPICE. It is typed out by ``make top-cell`` from the routed netlist, which leaves out the fill cells.
 
-``make system-cells`` runs the system deck once at typical on the top cell, with the controller as transistors. Its only run so far (38 min 48 s of wall time, 2,325 s of CPU time, on the detector before its third attempt) passed reset and measure mode on all four nodes, with the pad within -2.15 to -1.96 mV of twice its node, and then stopped with ``Timestep too small`` at 32.55 us, at the first change to force mode. The whole-circuit rows system and system_tt are therefore met with the controller through d_cosim only, and the run on the cell SPICE stays an open item (see the note on the system deck on the kit's cell SPICE).
+``make system-cells`` runs the system deck once at typical on the top cell, with the controller as transistors. In its record the whole sequence passes with no error. In measure mode the pad is within -2.15 to -1.96 mV of twice its node, and again -2.01 mV on the second visit of node 2. In force mode node 1 moves 94.6 % of the way to the pad, before and after the loss and return of vddd, and node 3 moves 97.9 %. The unselected nodes stay within 0.03 uV of their sources, no two mux gates and never the force gate with the drive are on together, and no switch is closed while vddd is absent. The run took 1 h 5 min of wall time and 3,893 s of CPU time on one thread. Its figures match those of the system deck through d_cosim at typical in every digit printed, except the largest move of an unselected node (0.011 uV there).
+
+The clock has 0.2 ns edges in this deck. With 2 ns edges ngspice 45 stops with ``Timestep too small`` inside the kit's flip-flops, in the first run of this deck at 32.55 us. ``make kit-flops`` shows the same with six of the kit's flip-flops alone: they stop at 75.85 us with 2 ns clock edges and run the full 200 us with 0.2 ns edges (see the note on the system deck on the kit's cell SPICE). A chip team that simulates the macro with its controller as the kit's cell SPICE in ngspice should drive clk with edges of that order.
 
 Area
 ----

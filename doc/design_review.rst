@@ -74,8 +74,8 @@ First review
    * - R11
      - The system deck on the kit's cell SPICE at five corners costs 40 to 60 CPU minutes.
      - medium
-     - The controller runs as RTL through d_cosim at every corner, with a 10 MHz clock. The cell-SPICE variant as a make target is not built yet and is listed as pending.
-     - CI time of each landing
+     - The controller runs as RTL through d_cosim at every corner, with a 10 MHz clock. The cell-SPICE variant runs once at typical as ``make system-cells``, outside CI, in about an hour of CPU time.
+     - CI time of each landing; record of ``make system-cells``
    * - R12
      - A force path at its 1.25 kohm budget meets an 80% check exactly.
      - low

@@ -74,7 +74,7 @@ model/nentap_buffer.va stands in for nentap_analog with the same pins. It holds 
 
 ## Controller
 
-The controller is placed and routed by the stock OpenROAD flow for ihp-sg13g2 with a 20 ns clock (`make flow`, flow/). The flow bench runs it from scratch and times the routed netlist at the slow and fast Liberty corners with a 5 % derate. The logic bench runs the testbench on the RTL and on the synthesised netlist with the kit's cell models. cells/nentap.spice joins nentap_analog and the routed controller as the kit's cell SPICE. The system deck on that top cell (`make system-cells`) has not yet run to its end: ngspice stopped at the first change to force mode, after measure mode had passed on all four nodes, so it stays on the pending list.
+The controller is placed and routed by the stock OpenROAD flow for ihp-sg13g2 with a 20 ns clock (`make flow`, flow/). The flow bench runs it from scratch and times the routed netlist at the slow and fast Liberty corners with a 5 % derate. The logic bench runs the testbench on the RTL and on the synthesised netlist with the kit's cell models. cells/nentap.spice joins nentap_analog and the routed controller as the kit's cell SPICE. The system deck on that top cell (`make system-cells`) runs the whole sequence once at typical and passes every check. Its clock has 0.2 ns edges, because with 2 ns edges ngspice stops inside the kit's flip-flops (`make kit-flops`).
 
 ## Drawn output core
 
@@ -130,10 +130,10 @@ Run the controller through the stock flow, and type the top cell cells/nentap.sp
 
     make top-cell
 
-Run the long records through the Verilog-A model at typical (linearity over 1,000 input points, THD from 1 to 100 kHz, settling against load capacitance), and the whole circuit with the controller as the kit's cell SPICE once at typical. Their results are written to build/records/ and recorded in the datasheet:
+Run the long records through the Verilog-A model at typical (linearity over 1,000 input points, THD from 1 to 100 kHz, settling against load capacitance), the whole circuit with the controller as the kit's cell SPICE once at typical, and six of the kit's flip-flops alone with slow and fast clock edges. Their results are written to build/records/ and recorded in the datasheet:
 
     make linearity thd-sweep settling-load
-    make system-cells
+    make system-cells kit-flops
 
 Draw the datasheet's curves into doc/figures (matplotlib must be installed):
 
