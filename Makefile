@@ -1,4 +1,8 @@
-PYTHON ?= python3
+# the project's python packages live in build/venv, whose bin goes first on PATH so that
+# signoff's command benches get the same interpreter
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 IVERILOG ?= iverilog
 VVP ?= vvp
 SIGNOFF ?= signoff
@@ -13,20 +17,28 @@ LAYOUT := build/gds/nentap_output.gds
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 FLOW_RESULTS := results/ihp-sg13g2/nentap_control/base
 
-.PHONY: all gmid cosim layout picture rules crossings logic flow top-cell system-cells kit-flops test typical signoff clean
+.PHONY: all venv gmid cosim layout picture rules crossings logic flow top-cell system-cells kit-flops test typical signoff clean
 
-all: gmid cosim layout
+all: venv gmid cosim layout
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # gm/ID tables of the hv devices, generated and not committed
 gmid: build/gmid/summary.md
 
-build/gmid/summary.md: tools/gmid.py
+build/gmid/summary.md: tools/gmid.py $(VENV)/installed
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 # drawn output core, and its picture for the datasheet
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/nentap_output.py
+$(LAYOUT): layout/nentap_output.py $(VENV)/installed
 	$(PYTHON) layout/nentap_output.py --out $@
 
 # the kit's latch-up and wide-metal spacing rules, measured by the project's own script
