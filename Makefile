@@ -117,13 +117,29 @@ kit-flops: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# every bench runs, and the misses are named at the end
+# every bench runs at typical; a missed row passes only while signoff/pending lists it, and a
+# bench that stops without judging its rows fails
 typical: all
-	@missed=""; \
+	@mkdir -p build/typical; \
+	pending=""; other=""; \
 	for bench in $(TYPICAL_BENCHES); do \
-		$(SIGNOFF) sim signoff/nentap.toml $$bench --corner tt --out build/typical/$$bench || missed="$$missed $$bench"; \
+		rm -rf build/typical/$$bench; \
+		$(SIGNOFF) sim signoff/nentap.toml $$bench --corner tt --out build/typical/$$bench \
+			> build/typical/$$bench.log 2>&1; \
+		status=$$?; \
+		grep -E "^(row |$$bench )" build/typical/$$bench.log; \
+		missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' build/typical/$$bench.log); \
+		unjudged=$$(grep '^row ' build/typical/$$bench.log | grep -v -E '^row [a-z0-9_]*, (met|missed)' || true); \
+		if [ -n "$$unjudged" ] || { [ $$status -ne 0 ] && [ -z "$$missed" ]; }; then \
+			tail -5 build/typical/$$bench.log; other="$$other $$bench"; \
+		fi; \
+		for row in $$missed; do \
+			if grep -q -E "^nentap:spec:$$row[[:space:]]" signoff/pending; then pending="$$pending $$row"; \
+			else other="$$other $$row"; fi; \
+		done; \
 	done; \
-	if [ -n "$$missed" ]; then echo "benches with a miss at typical:$$missed"; exit 1; fi
+	echo "missed at typical and listed on signoff/pending:$${pending:- none}"; \
+	if [ -n "$$other" ]; then echo "missed or stopped at typical, not pending:$$other"; exit 1; fi
 
 # datasheet plots from typical runs of four benches, drawn into doc/figures
 .PHONY: plots

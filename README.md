@@ -104,8 +104,8 @@ The kit's DRC deck finds no error and LVS matches (`signoff run signoff/nentap_o
 | signoff | the project's sign-off command, installed on the machine; only a last line `SIGNOFF PASS` is a sign-off, and `SIGNOFF OPEN` means that every failure is on signoff/pending |
 | ngspice 45 with the Icarus d_cosim shim | every bench, and the controller inside the system deck |
 | Icarus Verilog | the controller's testbench on the RTL and on the synthesised netlist, and its d_cosim model |
-| Python 3 with numpy, gdstk and pytest | gm/ID tables, THD and output bias measurement, servo probe, model bench, the layout script and its rule checks, tests |
-| matplotlib | the datasheet's curves (`make plots`), outside CI |
+| Python 3 with venv | the project's packages (requirements.txt: numpy, gdstk, pytest, matplotlib), which the Makefile installs into build/venv and puts first on PATH, so that the benches that signoff runs use them too |
+| numpy, gdstk, pytest, matplotlib | gm/ID tables, THD and output bias measurement, servo probe, model bench, the layout script and its rule checks, tests, and the datasheet's curves (`make plots`) |
 | OpenVAF | compiles the Verilog-A model in the model bench |
 | OpenROAD-flow-scripts with Yosys, OpenROAD and OpenSTA, ihp-sg13g2 platform | the controller's synthesis, placement and routing, and its timing at the slow and fast corners |
 | KLayout, with the kit's PCells through $PYTHON_EXE | rppd and cmim devices of the drawn core, its picture, and the kit's DRC deck run by signoff |
@@ -114,7 +114,7 @@ The kit's DRC deck finds no error and LVS matches (`signoff run signoff/nentap_o
 
 ## Running
 
-Build everything and run the whole circuit, and every bench, at the typical corner, printing their figures. Every bench runs, and the command ends with a non-zero exit that names the benches with a miss (the swing bench misses swing_high at 3.3 V, a pending row):
+Build everything and run the whole circuit, and every bench, at the typical corner, printing their figures. Every bench runs. The command names the missed rows that signoff/pending lists (swing_high at 3.3 V) and exits 0 when there are no others. Any other miss, or a bench that stops without judging its rows, gives a non-zero exit and is named:
 
     make typical
 
@@ -135,7 +135,7 @@ Run the long records through the Verilog-A model at typical (linearity over 1,00
     make linearity thd-sweep settling-load
     make system-cells kit-flops
 
-Draw the datasheet's curves into doc/figures (matplotlib must be installed):
+Draw the datasheet's curves into doc/figures:
 
     make plots
 
@@ -143,7 +143,7 @@ Run the tests:
 
     make test
 
-`bash .ci/run` installs what it needs, builds from source, runs `signoff run` on every configuration in signoff/, prints the pending list and runs the tests.
+`bash .ci/run` installs what it needs, builds from source (build/venv included), runs `signoff run` on every configuration in signoff/, prints the pending list and runs the tests.
 
 ## Layout of the repository
 
