@@ -187,6 +187,17 @@ class Row:
         box(self.cell, METAL1, x - STRIP / 2, self.y0 + pad0, x + STRIP / 2, self.y0 + 0.1)
         return centre, y
 
+    def tie_dummy(self, index):
+        """Dummy gate joined below to the strips on both sides, which carry its own net."""
+        assert self.diffusions[index] == self.diffusions[index + 1] == self.gates[index]
+        _, _, pad0, pad1 = HEAD["bottom"]
+        self.head(index, "bottom")
+        left = self.strip_x[index] - STRIP / 2
+        right = self.strip_x[index + 1] + STRIP / 2
+        box(self.cell, METAL1, left, self.y0 + pad0, right, self.y0 + pad1)
+        for x in (left, right - STRIP):
+            box(self.cell, METAL1, x, self.y0 + pad0, x + STRIP, self.y0 + 0.1)
+
     def bar(self, indices, side="top"):
         """Metal1 bar over the heads of the listed gates."""
         for index in indices:
@@ -275,36 +286,53 @@ def single(cell, kind, x0, y0, width, length, gate, source, drain):
     return Row(cell, kind, x0, y0, width, length, [gate], [source, drain])
 
 
+def paired(pairs, source):
+    """Gates and strips of a row of finger pairs, each pair around its own drain, a dummy at each end."""
+    gates = [source]
+    nets = [source, source]
+    for gate, drain in pairs:
+        gates += [gate, gate]
+        nets += [drain, source]
+    return gates + [source], nets + [source]
+
+
 def build(folder):
     top = gdstk.Cell(CELL)
     library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
 
     # bands
     y_n, y_p, y_s = 2.5, 15.8, 26.5
+    ms_w = 1.5
     tie_p = (22.6, 23.2)
     channel = Channel(top, 6.8, ["vgn", "g20", "drive_on", "sd", "diode", "dr", "vgpr", "vgp"])
 
-    # output nmos: 50 fingers of Mn, the replica M20 near the centre, dummies at both ends
-    gates = ["vss"] + ["vgn"] * 24 + ["g20", "vss"] + ["vgn"] * 26 + ["vss"]
-    nets = ["vss", "vss"] + ["x", "vss"] * 12 + ["g20", "vss"] + ["x", "vss"] * 13 + ["vss"]
+    # the two replica pairs of each output array sit a quarter in from either end, so that
+    # their centre is the array's
+    replicas = (6, 20)
+    replica_gates = [index for pair in replicas for index in (2 * pair + 1, 2 * pair + 2)]
+
+    # output nmos: 50 fingers of Mn, four of M20, dummies at both ends
+    gates, nets = paired([("g20", "g20") if pair in replicas else ("vgn", "x") for pair in range(27)], "vss")
     mn = Row(top, "n", 3.0, y_n, 2.28, 0.6, gates, nets)
-    mn.tie_gate(0, "bottom", 0)
-    mn.tie_gate(53, "bottom", 54)
-    g20 = mn.tie_gate(25, "bottom", 26)
-    # the dummy beside M20's drain takes the lower pad, clear of M20's own
-    mn.tie_gate(26, "lower", 27)
+    mn.tie_dummy(0)
+    mn.tie_dummy(len(gates) - 1)
+    for index in replica_gates:
+        mn.tie_gate(index, "bottom", index + 1 if index % 2 else index)
     mn.bar([index for index, net in enumerate(gates) if net == "vgn"])
     mn_x = mn.track("x", 0.2, 1.1, left=2.6)
     mn_vss = mn.track("vss", 1.35, 2.25, right=2.8)
 
-    # output pmos: 50 fingers of Mp, the replica Mp_r near the centre, dummies at both ends
-    gates = ["vdd"] + ["vgp"] * 24 + ["vgpr", "vdd"] + ["vgp"] * 26 + ["vdd"]
-    nets = ["vdd", "vdd"] + ["x", "vdd"] * 12 + ["dr", "vdd"] + ["x", "vdd"] * 13 + ["vdd"]
+    # output pmos: 50 fingers of Mp, four of Mp_r, dummies at both ends
+    gates, nets = paired([("vgpr", "dr") if pair in replicas else ("vgp", "x") for pair in range(27)], "vdd")
     mp = Row(top, "p", 3.0, y_p, 5.0, 0.5, gates, nets)
-    mp.tie_gate(0, "bottom", 0)
-    mp.tie_gate(53, "bottom", 54)
-    mp.tie_gate(26, "bottom", 27)
-    mp_r_gate = mp.head(25, "lower", reach=-2.0)
+    mp.tie_dummy(0)
+    mp.tie_dummy(len(gates) - 1)
+    mp_r_gates = []
+    for first in replica_gates[::2]:
+        mp_r_gates.append(mp.head(first, "lower", reach=-2.0))
+        mp.head(first + 1, "lower")
+        _, _, pad0, pad1 = HEAD["lower"]
+        box(top, METAL1, mp.gate_x[first], y_p + pad0, mp.gate_x[first + 1] + mp.l, y_p + pad1)
     mp.bar([index for index, net in enumerate(gates) if net == "vgp"])
     mp_x = mp.track("x", 0.25, 1.6, left=2.6)
     mp_vdd = mp.track("vdd", 3.5, 4.95, right=2.8)
@@ -313,93 +341,108 @@ def build(folder):
     strap(top, 0.4, 2.2, [mn_x, mp_x], [METAL2, METAL2])
     ports = {"x": (METAL3, 1.3, 10.0)}
 
+    # servo and pull-down nmos
+    x = mn.x1 + 5.8
+    sw = single(top, "n", x, y_n, 2.0, 0.6, "drive_on", "vss", "sd")
+    pd = single(top, "n", sw.x1 + 4.0, y_n, 2.0, 0.6, "drive_onb", "vss", "vgn")
+    gates, nets = paired([("vbn", "dr")] * 2, "vss")
+    sink = Row(top, "n", pd.x1 + 4.0, y_n, 1.0, 2.0, gates, nets)
+    mx = single(top, "n", sink.x1 + 4.0, y_n, 1.0, 8.0, "dr", "vss", "diode")
+    for device in (sw, pd, sink, mx):
+        for index, net in enumerate(device.diffusions):
+            if net == "vss":
+                x = device.strip_x[index]
+                box(top, METAL1, x - STRIP / 2, 0.3, x + STRIP / 2, y_n + 0.1)
+    sink.tie_dummy(0)
+    sink.tie_dummy(len(gates) - 1)
+    sw_gate = sw.head(0, "top", reach=-1.3)
+    pd_gate = pd.head(0, "top", reach=-1.3)
+    sink_left, _, sink_bar = sink.bar([1, 2, 3, 4])
+    mx_gate = mx.head(0, "top", reach=-1.3)
+
     # substrate tie along the n band, joined to the sources of Mn
-    tap(top, 1.0, 0.0, 106.0, 0.6)
+    n_end = mx.x1 + 3.0
+    tap(top, 1.0, 0.0, n_end, 0.6)
     strap(top, mn.x1 + 0.6, mn.x1 + 2.6, [(0.0, 0.6), mn_vss], [METAL1, METAL2])
     ports["vss"] = (METAL3, mn.x1 + 1.6, 2.0)
 
-    # servo and pull-down nmos
-    sw = single(top, "n", 62.0, y_n, 2.0, 0.6, "drive_on", "vss", "sd")
-    pd = single(top, "n", 67.0, y_n, 2.0, 0.6, "drive_onb", "vss", "vgn")
-    sink = single(top, "n", 72.0, y_n, 1.0, 2.0, "vbn", "vss", "dr")
-    mx = single(top, "n", 78.0, y_n, 1.0, 4.0, "dr", "vss", "diode")
-    for device in (sw, pd, sink, mx):
-        x = device.strip_x[0]
-        box(top, METAL1, x - STRIP / 2, 0.3, x + STRIP / 2, y_n + 0.1)
-    sw_gate = sw.head(0, "top", reach=-1.3)
-    pd_gate = pd.head(0, "top", reach=-1.3)
-    sink_gate = sink.head(0, "top", reach=-1.3)
-    mx_gate = mx.head(0, "top", reach=-1.3)
-
-    # current sources: seven units of xis with the replica xisr among them
-    gates = ["vdd"] + ["diode"] * 4 + ["diode", "vdd"] + ["diode"] * 3 + ["vgp"]
-    nets = ["vdd", "vdd"] + ["vgp", "vdd"] * 2 + ["vgpr", "vdd"] + ["vgp", "vdd", "vgp"] + ["vgp"]
-    source = Row(top, "p", 56.0, y_p, 2.0, 2.0, gates, nets)
-    source.tie_gate(0, "bottom", 0)
-    source.tie_gate(6, "lower", 7)
-    source.tie_gate(10, "bottom", 11)
-    left, right, bar_y = source.bar([index for index, net in enumerate(gates) if net == "diode"])
+    # current sources: the servo diode, then two units of xis around two of xisr, two fingers a unit
+    gates = ["diode", "diode", "vdd"] + ["diode"] * 8 + ["vdd"]
+    nets = ["vdd", "diode", "vdd", "vdd", "vgp", "vdd", "vgpr", "vdd", "vgpr", "vdd", "vgp", "vdd", "vdd"]
+    source = Row(top, "p", mp.x1 + 4.4, y_p, 3.5, 7.0, gates, nets)
+    source.tie_gate(0, "bottom", 1)
+    source.tie_dummy(2)
+    source.tie_dummy(11)
+    source.bar([index for index, net in enumerate(gates) if net == "diode"])
     source_vdd = source.track("vdd", -0.6, 0.45, right=1.0)
-    source_vgp = source.track("vgp", 1.55, 2.6, right=0.8)
+    source_vgp = source.track("vgp", 1.5, 2.4, right=0.8)
 
-    # small pmos: replica feed, servo diode, pull-up
-    feed = single(top, "p", 86.0, y_p, 2.0, 2.0, "vbp", "vdd", "g20")
-    diode = single(top, "p", 90.5, y_p, 2.0, 2.0, "diode", "vdd", "diode")
-    pull = single(top, "p", 95.0, y_p, 2.0, 0.5, "drive_on", "vdd", "vgp")
-    for device in (feed, diode, pull):
-        x = device.strip_x[0]
-        box(top, METAL1, x - STRIP / 2, y_p + 1.9, x + STRIP / 2, sum(tie_p) / 2)
-    feed_gate = feed.head(0, "bottom", reach=-1.3)
-    diode.tie_gate(0, "bottom", 1)
+    # replica feeds, one unit of the bias's pmos diode a finger of M20
+    gates, nets = paired([("vbp", "g20")] * 2, "vdd")
+    feed = Row(top, "p", source.x1 + 3.0, y_p, 2.0, 2.0, gates, nets)
+    feed.tie_dummy(0)
+    feed.tie_dummy(len(gates) - 1)
+    feed_left, _, feed_bar = feed.bar([1, 2, 3, 4])
+    feed_vdd = feed.track("vdd", -0.6, 0.45, right=1.0)
+
+    # pull-up
+    pull = single(top, "p", feed.x1 + 3.0, y_p, 2.0, 0.5, "drive_on", "vdd", "vgp")
+    x = pull.strip_x[0]
+    box(top, METAL1, x - STRIP / 2, y_p + 1.9, x + STRIP / 2, sum(tie_p) / 2)
     pull_gate = pull.head(0, "bottom", reach=-1.3)
 
     # vdd well and its tie, joined to the source tracks
-    box(top, NWELL, 2.38, y_p - 0.62, 98.1, tie_p[1] + 0.62)
-    tap(top, 3.0, tie_p[0], 97.4, tie_p[1], well=True)
+    p_end = pull.x1 + 0.7
+    box(top, NWELL, 2.38, y_p - 0.62, p_end, tie_p[1] + 0.62)
+    tap(top, 3.0, tie_p[0], p_end - 0.7, tie_p[1], well=True)
     strap(top, mp.x1 + 0.6, mp.x1 + 2.6, [mp_vdd, tie_p], [METAL2, METAL1])
     ports["vdd"] = (METAL3, mp.x1 + 1.6, 21.5)
-    x = source.x1 + 0.6
-    box(top, METAL1, x - 0.2, source_vdd[0], x + 0.2, sum(tie_p) / 2)
-    via_column(top, x, *source_vdd, METAL1, METAL2, pitch=0.45)
+    for row, track in ((source, source_vdd), (feed, feed_vdd)):
+        x = row.x1 + 0.6
+        box(top, METAL1, x - 0.2, track[0], x + 0.2, sum(tie_p) / 2)
+        via_column(top, x, *track, METAL1, METAL2, pitch=0.45)
 
-    # level shifter Ms in its own well, the replica Ms_r in another between its halves
-    wells = []
-    ms_a = Row(top, "p", 2.0, y_s, 1.0, 16.0, ["vgp"] + ["vgn"] * 4 + ["vgp"],
-               ["vgp", "vgp", "sd", "vgp", "sd", "vgp", "vgp"])
-    ms_r = Row(top, "p", ms_a.x1 + 3.6, y_s, 1.0, 16.0, ["vss", "g20", "vgpr"],
-               ["vss", "vss", "vgpr", "vgpr"])
-    ms_b = Row(top, "p", ms_r.x1 + 3.6, y_s, 1.0, 16.0, ["vgp"] + ["vgn"] * 3 + ["sd"],
-               ["vgp", "vgp", "sd", "vgp", "sd", "sd"])
-    ms_a.tie_gate(0, "bottom", 0)
-    ms_a.tie_gate(5, "bottom", 6)
-    ms_r.tie_gate(0, "bottom", 0)
-    ms_r.tie_gate(2, "bottom", 3)
-    ms_b.tie_gate(0, "bottom", 0)
-    ms_b.tie_gate(4, "bottom", 5)
-    ms_r_gate = ms_r.head(1, "bottom")
-    bars = [row.bar([1, 2, 3, 4][:len(row.gates) - 2], side="bottom") for row in (ms_a, ms_b)]
-    for row, low_net, high_net, tie_strip in ((ms_a, "vgp", "sd", 0), (ms_r, "vss", "vgpr", 3),
-                                              (ms_b, "vgp", "sd", 0)):
+    # level shifter Ms, a unit in each of two wells, and the replica Ms_r in a third between them
+    ms_a = Row(top, "p", 2.0, y_s, ms_w, 24.0, ["vgp", "vgn"], ["vgp", "vgp", "sd"])
+    ms_r = Row(top, "p", ms_a.x1 + 3.6, y_s, ms_w, 24.0, ["vgpr", "g20", "g20", "vgpr"],
+               ["vgpr", "vgpr", "vss", "vgpr", "vgpr"])
+    ms_b = Row(top, "p", ms_r.x1 + 3.6, y_s, ms_w, 24.0, ["vgn", "vgp"], ["sd", "vgp", "vgp"])
+    ms_a.tie_dummy(0)
+    ms_r.tie_dummy(0)
+    ms_r.tie_dummy(3)
+    ms_b.tie_dummy(1)
+    high = y_s + ms_w + 0.4
+    for row, low_net, high_net, tie_strip in ((ms_a, "vgp", "sd", 0), (ms_r, "vgpr", "vss", 0),
+                                              (ms_b, "vgp", "sd", 2)):
         row.track(low_net, -0.6, 0.42)
-        box(top, METAL2, row.x0, y_s + 1.4, row.x1, y_s + 2.0)
+        box(top, METAL2, row.x0, high, row.x1, high + 0.6)
         for index, x in enumerate(row.strip_x):
             if row.diffusions[index] == high_net:
-                box(top, METAL1, x - STRIP / 2, y_s + 0.5, x + STRIP / 2, y_s + 1.9)
-                box(top, VIA1, x - VIA / 2, y_s + 1.6 - VIA / 2, x + VIA / 2, y_s + 1.6 + VIA / 2)
+                box(top, METAL1, x - STRIP / 2, y_s + 0.5, x + STRIP / 2, high + 0.5)
+                box(top, VIA1, x - VIA / 2, high + 0.3 - VIA / 2, x + VIA / 2, high + 0.3 + VIA / 2)
         x = row.strip_x[tie_strip]
-        box(top, METAL1, x - STRIP / 2, y_s + 0.5, x + STRIP / 2, y_s + 2.7)
-        tap(top, row.x0, y_s + 2.4, row.x1, y_s + 3.0, well=True)
-        box(top, NWELL, row.x0 - 0.62, y_s - 0.62, row.x1 + 0.62, y_s + 3.62)
-        wells.append(row)
+        box(top, METAL1, x - STRIP / 2, y_s + 0.5, x + STRIP / 2, high + 1.2)
+        tap(top, row.x0, high + 0.9, row.x1, high + 1.5, well=True)
+        box(top, NWELL, row.x0 - 0.62, y_s - 0.62, row.x1 + 0.62, high + 2.12)
+
+    # gates of Ms and Ms_r, brought down below the wells
+    ms_gates = []
+    for row, indices in ((ms_a, [1]), (ms_r, [1, 2]), (ms_b, [0])):
+        _, _, pad0, pad1 = HEAD["lower"]
+        for index in indices:
+            row.head(index, "lower")
+        box(top, METAL1, row.gate_x[indices[0]], y_s + pad0, row.gate_x[indices[-1]] + row.l, y_s + pad1)
+        ms_gates.append(row)
 
     # thick gate oxide over every MOS band, clear of the resistor and the capacitor
-    box(top, THICKOX, 0.0, -1.2, 163.0, 24.6)
-    box(top, THICKOX, 0.0, 24.5, ms_b.x1 + 1.0, y_s + 4.2)
+    mos_end = max(n_end, p_end) + 1.0
+    box(top, THICKOX, 0.0, -1.2, mos_end, 24.6)
+    box(top, THICKOX, 0.0, 24.5, ms_b.x1 + 1.0, high + 2.7)
 
     # rz in ten straight rppd bars, joined head to head, and the compensation capacitor
     bar_cell = pcell("rppd", {"w": "0.5u", "l": "19u", "b": 0}, folder)
     library.add(bar_cell)
-    bars_x = [166.0 + 2.0 * index for index in range(10)]
+    bars_x = [mos_end + 3.0 + 2.0 * index for index in range(10)]
     for index, x in enumerate(bars_x):
         top.add(gdstk.Reference(bar_cell, (x, 2.0)))
         if index % 2 == 0 and index < 9:
@@ -408,70 +451,77 @@ def build(folder):
             box(top, METAL1, x + 0.02, 1.57, bars_x[index + 1] + 0.48, 1.87)
     cap_cell = pcell("cmim", {"w": "26u", "l": "26u"}, folder)
     library.add(cap_cell)
-    top.add(gdstk.Reference(cap_cell, (191.0, 0.0)))
+    cap_x = bars_x[-1] + 7.0
+    top.add(gdstk.Reference(cap_cell, (cap_x, 0.0)))
     via(top, bars_x[-1] + 0.25, 1.72, METAL1, METAL5)
-    box(top, METAL5, bars_x[-1], 1.4, 191.0, 2.05)
+    box(top, METAL5, bars_x[-1], 1.4, cap_x, 2.05)
     label(top, METAL1, "cz", bars_x[-1] + 0.25, 1.72)
 
     # top plate out to the right and down to Metal4
     y_top = channel.y["vgpr"]
-    box(top, TOPMETAL1, 215.0, y_top - 0.9, 221.6, y_top + 0.9)
-    box(top, TOPVIA1, 220.29, y_top - 0.21, 220.71, y_top + 0.21)
-    box(top, METAL5, 220.19, y_top - 0.31, 220.81, y_top + 0.31)
-    box(top, VIA4, 220.5 - VIA / 2, y_top - VIA / 2, 220.5 + VIA / 2, y_top + VIA / 2)
-    box(top, METAL4, 188.3, y_top - 0.25, 220.81, y_top + 0.25)
-    via(top, 188.5, y_top, METAL2, METAL4)
-    channel.span["vgpr"].append(188.5)
+    plate = cap_x + 29.5
+    box(top, TOPMETAL1, cap_x + 24.0, y_top - 0.9, plate + 1.1, y_top + 0.9)
+    box(top, TOPVIA1, plate - 0.21, y_top - 0.21, plate + 0.21, y_top + 0.21)
+    box(top, METAL5, plate - 0.31, y_top - 0.31, plate + 0.31, y_top + 0.31)
+    box(top, VIA4, plate - VIA / 2, y_top - VIA / 2, plate + VIA / 2, y_top + VIA / 2)
+    box(top, METAL4, cap_x - 2.7, y_top - 0.25, plate + 0.31, y_top + 0.25)
+    via(top, cap_x - 2.5, y_top, METAL2, METAL4)
+    channel.span["vgpr"].append(cap_x - 2.5)
 
     # channel drops, bottom band
-    channel.drop("g20", g20[0], g20[1])
-    box(top, METAL1, g20[0] - PAD / 2, g20[1] - 0.13, mn.strip_x[26] + STRIP / 2, g20[1] + PAD / 2)
+    for index in replica_gates[1::2]:
+        channel.drop("g20", mn.strip_x[index], y_n - 0.38)
     channel.drop("vgn", mn.gate_x[10] + 0.3, y_n + 2.28 + 1.0)
     box(top, METAL1, mn.gate_x[10] + 0.1, y_n + 2.5, mn.gate_x[10] + 0.5, y_n + 3.4)
     channel.drop("drive_on", sw.gate_x[0] - 0.8, sw_gate[1])
     channel.drop("sd", sw.strip_x[1], y_n + 1.0)
     channel.drop("vgn", pd.strip_x[1], y_n + 1.0)
-    channel.drop("dr", sink.strip_x[1], y_n + 0.5)
+    for index in (2, 4):
+        channel.drop("dr", sink.strip_x[index], y_n + 0.5)
     channel.drop("dr", mx.gate_x[0] - 0.8, mx_gate[1])
     channel.drop("diode", mx.strip_x[1], y_n + 0.5)
 
     # channel drops, p band
-    channel.drop("vgp", mp.gate_x[40] + 0.25, y_p + 5.0 + 1.0)
-    box(top, METAL1, mp.gate_x[40] + 0.05, y_p + 5.2, mp.gate_x[40] + 0.45, y_p + 6.15)
-    channel.drop("vgpr", mp_r_gate[0] - 1.8, mp_r_gate[1])
-    channel.drop("dr", mp.strip_x[26], y_p + 2.5)
-    channel.drop("vgpr", source.strip_x[6], y_p + 0.95)
-    channel.drop("diode", source.gate_x[2] + 1.0, y_p + 3.3)
-    box(top, METAL1, source.gate_x[2] + 0.8, bar_y, source.gate_x[2] + 1.2, y_p + 3.5)
-    channel.drop("vgp", source.x1 + 0.6 + 0.05, y_p + 2.075, bottom=METAL2)
-    channel.drop("g20", feed.strip_x[1], y_p + 1.0)
-    channel.drop("diode", diode.strip_x[1], y_p + 1.0)
+    channel.drop("vgp", mp.gate_x[30] + 0.25, y_p + 5.0 + 1.0)
+    box(top, METAL1, mp.gate_x[30] + 0.05, y_p + 5.2, mp.gate_x[30] + 0.45, y_p + 6.15)
+    for gate, index in zip(mp_r_gates, replica_gates[1::2]):
+        channel.drop("vgpr", gate[0] - 1.8, gate[1])
+        channel.drop("dr", mp.strip_x[index], y_p + 2.5)
+    channel.drop("diode", source.strip_x[1], y_p + 0.95)
+    for index in (6, 8):
+        channel.drop("vgpr", source.strip_x[index], y_p + 0.95)
+    channel.drop("vgp", source.x1 + 0.6 + 0.05, y_p + 1.95, bottom=METAL2)
+    for index in (2, 4):
+        channel.drop("g20", feed.strip_x[index], y_p + 0.95)
     channel.drop("drive_on", pull.gate_x[0] - 0.8, pull_gate[1])
     ports["drive_on"] = (METAL2, pull.gate_x[0] - 0.8, channel.y["drive_on"])
     channel.drop("vgp", pull.strip_x[1], y_p + 1.0)
 
     # gates that are ports of their own, labelled on Metal3 above their contacts
-    for net, device, gate in (("drive_onb", pd, pd_gate), ("vbn", sink, sink_gate),
-                              ("vbp", feed, feed_gate)):
-        x = device.gate_x[0] - 0.8
-        via(top, x, gate[1], METAL1, METAL3)
-        ports[net] = (METAL3, x, gate[1])
+    for net, x, y in (("drive_onb", pd.gate_x[0] - 0.8, pd_gate[1]), ("vbn", sink_left + 0.3, sink_bar),
+                      ("vbp", feed_left + 0.3, feed_bar)):
+        via(top, x, y, METAL1, METAL3)
+        ports[net] = (METAL3, x, y)
 
-    # channel drops, Ms band
-    for left, _, y in bars:
-        box(top, METAL1, left + 0.3, y, left + 0.7, y - 1.0)
-        channel.drop("vgn", left + 0.5, y - 1.0)
-    channel.drop("vgp", 99.0, y_s - 0.09, bottom=METAL2)
-    channel.drop("sd", 100.0, y_s + 1.7, bottom=METAL2)
-    vss_x = ms_r.x0 + 1.0
-    via(top, vss_x, y_s - 0.09, METAL2, METAL3)
-    box(top, METAL3, vss_x - PAD / 2, 0.3, vss_x + PAD / 2, y_s - 0.09)
+    # channel drops, Ms band, from below the gates and from the low and high tracks, each placed
+    # clear of the drops of the p band below
+    below = y_s - 1.7
+    _, _, pad0, _ = HEAD["lower"]
+    for row, net, index, shift in ((ms_a, "vgn", 1, 8.0), (ms_r, "g20", 1, 4.0), (ms_b, "vgn", 0, 1.0)):
+        x = row.gate_x[index] + shift
+        box(top, METAL1, x - 0.2, below, x + 0.2, y_s + pad0 + 0.1)
+        channel.drop(net, x, below)
+    for row, net, y, shift in ((ms_a, "vgp", y_s - 0.09, 9.0), (ms_a, "sd", high + 0.3, 20.0),
+                               (ms_r, "vgpr", y_s - 0.09, 20.0), (ms_b, "vgp", y_s - 0.09, 4.5),
+                               (ms_b, "sd", high + 0.3, 14.0)):
+        channel.drop(net, row.gate_x[0] + shift, y, bottom=METAL2)
+
+    # Ms_r's drain down to the substrate tie
+    vss_x = ms_r.gate_x[2] - 4.0
+    via(top, vss_x, high + 0.3, METAL2, METAL3)
+    box(top, METAL3, vss_x - PAD / 2, 0.3, vss_x + PAD / 2, high + 0.3)
     via(top, vss_x, 0.3, METAL1, METAL3)
-    channel.drop("vgpr", ms_r.x1 - 1.0, y_s + 1.7, bottom=METAL2)
-    box(top, METAL1, ms_r_gate[0] - 0.2, ms_r_gate[1], ms_r_gate[0] + 0.2, ms_r_gate[1] - 1.0)
-    channel.drop("g20", ms_r_gate[0], ms_r_gate[1] - 1.0)
-    channel.drop("vgp", ms_b.x0 + 2.0, y_s - 0.09, bottom=METAL2)
-    channel.drop("sd", ms_b.x0 + 3.0, y_s + 1.7, bottom=METAL2)
+    channel.drops.append(("vss", vss_x, 0.3, high + 0.3))
 
     # rz ends
     channel.drop("dr", bars_x[0] + 0.25, 1.72)

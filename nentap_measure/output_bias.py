@@ -9,7 +9,7 @@ from nentap_measure.ngspice import SimulationError, command_paths, run_batch
 
 CELL = "nentap_output"
 INSTANCE = "xdut.xbuffer.xoutput"
-UNITS = 50
+UNIT_WIDTH = 2.28e-6
 TRAN = "50n 60u"
 WINDOW = ("40u", "60u")
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
@@ -22,6 +22,9 @@ DEVICES = {
     "m20": {"label": "M20", "drain": "g20", "gate": "g20", "source": "vss"},
 }
 
+
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 MeasureError = NetlistError
 
@@ -67,8 +70,8 @@ def matches(nodes, device):
     return gate == device["gate"] and {drain, source} == {device["drain"], device["source"]}
 
 
-def find_devices(text, cell=CELL, devices=DEVICES):
-    """{key: [(device, model)]} of the MOS in the cell whose nets are those of each entry of devices."""
+def matched_devices(text, cell=CELL, devices=DEVICES):
+    """{key: [tokens]} of the MOS in the cell whose nets are those of each entry of devices."""
     groups = logical_lines(text)
     body = cell_body(groups, cell)
     defined = subcircuit_names(groups) - {cell}
@@ -83,7 +86,7 @@ def find_devices(text, cell=CELL, devices=DEVICES):
         nodes, model = mos
         for key, device in devices.items():
             if matches(nodes, device):
-                found[key].append((tokens[0].lower(), model))
+                found[key].append((tokens, model))
                 break
 
     missing = [f"no MOS in {cell} has drain {device['drain']}, gate {device['gate']} "
@@ -92,6 +95,36 @@ def find_devices(text, cell=CELL, devices=DEVICES):
     if missing:
         raise MeasureError("; ".join(missing))
     return found
+
+
+def find_devices(text, cell=CELL, devices=DEVICES):
+    """{key: [(device, model)]} of the MOS in the cell whose nets are those of each entry of devices."""
+    return {key: [(tokens[0].lower(), model) for tokens, model in pairs]
+            for key, pairs in matched_devices(text, cell, devices).items()}
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if not match:
+        raise MeasureError(f"{text} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def device_width(tokens):
+    """Drawn width of a MOS line, times its multiplier; the kit's w already spans every finger."""
+    values = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+    if "w" not in values:
+        raise MeasureError(f"{tokens[0]} has no width")
+    width = spice_number(values["w"]) * spice_number(values.get("m", "1"))
+    if not width > 0:
+        raise MeasureError(f"{tokens[0]} has a width of {width}")
+    return width
+
+
+def find_widths(text, cell=CELL, devices=DEVICES):
+    """{key: total width} of the devices that find_devices names."""
+    return {key: sum(device_width(tokens) for tokens, _ in pairs)
+            for key, pairs in matched_devices(text, cell, devices).items()}
 
 
 def current_vector(instance, device, model):
@@ -154,12 +187,14 @@ def read_probes(log, found):
     return currents
 
 
-def bias_figures(mn, m20, units=UNITS):
+def bias_figures(mn, m20, mn_width, m20_width, unit_width=UNIT_WIDTH):
+    """Mn's current against as many M20 unit currents as Mn has unit fingers, from current densities."""
     if not (math.isfinite(mn) and math.isfinite(m20)):
         raise MeasureError(f"currents not finite: Mn {mn}, M20 {m20}")
     if m20 <= 0:
         raise MeasureError(f"M20 carries {m20 * 1e6:.6g} uA, so there is no unit current")
-    return {"mn_ua": mn * 1e6, "m20_ua": m20 * 1e6, "mn_ratio": mn / (units * m20)}
+    return {"mn_ua": mn * 1e6, "m20_ua": m20 * 1e6, "m20_unit_ua": m20 * unit_width / m20_width * 1e6,
+            "mn_ratio": (mn / mn_width) / (m20 / m20_width)}
 
 
 def failures(log):
@@ -178,7 +213,6 @@ def main(arguments=None):
         description="Quiescent current of Mn against the unit current of M20, from a transient")
     parser.add_argument("testbench", help="circuit around the cells, without title or control")
     parser.add_argument("--instance", default=INSTANCE, help=f"path of the {CELL} instance")
-    parser.add_argument("--units", type=int, default=UNITS, help="unit fingers of Mn")
     options = parser.parse_args(arguments)
 
     try:
@@ -188,11 +222,13 @@ def main(arguments=None):
         return 1
 
     try:
-        found = find_devices(netlist.read_text())
+        text = netlist.read_text()
+        found = find_devices(text)
+        widths = find_widths(text)
         deck = folder / "output_bias.sp"
         deck.write_text(bench_deck(header, netlist, options.testbench, found, options.instance.lower()))
         currents = read_probes(run_ngspice(deck, folder), found)
-        figures = bias_figures(currents["mn"], currents["m20"], options.units)
+        figures = bias_figures(currents["mn"], currents["m20"], widths["mn"], widths["m20"])
     except (OSError, MeasureError, SimulationError) as error:
         print(f"output_bias: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from nentap_measure.output_bias import (MeasureError, bias_figures, control_lines, failures,
-                                        find_devices, main, read_probes)
+                                        find_devices, find_widths, main, read_probes, spice_number)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,8 +15,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 
 
 def test_schematic_devices():
-    found = find_devices((ROOT / "cells" / "nentap_output.spice").read_text())
-    assert found == {"mn": [("xmn", "sg13_hv_nmos")], "m20": [("xm20", "sg13_hv_nmos")]}
+    text = (ROOT / "cells" / "nentap_output.spice").read_text()
+    assert find_devices(text) == {"mn": [("xmn", "sg13_hv_nmos")],
+                                  "m20": [(f"xm20_{index}", "sg13_hv_nmos") for index in range(1, 5)]}
+    assert find_widths(text) == {"mn": pytest.approx(114e-6), "m20": pytest.approx(4 * 2.28e-6)}
 
 
 def test_extracted_devices():
@@ -48,6 +50,32 @@ xdn g20 vss vss vss sg13_hv_nmos w=2.28u l=0.6u
 
 def test_simple_devices():
     assert find_devices(SIMPLE) == {"mn": [("xmn", "sg13_hv_nmos")], "m20": [("xm20", "sg13_hv_nmos")]}
+
+
+def test_extracted_widths():
+    assert find_widths(EXTRACTED) == {"mn": pytest.approx(114e-6), "m20": pytest.approx(2.28e-6)}
+
+
+def test_width_times_multiplier():
+    netlist = SIMPLE.replace("xm20 g20 g20 vss vss sg13_hv_nmos w=2.28u", "xm20 g20 g20 vss vss sg13_hv_nmos m=3 w=2.28u")
+    assert find_widths(netlist)["m20"] == pytest.approx(3 * 2.28e-6)
+
+
+@pytest.mark.parametrize("text, value", [("2.28u", 2.28e-6), ("114U", 114e-6), ("1e-6", 1e-6), ("3", 3.0),
+                                         ("0.5meg", 5e5), ("20f", 20e-15), (".5n", 0.5e-9)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xm20 g20 g20 vss vss sg13_hv_nmos w=2.28u", "xm20 g20 g20 vss vss sg13_hv_nmos", "xm20 has no width"),
+    ("w=2.28u", "w=2.28uu", "2.28uu is not a number"),
+    ("w=2.28u", "w=0", "xm20 has a width of 0"),
+])
+def test_missing_or_garbled_width_fails(old, new, message):
+    assert old in SIMPLE
+    with pytest.raises(MeasureError, match=message):
+        find_widths(SIMPLE.replace(old, new))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -112,17 +140,29 @@ def test_empty_log_fails():
         read_probes("", find_devices(EXTRACTED))
 
 
+MN_WIDTH = 114e-6
+UNIT = 2.28e-6
+
+
 def test_ratio_known_answer():
-    assert bias_figures(50e-6, 1e-6) == pytest.approx({"mn_ua": 50.0, "m20_ua": 1.0, "mn_ratio": 1.0})
-    assert bias_figures(100e-6, 1e-6)["mn_ratio"] == pytest.approx(2.0)
-    assert bias_figures(50e-6, 2e-6)["mn_ratio"] == pytest.approx(0.5)
-    assert bias_figures(50e-6, 1e-6, units=25)["mn_ratio"] == pytest.approx(2.0)
+    assert bias_figures(50e-6, 1e-6, MN_WIDTH, UNIT) == pytest.approx(
+        {"mn_ua": 50.0, "m20_ua": 1.0, "m20_unit_ua": 1.0, "mn_ratio": 1.0})
+    assert bias_figures(100e-6, 1e-6, MN_WIDTH, UNIT)["mn_ratio"] == pytest.approx(2.0)
+    assert bias_figures(50e-6, 2e-6, MN_WIDTH, UNIT)["mn_ratio"] == pytest.approx(0.5)
+    assert bias_figures(50e-6, 1e-6, MN_WIDTH / 2, UNIT)["mn_ratio"] == pytest.approx(2.0)
+
+
+def test_ratio_of_four_replica_fingers():
+    figures = bias_figures(50e-6, 4e-6, MN_WIDTH, 4 * UNIT)
+    assert figures["m20_unit_ua"] == pytest.approx(1.0)
+    assert figures["mn_ratio"] == pytest.approx(1.0)
+    assert bias_figures(50e-6, 4e-6, MN_WIDTH, UNIT)["mn_ratio"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("mn, m20", [(50e-6, 0.0), (50e-6, -1e-6), (math.nan, 1e-6), (50e-6, math.inf)])
 def test_ratio_without_unit_current_fails(mn, m20):
     with pytest.raises(MeasureError):
-        bias_figures(mn, m20)
+        bias_figures(mn, m20, MN_WIDTH, UNIT)
 
 
 def test_warning_before_gmin_stepping_passes():
