@@ -341,7 +341,7 @@ def build(folder):
     strap(top, 0.4, 2.2, [mn_x, mp_x], [METAL2, METAL2])
     ports = {"x": (METAL3, 1.3, 10.0)}
 
-    # servo and pull-down nmos
+    # servo, pull-down and replica sinks, one unit of the bias's nmos diode a finger of Mp_r
     x = mn.x1 + 5.8
     sw = single(top, "n", x, y_n, 2.0, 0.6, "drive_on", "vss", "sd")
     pd = single(top, "n", sw.x1 + 4.0, y_n, 2.0, 0.6, "drive_onb", "vss", "vgn")
@@ -375,7 +375,7 @@ def build(folder):
     source.tie_dummy(11)
     source.bar([index for index, net in enumerate(gates) if net == "diode"])
     source_vdd = source.track("vdd", -0.6, 0.45, right=1.0)
-    source_vgp = source.track("vgp", 1.5, 2.4, right=0.8)
+    source.track("vgp", 1.5, 2.4, right=0.8)
 
     # replica feeds, one unit of the bias's pmos diode a finger of M20
     gates, nets = paired([("vbp", "g20")] * 2, "vdd")
@@ -426,13 +426,11 @@ def build(folder):
         box(top, NWELL, row.x0 - 0.62, y_s - 0.62, row.x1 + 0.62, high + 2.12)
 
     # gates of Ms and Ms_r, brought down below the wells
-    ms_gates = []
     for row, indices in ((ms_a, [1]), (ms_r, [1, 2]), (ms_b, [0])):
         _, _, pad0, pad1 = HEAD["lower"]
         for index in indices:
             row.head(index, "lower")
         box(top, METAL1, row.gate_x[indices[0]], y_s + pad0, row.gate_x[indices[-1]] + row.l, y_s + pad1)
-        ms_gates.append(row)
 
     # thick gate oxide over every MOS band, clear of the resistor and the capacitor
     mos_end = max(n_end, p_end) + 1.0

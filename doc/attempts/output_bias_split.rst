@@ -53,7 +53,7 @@ The current error between xisr and xis holds most of the spread, as the plan exp
 Choice
 ------
 
-M20 and Mp_r got four fingers each, and every finger has its own bias unit (xi20 and xsink). Ms_r and xisr got two units each against two of Ms and xis, so their ratio is 1:1 and not 1:7. The xis unit grew from 2/2 um to 7/7 um at the same W/L, which keeps its vdsat within the 0.50 V of vsg(Mp) at ff, 125 C. The Ms unit grew from 1/16 to 1.5/24 um at the same W/L. More fingers of M20 would each cost 1.55 uA at ff, 125 C, 3.6 V, where the quiescent current stands at 144.8 uA against its 150 uA limit.
+M20 and Mp_r got four fingers each, and every finger has its own bias unit (xi20 and xsink). Ms_r and xisr got two units each against two of Ms and xis, so their ratio is 1:1 and not 1:7. The xis unit grew from 2/2 um to 7/7 um at the same W/L and so at the same gm/ID (5.6 at tt). Its vdsat is then 0.35 V at ff, 125 C, 3.6 V, against the 0.50 V of vsg(Mp) that xis has there, so a lower gm/ID would have taken xis out of saturation at that corner, and only the area was raised. The Ms unit grew from 1/16 to 1.5/24 um at the same W/L. More fingers of M20 would each cost 1.55 uA at ff, 125 C, 3.6 V, where the quiescent current stands at 144.8 uA against its 150 uA limit.
 
 .. list-table::
    :header-rows: 1
