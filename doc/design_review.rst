@@ -109,3 +109,51 @@ Second review
      - medium
      - rst_n must be low from before vddd rises until vddd is valid. The system deck flips drive, force and two mux gates while vddd is under 0.5 V and holds rst_n low across the return. It asserts rst_n before vddd falls, so the detector's own response to a loss of vddd is timed by the detect bench instead.
      - system deck, every corner
+
+Review of the built first version
+---------------------------------
+
+The built circuit, its benches, layout script and model were read as at a design review, with the sign-off run's figures beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The translinear loop did not hold the output current over mismatch. Mn over 50 M20 spread by 14.3% sigma over mean (50 samples, extracted), because each replica was one small finger, and phase margin ran without mismatch, so a low-current die at ss with 100 pF was never checked.
+     - high
+     - Runs that drew mismatch on one replica pair at a time put 10.3% on xisr against xis and 5.8% on M20 against Mn (record "Output bias spread, one replica pair at a time"). M20 and Mp_r are four fingers each with a bias unit a finger, and Ms_r and xisr are two units each against two of Ms and xis. The spread is 4.76% (``signoff sim signoff/nentap.toml output_bias --corner tt --samples 50``), and the worst phase margin over 50 samples at ss, -40 C with 100 pF is 75.0 deg.
+     - output-bias bench, row output_bias_spread; loop bench, row phase_margin_mismatch
+   * - D2
+     - The system deck watched unselected nodes only in 1 us windows at the end of each phase, so charge kicked into a node at the switch edges passed with errors = 0.
+     - medium
+     - SELECTION_FIX
+     - system deck, rows selection_charge, crosstalk_charge and system
+   * - D3
+     - The layout drew dummies that the schematic lacked, among them a pmos that added a MOS capacitor of about 16 um2 from vgpr to vss.
+     - medium
+     - Every dummy has its gate and both diffusions on its own well or bulk net and shares no diffusion with a device of another net, so LVS drops each one as shorted and the extracted netlist holds no other device that the schematic lacks (``signoff run signoff/nentap_output.toml``, SIGNOFF PASS).
+     - LVS of the drawn core; servo bench on the extracted core
+
+Review of the second version
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V2
+     - Ms and xis are arrays of 7, so a current error between xisr and xis reaches Mn through Ms's low gm/ID, and replica fingers cost feed current where the quiescent current has little room.
+     - high
+     - xisr and Ms_r are two units each against two units of xis and Ms (ratio 1:1), xis is 7/7 um a unit for current matching, and the two Ms units draw less than the seven before, which pays for the eight feed units. The quiescent current is 65.6 to 144.8 uA over every corner and supply without mismatch, and the worst of 50 samples at ff, 125 C, 3.6 V is 158.0 uA (``signoff sim signoff/nentap.toml quiescent``).
+     - output-bias bench; quiescent bench at every corner and supply (row quiescent_current_corners), and 50 samples at ff, 125 C, 3.6 V (stretch row quiescent_current_mismatch_ff_hot)
