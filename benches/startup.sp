@@ -28,8 +28,9 @@ rnode node inp 5k
 
 .csparam ramp_time={ramp}
 
-* the live state, found apart from the ramp
-.nodeset v(xbias.core_n)=0.8 v(xbias.core_p)={vdd-0.9}
+* the live state, found apart from the ramp; the bias lines are set as well, because without them the
+* operating point fails to converge at tt and ngspice's fallback solves it with the ramp's 0 V supply
+.nodeset v(xbias.core_n)=0.8 v(xbias.core_p)={vdd-0.9} v(vbp)={vdd-0.9} v(vbn)=0.8
 
 .control
 set num_threads=1

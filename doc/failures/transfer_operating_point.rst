@@ -32,4 +32,6 @@ On the present revision the same upward sweep, now in 10 mV steps, converged in 
 Fix
 ---
 
-The transfer deck keeps its downward sweep, so that each point starts from a solved neighbour. Row startup_mismatch shows that the bias and the servo reach their live state from a supply ramp in every one of 50 samples at ss, 3.0 V, -40 C, where the currents are smallest. The worst settling was 4.24 us after a 1 us ramp, in sample 23 (``signoff sim signoff/nentap.toml startup --corner ss_cold --samples 50 -j 2 --out build/me/startup50``).
+The transfer deck keeps its downward sweep, so that each point starts from a solved neighbour. Row startup_mismatch shows that the bias and the servo reach their live state from a supply ramp in every one of 50 samples at ss, 3.0 V, -40 C, where the currents are smallest. The worst settling was 1.64 us after a 1 us ramp, in sample 28 (``signoff sim signoff/nentap.toml startup --corner ss_cold --samples 50 -j 3 --out build/me/startup50``, with the replicas of four fingers).
+
+The startup deck met the same weakness once the replicas had four fingers. Its operating point, which finds the live state apart from the ramp, no longer converged at tt without mismatch. ngspice then fell back to its transient operating point, which took the supply ramp's 0 V at time zero in place of its dc value, and the deck stopped with "the operating point did not find the live state", as it must. The nodeset now holds vbp and vbn as well as the core's two gates, and the operating point converges at all five corners (``signoff sim signoff/nentap.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/me/startup_nom``, worst 0.96 us at ss, 125 C).
