@@ -75,9 +75,12 @@ vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1)
 
 .control
 set num_threads=1
-save pad node0 node1 node2 node3 vdd vddd xdut.mux_on0 xdut.mux_on1 xdut.mux_on2 xdut.mux_on3
-+ xdut.force_on xdut.drive_on xdut.ground_on
+save pad node0 node1 node2 node3 source0 source1 source2 source3 vdd vddd xdut.mux_out
++ xdut.mux_on0 xdut.mux_on1 xdut.mux_on2 xdut.mux_on3 xdut.force_on xdut.drive_on xdut.ground_on
 tran 10n 80u 0 20n
+
+* switches, the shifters' mux outputs first in the order of their nodes
+set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on )
 
 let errors = 0
 let half = vecmax(v(vdd))/2
@@ -127,17 +130,93 @@ echo "after_outage_share = $&after_outage_share"
 let errors = errors + (force_node1_share lt 0.75) + (force_node3_share lt 0.75)
 let errors = errors + (reforce_node1_share lt 0.75) + (after_outage_share lt 0.75)
 
-* unselected nodes within 1 mV of their sources at every check
-let moved = abs(v(node0) - 0.3) * ((time gt 15u) * (time lt 16u) + (time gt 23u) * (time lt 24u))
-let moved = max(moved, abs(v(node0) - 0.3) * ((time gt 31u) * (time lt 32u) + (time gt 39u) * (time lt 40u)))
-let moved = max(moved, abs(v(node0) - 0.3) * ((time gt 47u) * (time lt 48u) + (time gt 55u) * (time lt 56u)))
-let moved = max(moved, abs(v(node2) - 0.9) * ((time gt 39u) * (time lt 40u) + (time gt 47u) * (time lt 48u)))
-let moved = max(moved, abs(v(node3) - 1.2) * ((time gt 39u) * (time lt 40u) + (time gt 63u) * (time lt 64u)))
-let moved = max(moved, abs(v(node1) - 0.6) * ((time gt 47u) * (time lt 48u) + (time gt 55u) * (time lt 56u)))
-let moved = max(moved, abs(v(node2) - 0.9) * ((time gt 63u) * (time lt 64u) + (time gt 79u) * (time lt 80u)))
-let unselected_max_mv = 1000*vecmax(moved)
+* charge at every switch edge, from 20 ns before it to 300 ns after it. A node's charge at the
+* closing of its own gate runs until 300 ns after its gate drive closes, so that a delayed
+* gate is counted whole. Only the gates' own edges in measure mode count as selection charge,
+* and a node counts as unselected at an edge whose window its gate spends open.
+let current0 = (v(node0) - v(source0))/5k
+let current1 = (v(node1) - v(source1))/5k
+let current2 = (v(node2) - v(source2))/5k
+let current3 = (v(node3) - v(source3))/5k
+let selection_charge_fc = 0
+let crosstalk_charge_fc = 0
+let quiet = time ge 2u
+let selected = (v(xdut.mux_on0) gt half) + (v(xdut.mux_on1) gt half)
+let selected = selected + (v(xdut.mux_on2) gt half) + (v(xdut.mux_on3) gt half)
+let owner = 0
+foreach switch $switches
+  let state = v(xdut.$switch) gt half
+  let points = length(state)
+  let crossings = mean(state[1,points-1] ne state[0,points-2])*(points-1)
+  let count = 1
+  while count le crossings
+    meas tran edge when v(xdut.$switch)=$&half cross=$&count
+    let rising = (count - 2*floor(count/2)) eq 1
+    if rising
+      set direction = rise
+    else
+      set direction = fall
+    end
+    let start = edge - 20n
+    let stop = edge + 300n
+    let quiet = quiet*((time lt start) + (time ge edge + 200n))
+    let number = floor((count + 1)/2)
+    set label = {$switch}_{$direction}{$&number}
+    echo "edge_{$label}_us = $&edge"
+    foreach node 0 1 2 3
+      meas tran open_before find v(xdut.mux_on$node) at=$&start
+      meas tran open_after find v(xdut.mux_on$node) at=$&stop
+      meas tran measuring find v(xdut.ground_on) at=$&edge
+      if owner eq $node
+        meas tran driven when v(xdut.mux_on$node)=$&half $direction=1 td=$&start
+        let close = driven + 300n
+        meas tran charge integ current$node from=$&start to=$&close
+        meas tran stale find v(xdut.mux_out) at=$&start
+        let excursion = abs(v(node$node) - v(source$node))*(time ge start)*(time le close)
+        let peak_mv = 1000*vecmax(excursion)
+        let charge_fc = 1e15*charge
+        if measuring gt half
+          echo "selection_{$label}_fc = $&charge_fc"
+          echo "selection_{$label}_peak_mv = $&peak_mv"
+          echo "selection_{$label}_mux_out_v = $&stale"
+          let worse = abs(charge_fc) gt abs(selection_charge_fc)
+          let selection_charge_fc = worse*charge_fc + (1 - worse)*selection_charge_fc
+        end
+      end
+      if (owner ne $node) & (open_before lt half) & (open_after lt half)
+        meas tran charge integ current$node from=$&start to=$&stop
+        let charge_fc = 1e15*charge
+        echo "crosstalk_{$label}_node{$node}_fc = $&charge_fc"
+        let worse = abs(charge_fc) gt abs(crosstalk_charge_fc)
+        let crosstalk_charge_fc = worse*charge_fc + (1 - worse)*crosstalk_charge_fc
+      end
+    end
+
+    * pad from the opening of a gate until the next one closes
+    if (owner lt 4) & (rising eq 0)
+      meas tran reclosed when selected=0.5 rise=1 td=$&edge
+      meas tran pad_start find v(pad) at=$&start
+      let pad_moved = abs(v(pad) - pad_start)*(time ge start)*(time le reclosed)
+      let pad_gap_mv = 1000*vecmax(pad_moved)
+      echo "pad_gap_{$label}_mv = $&pad_gap_mv"
+    end
+    let count = count + 1
+  end
+  let owner = owner + 1
+end
+echo "selection_charge_fc = $&selection_charge_fc"
+echo "crosstalk_charge_fc = $&crosstalk_charge_fc"
+
+* unselected nodes within 1 mV of their sources from 200 ns after each edge until 20 ns before the next
+let unselected_max_mv = 0
+foreach node 0 1 2 3
+  let strayed = abs(v(node$node) - v(source$node))*quiet*(v(xdut.mux_on$node) lt half)
+  let strayed_mv = 1000*vecmax(strayed)
+  echo "unselected_node{$node}_mv = $&strayed_mv"
+  let errors = errors + (strayed_mv gt 1)
+  let unselected_max_mv = max(unselected_max_mv, strayed_mv)
+end
 echo "unselected_max_mv = $&unselected_max_mv"
-let errors = errors + (unselected_max_mv gt 1)
 
 * no two mux gates together, never the force gate with the drive
 let gates_on = (v(xdut.mux_on0) gt half) + (v(xdut.mux_on1) gt half) + (v(xdut.mux_on2) gt half) + (v(xdut.mux_on3) gt half)
