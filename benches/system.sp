@@ -147,7 +147,7 @@ let owner = 0
 foreach switch $switches
   let state = v(xdut.$switch) gt half
   let points = length(state)
-  let crossings = mean(state[1,points-1] ne state[0,points-2])*(points-1)
+  let crossings = floor(mean(state[1,points-1] ne state[0,points-2])*(points-1) + 0.5)
   let count = 1
   while count le crossings
     meas tran edge when v(xdut.$switch)=$&half cross=$&count
