@@ -77,10 +77,13 @@ vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1)
 set num_threads=1
 save pad node0 node1 node2 node3 source0 source1 source2 source3 vdd vddd xdut.mux_out
 + xdut.mux_on0 xdut.mux_on1 xdut.mux_on2 xdut.mux_on3 xdut.force_on xdut.drive_on xdut.ground_on
++ xdut.xprecharge.precharge xdut.xselect0.measure_on xdut.xselect1.measure_on
++ xdut.xselect2.measure_on xdut.xselect3.measure_on
 tran 10n 80u 0 20n
 
 * switches, the shifters' mux outputs first in the order of their nodes
-set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on )
+set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on xprecharge.precharge
++ xselect0.measure_on xselect1.measure_on xselect2.measure_on xselect3.measure_on )
 
 let errors = 0
 let half = vecmax(v(vdd))/2
@@ -168,7 +171,7 @@ foreach switch $switches
       meas tran open_after find v(xdut.mux_on$node) at=$&stop
       meas tran measuring find v(xdut.ground_on) at=$&edge
       if owner eq $node
-        meas tran driven when v(xdut.mux_on$node)=$&half $direction=1 td=$&start
+        meas tran driven when v(xdut.xselect{$node}.measure_on)=$&half $direction=1 td=$&start
         let close = driven + 300n
         meas tran charge integ current$node from=$&start to=$&close
         meas tran stale find v(xdut.mux_out) at=$&start
