@@ -1,4 +1,5 @@
-.subckt nentap_precharge sense mux_out mux_on0 mux_on1 mux_on2 mux_on3 ground_on ground_off ready vbp vdd vss
+.subckt nentap_precharge sense mux_out mux_on0 mux_on1 mux_on2 mux_on3 ground_on ground_off force_on ready
++ force_gate_on force_gate_off vbp vdd vss
 
 * any gate selected
 xany_p1 any_p1 mux_on0 vdd vdd sg13_hv_pmos w=2u l=0.5u
@@ -22,13 +23,15 @@ xramp_cap ramp vss cap_cmim w=11u l=11u
 xramp_inv_n ramp_off ramp vss vss sg13_hv_nmos w=0.5u l=2u
 xramp_inv_p ramp_off ramp vdd vdd sg13_hv_pmos w=0.5u l=2u
 
-* precharge window
+* precharge window, opened only once ready has fallen and so every measure gate is open
 xwindow_p1 precharge_off any vdd vdd sg13_hv_pmos w=1u l=0.5u
 xwindow_p2 precharge_off ground_on vdd vdd sg13_hv_pmos w=1u l=0.5u
 xwindow_p3 precharge_off ramp_off vdd vdd sg13_hv_pmos w=1u l=0.5u
-xwindow_n1 precharge_off any window_n1 vss sg13_hv_nmos w=1.5u l=0.6u
-xwindow_n2 window_n1 ground_on window_n2 vss sg13_hv_nmos w=1.5u l=0.6u
-xwindow_n3 window_n2 ramp_off vss vss sg13_hv_nmos w=1.5u l=0.6u
+xwindow_p4 precharge_off ready vdd vdd sg13_hv_pmos w=1u l=0.5u
+xwindow_n1 precharge_off any window_n1 vss sg13_hv_nmos w=2u l=0.6u
+xwindow_n2 window_n1 ground_on window_n2 vss sg13_hv_nmos w=2u l=0.6u
+xwindow_n3 window_n2 ramp_off window_n3 vss sg13_hv_nmos w=2u l=0.6u
+xwindow_n4 window_n3 ready_slow vss vss sg13_hv_nmos w=2u l=0.6u
 xwindow_inv_n precharge precharge_off vss vss sg13_hv_nmos w=1u l=0.6u
 xwindow_inv_p precharge precharge_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 
@@ -38,9 +41,11 @@ xready_p2 ready_early precharge ready_p1 vdd sg13_hv_pmos w=2u l=0.5u
 xready_n1 ready_early ramp_off vss vss sg13_hv_nmos w=1u l=0.6u
 xready_n2 ready_early precharge vss vss sg13_hv_nmos w=1u l=0.6u
 * slow stage, so that the switch is fully open before a measure gate starts to close
+* ready falls some 60 ns after the gate's mux_on, which holds the measure gate while the wide gates open
 xready_slow_n ready_slow ready_early vss vss sg13_hv_nmos w=0.5u l=4u
-xready_slow_p ready_slow ready_early vdd vdd sg13_hv_pmos w=0.5u l=4u
-xready_slow_cap ready_slow vss cap_cmim w=6u l=6u
+xready_slow_p ready_slow ready_early vdd vdd sg13_hv_pmos w=0.5u l=12u
+* to vdd, so that ready stays low while the supply ramps and no measure gate latches at power-up
+xready_slow_cap vdd ready_slow cap_cmim w=6u l=6u
 xready_inv_n ready ready_slow vss vss sg13_hv_nmos w=1u l=0.6u
 xready_inv_p ready ready_slow vdd vdd sg13_hv_pmos w=2u l=0.5u
 
@@ -58,6 +63,12 @@ xmirror_out follow diode vss vss sg13_hv_nmos w=8u l=1u ng=2
 * precharge switch, with a half dummy on the mux_out side
 xswitch follow precharge mux_out vss sg13_hv_nmos w=1u l=0.6u
 xswitch_dummy mux_out precharge_off mux_out vss sg13_hv_nmos w=0.5u l=0.6u
+
+* drive of the force gate, its nmos opened slowly like the wide gates
+xforce_off_n force_gate_off force_on vss vss sg13_hv_nmos w=2u l=0.6u
+xforce_off_p force_gate_off force_on vdd vdd sg13_hv_pmos w=4u l=0.5u
+xforce_on_n force_gate_on force_gate_off vss vss sg13_hv_nmos w=0.5u l=20u
+xforce_on_p force_gate_on force_gate_off vdd vdd sg13_hv_pmos w=4u l=0.5u
 
 * the sense net starts from vss after reset and force mode
 xsense_clear sense ground_off vss vss sg13_hv_nmos w=0.5u l=0.6u
