@@ -11,15 +11,21 @@ xsense_inv_p sense_on sense_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsense node sense_on sense vss sg13_hv_nmos w=0.5u l=0.6u
 xsense_dummy node sense_off node vss sg13_hv_nmos w=0.5u l=0.6u
 
-* measure gate, closed once mux_out has been precharged and held until ready falls
-* a latch of mux_on and ready, so that the measure gate opens after the wide gates and returns their
-* charge on mux_out to the node before mux_out is left floating
-xmeasure_p1 measure_off ready vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmeasure_p2 measure_hold mux_on vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmeasure_p3 measure_off measure_on measure_hold vdd sg13_hv_pmos w=1u l=0.5u
-xmeasure_n1 measure_off mux_on measure_stack vss sg13_hv_nmos w=1u l=0.6u
-xmeasure_n2 measure_off measure_on measure_stack vss sg13_hv_nmos w=1u l=0.6u
-xmeasure_n3 measure_stack ready vss vss sg13_hv_nmos w=1u l=0.6u
+* selection held some 60 ns after mux_on falls, so that the measure gate opens after the wide gates
+* and returns their charge on mux_out to the node before mux_out is left floating
+xlate_inv_n late_off mux_on vss vss sg13_hv_nmos w=1u l=0.6u
+* weak, as it sets the hold with the capacitor
+xlate_inv_p late_off mux_on vdd vdd sg13_hv_pmos w=0.5u l=20u
+* to vdd, so that late stays low while the supply ramps
+xlate_cap vdd late_off cap_cmim w=6u l=6u
+xlate_out_n late late_off vss vss sg13_hv_nmos w=1u l=0.6u
+xlate_out_p late late_off vdd vdd sg13_hv_pmos w=1u l=0.5u
+
+* measure gate, closed once mux_out has been precharged
+xmeasure_nand_p1 measure_off late vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmeasure_nand_p2 measure_off ready vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmeasure_nand_n1 measure_off late measure_stack vss sg13_hv_nmos w=1u l=0.6u
+xmeasure_nand_n2 measure_stack ready vss vss sg13_hv_nmos w=1u l=0.6u
 xmeasure_inv_n measure_on measure_off vss vss sg13_hv_nmos w=1u l=0.6u
 xmeasure_inv_p measure_on measure_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 * 1 um keeps the channel near 8 fC at 0.15 V, and the pair's input needs no current
