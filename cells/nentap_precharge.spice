@@ -2,6 +2,7 @@
 + force_gate_on force_gate_off vbp vdd vss
 
 * any gate selected
+* logic at the shortest lengths for the full supply, the series pmos twice as wide
 xany_p1 any_p1 mux_on0 vdd vdd sg13_hv_pmos w=2u l=0.5u
 xany_p2 any_p2 mux_on1 any_p1 vdd sg13_hv_pmos w=2u l=0.5u
 xany_p3 any_p3 mux_on2 any_p2 vdd sg13_hv_pmos w=2u l=0.5u
@@ -13,17 +14,17 @@ xany_n3 any_off mux_on3 vss vss sg13_hv_nmos w=1u l=0.6u
 xany_inv_n any any_off vss vss sg13_hv_nmos w=1u l=0.6u
 xany_inv_p any any_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 
-* delay ramp, one bias unit into the capacitor, reset at once when the gate opens
-* 180 fF to half the supply at 1 uA is near 300 ns, and the follower's slew scales with the same current
+* delay ramp, reset at once when the gate opens
+* one bias unit into 180 fF reaches half the supply in near 300 ns, and the follower's slew scales with the same current
 xramp_source ramp_feed vbp vdd vdd sg13_hv_pmos w=2u l=2u
 xramp_switch ramp any_off ramp_feed vdd sg13_hv_pmos w=1u l=0.5u
 xramp_reset ramp any_off vss vss sg13_hv_nmos w=1u l=0.6u
 xramp_cap ramp vss cap_cmim w=11u l=11u
-* long, which limits the crossover current while the ramp passes the threshold
+* long, to limit the crossover current while the ramp passes the threshold
 xramp_inv_n ramp_off ramp vss vss sg13_hv_nmos w=0.5u l=2u
 xramp_inv_p ramp_off ramp vdd vdd sg13_hv_pmos w=0.5u l=2u
 
-* precharge window, opened only once ready has fallen and so every measure gate is open
+* precharge window, opened only once ready is low and so every measure gate is open
 xwindow_p1 precharge_off any vdd vdd sg13_hv_pmos w=1u l=0.5u
 xwindow_p2 precharge_off ground_on vdd vdd sg13_hv_pmos w=1u l=0.5u
 xwindow_p3 precharge_off ramp_off vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -40,20 +41,19 @@ xready_p1 ready_p1 ramp_off vdd vdd sg13_hv_pmos w=2u l=0.5u
 xready_p2 ready_early precharge ready_p1 vdd sg13_hv_pmos w=2u l=0.5u
 xready_n1 ready_early ramp_off vss vss sg13_hv_nmos w=1u l=0.6u
 xready_n2 ready_early precharge vss vss sg13_hv_nmos w=1u l=0.6u
-* slow stage, so that the switch is fully open before a measure gate starts to close
-* ready falls some 60 ns after the gate's mux_on, which holds the measure gate while the wide gates open
+* slow stage, so that the switch is open before a measure gate closes, and ready falls some 60 ns after mux_on
 xready_slow_n ready_slow ready_early vss vss sg13_hv_nmos w=0.5u l=4u
 xready_slow_p ready_slow ready_early vdd vdd sg13_hv_pmos w=0.5u l=12u
-* to vdd, so that ready stays low while the supply ramps and no measure gate latches at power-up
+* to vdd, so that ready stays low while the supply ramps
 xready_slow_cap vdd ready_slow cap_cmim w=6u l=6u
 xready_inv_n ready ready_slow vss vss sg13_hv_nmos w=1u l=0.6u
 xready_inv_p ready ready_slow vdd vdd sg13_hv_pmos w=2u l=0.5u
 
-* follower, p-input pair in unity gain, powered only in the precharge window
+* follower, powered only in the precharge window
 * eight bias units, so that the slew over mux_out tracks the ramp over the corners
 xtail tail_feed vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=8
 xenable tail precharge_off tail_feed vdd sg13_hv_pmos w=2u l=0.5u
-* small, because its gate is most of the sense net's charge
+* small, because the sense net's charge reaches the node
 xinput_plus diode sense tail vdd sg13_hv_pmos w=2u l=1u
 xinput_minus follow follow tail vdd sg13_hv_pmos w=2u l=1u
 * wide for a low saturation voltage with the output at 0.15 V
@@ -61,16 +61,18 @@ xmirror_diode diode diode vss vss sg13_hv_nmos w=8u l=1u ng=2
 xmirror_out follow diode vss vss sg13_hv_nmos w=8u l=1u ng=2
 
 * precharge switch, with a half dummy on the mux_out side
+* small for its channel, 5 ns into mux_out is ample
 xswitch follow precharge mux_out vss sg13_hv_nmos w=1u l=0.6u
 xswitch_dummy mux_out precharge_off mux_out vss sg13_hv_nmos w=0.5u l=0.6u
 
-* drive of the force gate, its nmos opened slowly like the wide gates
+* drive of the force gate
+* the nmos opens slowly like the wide gates'
 xforce_off_n force_gate_off force_on vss vss sg13_hv_nmos w=2u l=0.6u
 xforce_off_p force_gate_off force_on vdd vdd sg13_hv_pmos w=4u l=0.5u
 xforce_on_n force_gate_on force_gate_off vss vss sg13_hv_nmos w=0.5u l=20u
 xforce_on_p force_gate_on force_gate_off vdd vdd sg13_hv_pmos w=4u l=0.5u
 
-* the sense net starts from vss after reset and force mode
+* sense net from vss after reset and in force mode
 xsense_clear sense ground_off vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * estimated wire loads

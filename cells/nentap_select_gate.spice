@@ -1,20 +1,22 @@
 .subckt nentap_select_gate node mux_out sense mux_on ground_on ground_off ready path_on path_off vdd vss
 
 * sense gate, closed while the node is selected in measure mode
+* logic at the shortest lengths for the full supply
 xsense_nand_p1 sense_off mux_on vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsense_nand_p2 sense_off ground_on vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsense_nand_n1 sense_off mux_on sense_stack vss sg13_hv_nmos w=1u l=0.6u
 xsense_nand_n2 sense_stack ground_on vss vss sg13_hv_nmos w=1u l=0.6u
 xsense_inv_n sense_on sense_off vss vss sg13_hv_nmos w=1u l=0.6u
 xsense_inv_p sense_on sense_off vdd vdd sg13_hv_pmos w=1u l=0.5u
-* the sense net holds no charge of its own, so the node supplies the whole channel and the dummy returns it
+* small for its channel, the sense net is a few fF
+* full-size dummy, because the sense net has no path to return the channel
 xsense node sense_on sense vss sg13_hv_nmos w=0.5u l=0.6u
 xsense_dummy node sense_off node vss sg13_hv_nmos w=0.5u l=0.6u
 
 * selection held some 60 ns after mux_on falls, so that the measure gate opens after the wide gates
-* and returns their charge on mux_out to the node before mux_out is left floating
+* and returns their charge on mux_out to the node before mux_out floats
 xlate_inv_n late_off mux_on vss vss sg13_hv_nmos w=1u l=0.6u
-* weak, as it sets the hold with the capacitor
+* weak, it sets the hold with the capacitor
 xlate_inv_p late_off mux_on vdd vdd sg13_hv_pmos w=0.5u l=20u
 * to vdd, so that late stays low while the supply ramps
 xlate_cap vdd late_off cap_cmim w=6u l=6u
