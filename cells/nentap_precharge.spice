@@ -60,9 +60,10 @@ xinput_minus follow follow tail vdd sg13_hv_pmos w=2u l=1u
 xmirror_diode diode diode vss vss sg13_hv_nmos w=8u l=1u ng=2
 xmirror_out follow diode vss vss sg13_hv_nmos w=8u l=1u ng=2
 
-* follower's nets held low outside the window, which gives the operating point a state
-xidle_diode diode precharge_off vss vss sg13_hv_nmos w=0.5u l=0.6u
-xidle_follow follow precharge_off vss vss sg13_hv_nmos w=0.5u l=0.6u
+* follower's nets held low while ready is high, which gives the operating point a state. ready
+* rises only once the switch is open and falls before the next window opens.
+xidle_diode diode ready vss vss sg13_hv_nmos w=0.5u l=0.6u
+xidle_follow follow ready vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * precharge switch, with a half dummy on the mux_out side
 * small for its channel, 5 ns into mux_out is ample
