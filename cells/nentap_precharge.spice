@@ -15,9 +15,10 @@ xany_inv_n any any_off vss vss sg13_hv_nmos w=1u l=0.6u
 xany_inv_p any any_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * delay ramp, reset at once when the gate opens
-* one bias unit into 180 fF reaches half the supply in near 300 ns, and the follower's slew scales with the same current
-xramp_source ramp_feed vbp vdd vdd sg13_hv_pmos w=2u l=2u
-xramp_switch ramp any_off ramp_feed vdd sg13_hv_pmos w=1u l=0.5u
+* near 1 uA into 180 fF reaches half the supply in some 300 ns. The long pmos is switched at its gate
+* rather than mirrored from vbp, because idle mirrors and series switches left the operating point
+* without a solution in mismatch samples.
+xramp_source ramp any_off vdd vdd sg13_hv_pmos w=0.5u l=100u
 xramp_reset ramp any_off vss vss sg13_hv_nmos w=1u l=0.6u
 xramp_cap ramp vss cap_cmim w=11u l=11u
 * long, to limit the crossover current while the ramp passes the threshold
@@ -50,20 +51,14 @@ xready_inv_n ready ready_slow vss vss sg13_hv_nmos w=1u l=0.6u
 xready_inv_p ready ready_slow vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * follower, powered only in the precharge window
-* eight bias units, so that the slew over mux_out tracks the ramp over the corners
-xtail tail_feed vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=8
-xenable tail precharge_off tail_feed vdd sg13_hv_pmos w=2u l=0.5u
+* eight times the ramp's current, some 8 uA, slews mux_out across the supply in about a third of the window
+xtail tail precharge_off vdd vdd sg13_hv_pmos w=1u l=25u
 * small, because the sense net's charge reaches the node
 xinput_plus diode sense tail vdd sg13_hv_pmos w=2u l=1u
 xinput_minus follow follow tail vdd sg13_hv_pmos w=2u l=1u
 * wide for a low saturation voltage with the output at 0.15 V
 xmirror_diode diode diode vss vss sg13_hv_nmos w=8u l=1u ng=2
 xmirror_out follow diode vss vss sg13_hv_nmos w=8u l=1u ng=2
-
-* follower's nets held low while ready is high, which gives the operating point a state. ready
-* rises only once the switch is open and falls before the next window opens.
-xidle_diode diode ready vss vss sg13_hv_nmos w=0.5u l=0.6u
-xidle_follow follow ready vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * precharge switch, with a half dummy on the mux_out side
 * small for its channel, 5 ns into mux_out is ample
