@@ -15,7 +15,7 @@ xany_inv_n any any_off vss vss sg13_hv_nmos w=1u l=0.6u
 xany_inv_p any any_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * delay ramp, reset at once when the gate opens
-* near 1 uA into 180 fF reaches half the supply in some 300 ns. The long pmos is switched at its gate
+* some 0.4 uA into 180 fF reaches the threshold in near 0.8 us at tt. The long pmos is switched at its gate
 * rather than mirrored from vbp, because idle mirrors and series switches left the operating point
 * without a solution in mismatch samples.
 xramp_source ramp any_off vdd vdd sg13_hv_pmos w=0.5u l=100u
@@ -51,7 +51,7 @@ xready_inv_n ready ready_slow vss vss sg13_hv_nmos w=1u l=0.6u
 xready_inv_p ready ready_slow vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * follower, powered only in the precharge window
-* eight times the ramp's current, some 8 uA, slews mux_out across the supply in about a third of the window
+* eight times the ramp's width over length, a few uA, slews mux_out across the supply well inside the window
 xtail tail precharge_off vdd vdd sg13_hv_pmos w=1u l=25u
 * small, because the sense net's charge reaches the node
 xinput_plus diode sense tail vdd sg13_hv_pmos w=2u l=1u

@@ -40,7 +40,7 @@ Three charges reach the node when its gate switches.
 Fix
 ---
 
-Each node has a small measure gate (1/0.6 um nmos with a full-size dummy on the node side) for measure mode, and its wide gate closes in force mode only. Before a measure gate closes, a follower precharges mux_out from a sense net that a 0.5 um sense gate joins to the selected node. A ramp of one bias unit into 180 fF in the vdd domain sets the precharge window (about 260 ns at tt), and the measure gate closes only after the precharge switch is open. The follower draws its eight bias units only inside the window, and the window stays shut while ground_on is low, so the follower never drives mux_out in force mode. Every signal comes from the existing shifter outputs.
+Each node has a small measure gate (1/0.6 um nmos with a full-size dummy on the node side) for measure mode, and its wide gate closes in force mode only. Before a measure gate closes, a follower precharges mux_out from a sense net that a 0.5 um sense gate joins to the selected node. A ramp of some 0.4 uA from a long pmos into 180 fF in the vdd domain sets the precharge window (about 0.77 us at tt and 1.33 us at ss, 125 C), and the measure gate closes only after the precharge switch is open. The follower draws a few uA only inside the window, and the window stays shut while ground_on is low, so the follower never drives mux_out in force mode. Every signal comes from the existing shifter outputs.
 
 The measure gate is held for some 60 ns after mux_on falls, and the nmos of the wide and force gates open over some 30 ns through weak drivers. The charge that the wide gates leave on mux_out then returns to the selected node before mux_out floats, and mux_out stays above vss.
 
