@@ -15,12 +15,12 @@ xany_inv_n any any_off vss vss sg13_hv_nmos w=1u l=0.6u
 xany_inv_p any any_off vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * delay ramp, reset at once when the gate opens
-* some 0.4 uA into 180 fF reaches the threshold in near 0.8 us at tt. The long pmos is switched at its gate
-* rather than mirrored from vbp, because idle mirrors and series switches left the operating point
-* without a solution in mismatch samples.
-xramp_source ramp any_off vdd vdd sg13_hv_pmos w=0.5u l=100u
+* the long pmos is switched at its gate rather than mirrored from vbp, because idle mirrors and series
+* switches left the operating point without a solution in mismatch samples. A 100 um gate did the same
+* in half the samples, so the gate is 10 um and the capacitor ten times larger.
+xramp_source ramp any_off vdd vdd sg13_hv_pmos w=0.5u l=10u
 xramp_reset ramp any_off vss vss sg13_hv_nmos w=1u l=0.6u
-xramp_cap ramp vss cap_cmim w=11u l=11u
+xramp_cap ramp vss cap_cmim w=35u l=35u
 * long, to limit the crossover current while the ramp passes the threshold
 xramp_inv_n ramp_off ramp vss vss sg13_hv_nmos w=0.5u l=2u
 xramp_inv_p ramp_off ramp vdd vdd sg13_hv_pmos w=0.5u l=2u
