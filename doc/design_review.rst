@@ -24,7 +24,7 @@ First review
        2. With the output core extracted from its layout, the pad was measured against twice the overdriven input (``signoff sim signoff/nentap.toml swing --corner tt,ff_cold,ff_hot``). At 3.3 V the pad sits at 2.894 V against the 2.90 V that the loop asks for, so the margin is 0.406 V. In the deeper case of the same run the stage drives the pad to 3.200 V, 0.100 V below vdd. At 3.6 V the pad reaches 2.896 V (-40 C) and 2.835 V (125 C) while the deeper case reaches 3.519 and 3.451 V. The stage is therefore never what limits the row.
        3. Analysis of the gain. With the input at 1.45 V the row asks for 3.05 V at 3.3 V and 3.35 V at 3.6 V, which needs a closed-loop gain of 2.103 and 2.310 at the top of the range. That is a gain error of 5.2% and 15.5%, against the 0.3% of row gain_error, so no circuit meets both rows.
 
-       The best figure is 0.406 V at tt. The row stays printed as unmet. The swing deck also prints the stage driven past its range (input at vdd/2 + 0.1 V), which is bound by a project row.
+       The best figure is 0.406 V at tt. The row stays printed as unmet. Each attempt has its own record ("swing_high, first attempt: the first cut", "second attempt: the stage driven past the range" and "third attempt: analysis of the gain"). The swing deck also prints the stage driven past its range (input at vdd/2 + 0.1 V), which is bound by a project row.
      - swing deck, every corner, rows swing_high, swing_high_3v0 and swing_deep
    * - R2
      - The translinear servo had no compensation, with two parasitic poles and 50 to 60 dB of loop gain.
@@ -132,7 +132,7 @@ The built circuit, its benches, layout script and model were read as at a design
    * - D2
      - The system deck watched unselected nodes only in 1 us windows at the end of each phase, so charge kicked into a node at the switch edges passed with errors = 0.
      - medium
-     - SELECTION_FIX
+     - The deck watches every node over the whole run and prints the charge into each node at every switch edge, integrated from 20 ns before to 300 ns after it. It gave 699 fC at the first selection after reset, 147 fC just after force mode and up to 24.6 fC into an unselected node. Each node now has a 1/0.6 um measure gate, its wide gate closes in force mode only, and a follower precharges mux_out from a sense net before the measure gate closes. The worst charge is -12.9 fC into a selected node and 1.14 fC into an unselected one over the five corners (``signoff sim signoff/nentap.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``; note "Charge kicked into the nodes by the mux").
      - system deck, rows selection_charge, crosstalk_charge and system
    * - D3
      - The layout drew dummies that the schematic lacked, among them a pmos that added a MOS capacitor of about 16 um2 from vgpr to vss.

@@ -3,12 +3,13 @@
 Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. It brings one of four internal nodes (0.15 to 1.35 V, 5 kohm source) to a bond pad with a gain of 2 and a rail-to-rail output. In force mode the buffer goes high-impedance and the pad drives the selected node through the same mux. The analog macro is built from sg13_hv devices on a 3.0 to 3.6 V supply over -40 to 125 C, and a small controller on the 1.2 V logic supply sequences every switch break-before-make.
 
 ```
- node0..3 --5k-- [tgate x4] --mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
+ node0..3 --5k-- [select x4] -mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
                                        |               (-)                  |  [translinear replica and servo ]             |
                                        +--[force tgate]-|-------------------|-----------------------------------------------+
                                                         fb                  +--[Rc Cc]-- x                                  |
                                                         +--[string: pad--Rf--fb--Rg--ground switch]------------[clamps]----+
  mode sel clk rst_n --[nentap_control, vddd]--[7 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on
+                      [precharge: sense net, follower, ramp] --> mux_out before a measure gate closes
                                           [bias: beta multiplier with start-up] --> vbp, vbn
 ```
 
@@ -62,9 +63,9 @@ rst_n must be held low from before vddd rises until vddd is valid, at power-up a
 
 ## Operation
 
-In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.71 to 1.30 (sigma over mean 0.143, `signoff run signoff/nentap.toml` on revision c741834), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
+In measure mode a small measure gate (1/0.6 um nmos) joins the selected node to mux_out, the non-inverting input of the p-input pair. Before it closes, a follower in the vdd domain precharges mux_out to the node's voltage through a 0.5 um sense gate, so that the node gives up little charge when it is selected (selection_charge, crosstalk_charge). The follower draws current only inside this precharge window, which a ramp in the vdd domain times from the node's mux_on, so the measure gate closes 0.33 to 0.98 us after the controller closes the selection. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.71 to 1.30 (sigma over mean 0.143, `signoff run signoff/nentap.toml` on revision c741834), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
 
-In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
+In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected node's wide transmission gate, which closes in force mode only, to the node.
 
 The controller synchronises {mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
 
@@ -86,12 +87,14 @@ The picture is drawn by `make picture`. From the bottom up it shows the substrat
 
 | Array | Fingers, left to right | Finger W/L (um) | Well |
 |---|---|---|---|
-| Mn | dummy, 24 Mn, M20, dummy, 26 Mn, dummy | 2.28/0.6 | substrate |
-| Mp | dummy, 24 Mp, Mp_r, dummy, 26 Mp, dummy | 5/0.5 | vdd |
-| xis | dummy, 4 xis, xisr, dummy, 3 xis, dummy | 2/2 | vdd |
-| Ms | dummy, 4 Ms, dummy, then dummy, Ms_r, dummy, then dummy, 3 Ms, dummy | 1/16 | vgp, vgpr and vgp, each tied to its source on Metal1 |
+| Mn | dummy, 12 Mn, 2 M20, 26 Mn, 2 M20, 12 Mn, dummy | 2.28/0.6 | substrate |
+| Mp | dummy, 12 Mp, 2 Mp_r, 26 Mp, 2 Mp_r, 12 Mp, dummy | 5/0.5 | vdd |
+| replica sinks | dummy, 4 units of the bias's nmos diode, dummy | 1/2 | substrate |
+| current sources | 2 xmd, dummy, 2 xis, 4 xisr, 2 xis, dummy | 3.5/7 | vdd |
+| replica feeds | dummy, 4 units of the bias's pmos diode, dummy | 2/2 | vdd |
+| Ms | dummy, Ms in one well; dummy, 2 Ms_r, dummy in a second; Ms, dummy in a third | 1.5/24 | vgp, vgpr and vgp, each tied to its source on Metal1 |
 
-The replicas M20, Mp_r and xisr are single fingers of their arrays, at the same pitch and orientation and near the centre, because the translinear loop holds the output current only as well as they match. The finger beside each replica's drain is a dummy with its gate off, which the schematic carries as xdn, xdp and xdis. The dummies at the ends of the arrays are shorted and LVS drops them. Ms_r has a well of its own between the two groups of Ms, which is as close to a common centroid as seven units and one replica allow. rz is ten straight 19 um bars in series, in the schematic as in the layout.
+The translinear loop holds the output current only as well as the replicas match their arrays. M20 and Mp_r are four fingers each, drawn as two drain-sharing pairs a quarter in from either end of the Mn and Mp arrays, so that their centre is the array's, and each finger has its own bias unit. xisr is two units between the two units of xis, and Ms_r two units in a well between the two wells of Ms, so that each of these pairs is 1:1. Every dummy has its gate and both diffusions on its own well or bulk net and shares no diffusion with a device of another net, so LVS drops each one as shorted and the extracted netlist holds no device that the schematic lacks. rz is ten straight 19 um bars in series, in the schematic as in the layout.
 
 The output current runs on Metal2 tracks of 0.9 um (Mn) and 1.35 um (Mp) joined by a Metal3 strap of 1.8 um, with six vias at each join. The supplies leave the arrays on Metal2 tracks of 0.9 um (vss) and 1.45 um (vdd) and Metal3 straps of 2 um, with eight and twelve vias. That carries at least 1.8 mA within the kit's 2 mA/um on Metal2 and Metal3 and 0.4 mA a via (process specification, section 2.15). A 2 V step into 50 pF draws about 65 uA at the 1.3 V/us slew rate, so the load's 1 mA sets the widths. Every port is labelled on metal in the top cell, and the inner nets dr, g20, vgp, vgpr, diode, sd and cz are labelled for probes.
 
