@@ -5,28 +5,19 @@ xmux0 in_on mux_on0 mux_onb0 hold vddd vdd 0 nentap_level_shifter
 xmux1 in_off mux_on1 mux_onb1 hold vddd vdd 0 nentap_level_shifter
 xmux2 in_off mux_on2 mux_onb2 hold vddd vdd 0 nentap_level_shifter
 xmux3 in_off mux_on3 mux_onb3 hold vddd vdd 0 nentap_level_shifter
-xground in_off ground_on ground_off hold vddd vdd 0 nentap_level_shifter
 ron drive_on in_on 1k
 roff drive_off in_off 1k
 rhold drive_hold hold 1k
 von drive_on 0 {vddd}
 voff drive_off 0 0
 vhold drive_hold 0 0
-xbias vbp vbn vdd 0 nentap_bias
 
 * resistance copy, node held, current into the pad
-* gates driven through the select and precharge cells, the measure gate beside the wide one
-xrf pad mux_out force_gate_on force_gate_off vdd 0 nentap_tgate
-xs0 node0 mux_out sense mux_on0 ground_on ground_off ready path_on0 path_off0 vdd 0 nentap_select_gate
-xs1 node1 mux_out sense mux_on1 ground_on ground_off ready path_on1 path_off1 vdd 0 nentap_select_gate
-xs2 node2 mux_out sense mux_on2 ground_on ground_off ready path_on2 path_off2 vdd 0 nentap_select_gate
-xs3 node3 mux_out sense mux_on3 ground_on ground_off ready path_on3 path_off3 vdd 0 nentap_select_gate
-xr0 node0 mux_out path_on0 path_off0 vdd 0 nentap_tgate
-xr1 node1 mux_out path_on1 path_off1 vdd 0 nentap_tgate
-xr2 node2 mux_out path_on2 path_off2 vdd 0 nentap_tgate
-xr3 node3 mux_out path_on3 path_off3 vdd 0 nentap_tgate
-xrp sense mux_out mux_on0 mux_on1 mux_on2 mux_on3 ground_on ground_off force_on ready
-+ force_gate_on force_gate_off vbp vdd 0 nentap_precharge
+xrf pad mux_out force_on force_onb vdd 0 nentap_tgate
+xr0 node0 mux_out mux_on0 mux_onb0 vdd 0 nentap_tgate
+xr1 node1 mux_out mux_on1 mux_onb1 vdd 0 nentap_tgate
+xr2 node2 mux_out mux_on2 mux_onb2 vdd 0 nentap_tgate
+xr3 node3 mux_out mux_on3 mux_onb3 vdd 0 nentap_tgate
 xrwire mux_out 0 cparasitic c=200f
 ipad 0 pad 100u
 vnode0 node0 0 0.75
@@ -35,17 +26,11 @@ vnode2 node2 0 0.75
 vnode3 node3 0 1.35
 
 * leakage copy, selected node follows the pad
-xlf lpad lmux_out lforce_gate_on lforce_gate_off vdd 0 nentap_tgate
-xls0 lnode0 lmux_out lsense mux_on0 ground_on ground_off lready lpath_on0 lpath_off0 vdd 0 nentap_select_gate
-xls1 lnode1 lmux_out lsense mux_on1 ground_on ground_off lready lpath_on1 lpath_off1 vdd 0 nentap_select_gate
-xls2 lnode2 lmux_out lsense mux_on2 ground_on ground_off lready lpath_on2 lpath_off2 vdd 0 nentap_select_gate
-xls3 lnode3 lmux_out lsense mux_on3 ground_on ground_off lready lpath_on3 lpath_off3 vdd 0 nentap_select_gate
-xl0 lnode0 lmux_out lpath_on0 lpath_off0 vdd 0 nentap_tgate
-xl1 lnode1 lmux_out lpath_on1 lpath_off1 vdd 0 nentap_tgate
-xl2 lnode2 lmux_out lpath_on2 lpath_off2 vdd 0 nentap_tgate
-xl3 lnode3 lmux_out lpath_on3 lpath_off3 vdd 0 nentap_tgate
-xlp lsense lmux_out mux_on0 mux_on1 mux_on2 mux_on3 ground_on ground_off force_on lready
-+ lforce_gate_on lforce_gate_off vbp vdd 0 nentap_precharge
+xlf lpad lmux_out force_on force_onb vdd 0 nentap_tgate
+xl0 lnode0 lmux_out mux_on0 mux_onb0 vdd 0 nentap_tgate
+xl1 lnode1 lmux_out mux_on1 mux_onb1 vdd 0 nentap_tgate
+xl2 lnode2 lmux_out mux_on2 mux_onb2 vdd 0 nentap_tgate
+xl3 lnode3 lmux_out mux_on3 mux_onb3 vdd 0 nentap_tgate
 xlwire lmux_out 0 cparasitic c=200f
 vlpad lpad 0 0
 elnode0 lnode0 0 lpad 0 1

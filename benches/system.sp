@@ -77,14 +77,10 @@ vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1)
 set num_threads=1
 save pad node0 node1 node2 node3 source0 source1 source2 source3 vdd vddd xdut.mux_out
 + xdut.mux_on0 xdut.mux_on1 xdut.mux_on2 xdut.mux_on3 xdut.force_on xdut.drive_on xdut.ground_on
-+ xdut.xprecharge.precharge xdut.force_gate_on xdut.path_on0 xdut.path_on1 xdut.path_on2 xdut.path_on3
-+ xdut.xselect0.measure_on xdut.xselect1.measure_on xdut.xselect2.measure_on xdut.xselect3.measure_on
 tran 10n 80u 0 20n
 
 * switches, the shifters' mux outputs first in the order of their nodes
-set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on xprecharge.precharge
-+ force_gate_on path_on0 path_on1 path_on2 path_on3
-+ xselect0.measure_on xselect1.measure_on xselect2.measure_on xselect3.measure_on )
+set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on )
 
 let errors = 0
 let half = vecmax(v(vdd))/2
@@ -134,11 +130,10 @@ echo "after_outage_share = $&after_outage_share"
 let errors = errors + (force_node1_share lt 0.75) + (force_node3_share lt 0.75)
 let errors = errors + (reforce_node1_share lt 0.75) + (after_outage_share lt 0.75)
 
-* charge at every switch edge, from 20 ns before it to 300 ns after it. A node's charge at either
-* edge of its own selection runs until 300 ns after its measure gate has followed, so that the
-* delayed gate is counted whole. Only the edges of a selection in measure mode count as selection
-* charge, and a node counts as unselected at an edge whose window it spends with mux_on and both
-* of its gates low.
+* charge at every switch edge, from 20 ns before it to 300 ns after it. A node's charge at the
+* closing of its own gate runs until 300 ns after its gate drive closes, so that a delayed
+* gate is counted whole. Only the gates' own edges in measure mode count as selection charge,
+* and a node counts as unselected at an edge whose window its gate spends open.
 let current0 = (v(node0) - v(source0))/5k
 let current1 = (v(node1) - v(source1))/5k
 let current2 = (v(node2) - v(source2))/5k
@@ -146,10 +141,6 @@ let current3 = (v(node3) - v(source3))/5k
 let selection_charge_fc = 0
 let crosstalk_charge_fc = 0
 let quiet = time ge 2u
-let joined0 = (v(xdut.mux_on0) gt half) + (v(xdut.xselect0.measure_on) gt half) + (v(xdut.path_on0) gt half)
-let joined1 = (v(xdut.mux_on1) gt half) + (v(xdut.xselect1.measure_on) gt half) + (v(xdut.path_on1) gt half)
-let joined2 = (v(xdut.mux_on2) gt half) + (v(xdut.xselect2.measure_on) gt half) + (v(xdut.path_on2) gt half)
-let joined3 = (v(xdut.mux_on3) gt half) + (v(xdut.xselect3.measure_on) gt half) + (v(xdut.path_on3) gt half)
 let selected = (v(xdut.mux_on0) gt half) + (v(xdut.mux_on1) gt half)
 let selected = selected + (v(xdut.mux_on2) gt half) + (v(xdut.mux_on3) gt half)
 let owner = 0
@@ -173,11 +164,11 @@ foreach switch $switches
     set label = {$switch}_{$direction}{$&number}
     echo "edge_{$label}_us = $&edge"
     foreach node 0 1 2 3
-      meas tran open_before find joined$node at=$&start
-      meas tran open_after find joined$node at=$&stop
+      meas tran open_before find v(xdut.mux_on$node) at=$&start
+      meas tran open_after find v(xdut.mux_on$node) at=$&stop
       meas tran measuring find v(xdut.ground_on) at=$&edge
       if owner eq $node
-        meas tran driven when v(xdut.xselect{$node}.measure_on)=$&half $direction=1 td=$&start
+        meas tran driven when v(xdut.mux_on$node)=$&half $direction=1 td=$&start
         let close = driven + 300n
         meas tran charge integ current$node from=$&start to=$&close
         meas tran stale find v(xdut.mux_out) at=$&start
@@ -192,7 +183,7 @@ foreach switch $switches
           let selection_charge_fc = worse*charge_fc + (1 - worse)*selection_charge_fc
         end
       end
-      if (owner ne $node) & (open_before lt 0.5) & (open_after lt 0.5)
+      if (owner ne $node) & (open_before lt half) & (open_after lt half)
         meas tran charge integ current$node from=$&start to=$&stop
         let charge_fc = 1e15*charge
         echo "crosstalk_{$label}_node{$node}_fc = $&charge_fc"
@@ -219,7 +210,7 @@ echo "crosstalk_charge_fc = $&crosstalk_charge_fc"
 * unselected nodes within 1 mV of their sources from 200 ns after each edge until 20 ns before the next
 let unselected_max_mv = 0
 foreach node 0 1 2 3
-  let strayed = abs(v(node$node) - v(source$node))*quiet*(joined$node eq 0)
+  let strayed = abs(v(node$node) - v(source$node))*quiet*(v(xdut.mux_on$node) lt half)
   let strayed_mv = 1000*vecmax(strayed)
   echo "unselected_node{$node}_mv = $&strayed_mv"
   let errors = errors + (strayed_mv gt 1)
@@ -227,11 +218,10 @@ foreach node 0 1 2 3
 end
 echo "unselected_max_mv = $&unselected_max_mv"
 
-* no two nodes joined to mux_out together, never the force gate with the drive
-let gates_on = (joined0 gt 0) + (joined1 gt 0) + (joined2 gt 0) + (joined3 gt 0)
+* no two mux gates together, never the force gate with the drive
+let gates_on = (v(xdut.mux_on0) gt half) + (v(xdut.mux_on1) gt half) + (v(xdut.mux_on2) gt half) + (v(xdut.mux_on3) gt half)
 let mux_overlap = vecmax(gates_on) gt 1
-let force_gate = (v(xdut.force_on) gt half) + (v(xdut.force_gate_on) gt half)
-let force_drive = vecmax((force_gate gt 0) * (v(xdut.drive_on) gt half))
+let force_drive = vecmax((v(xdut.force_on) gt half) * (v(xdut.drive_on) gt half))
 echo "mux_overlap = $&mux_overlap"
 echo "force_drive_overlap = $&force_drive"
 let errors = errors + mux_overlap + force_drive
@@ -240,7 +230,6 @@ let errors = errors + mux_overlap + force_drive
 let closed = (v(xdut.mux_on0) gt half) + (v(xdut.mux_on1) gt half) + (v(xdut.mux_on2) gt half)
 let closed = closed + (v(xdut.mux_on3) gt half) + (v(xdut.force_on) gt half)
 let closed = closed + (v(xdut.drive_on) gt half) + (v(xdut.ground_on) gt half)
-let closed = closed + joined0 + joined1 + joined2 + joined3 + force_gate
 let closed_absent = vecmax(closed * (v(vddd) lt 0.5) * (time gt 2u))
 echo "closed_while_absent = $&closed_absent"
 let errors = errors + (closed_absent gt 0)

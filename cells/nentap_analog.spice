@@ -14,26 +14,17 @@ xshiftg ground_in ground_on ground_off hold vddd vdd vss nentap_level_shifter
 * bias
 xbias vbp vbn vdd vss nentap_bias
 
-* wide force-path gates and the force gate
-xmux0 node0 mux_out path_on0 path_off0 vdd vss nentap_tgate
-xmux1 node1 mux_out path_on1 path_off1 vdd vss nentap_tgate
-xmux2 node2 mux_out path_on2 path_off2 vdd vss nentap_tgate
-xmux3 node3 mux_out path_on3 path_off3 vdd vss nentap_tgate
-xforce pad mux_out force_gate_on force_gate_off vdd vss nentap_tgate
+* mux and force gate
+xmux0 node0 mux_out mux_on0 mux_off0 vdd vss nentap_tgate
+xmux1 node1 mux_out mux_on1 mux_off1 vdd vss nentap_tgate
+xmux2 node2 mux_out mux_on2 mux_off2 vdd vss nentap_tgate
+xmux3 node3 mux_out mux_on3 mux_off3 vdd vss nentap_tgate
+xforce pad mux_out force_on force_off vdd vss nentap_tgate
 
 * amplifier, string and pad
 xbuffer mux_out fb x drive_on drive_off vbp vbn vdd vss nentap_buffer
 xstring pad fb ground_on vss nentap_string
 xprotect x pad vdd vss nentap_pad_protect
-
-* measure gates, the precharge of mux_out from the sense net before a measure gate closes, and
-* the drives of the wide gates and the force gate
-xselect0 node0 mux_out sense mux_on0 ground_on ground_off ready path_on0 path_off0 vdd vss nentap_select_gate
-xselect1 node1 mux_out sense mux_on1 ground_on ground_off ready path_on1 path_off1 vdd vss nentap_select_gate
-xselect2 node2 mux_out sense mux_on2 ground_on ground_off ready path_on2 path_off2 vdd vss nentap_select_gate
-xselect3 node3 mux_out sense mux_on3 ground_on ground_off ready path_on3 path_off3 vdd vss nentap_select_gate
-xprecharge sense mux_out mux_on0 mux_on1 mux_on2 mux_on3 ground_on ground_off force_on ready
-+ force_gate_on force_gate_off vbp vdd vss nentap_precharge
 
 * estimated wire loads
 xwm mux_out vss cparasitic c=80f

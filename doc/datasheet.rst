@@ -8,13 +8,12 @@ Block diagram
 
 ::
 
-   node0..3 --5k-- [select x4] -mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
+   node0..3 --5k-- [tgate x4] --mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
                                          |               (-)                  |  [translinear replica and servo ]             |
                                          +--[force tgate]-|-------------------|-----------------------------------------------+
                                                           fb                  +--[Rc Cc]-- x                                  |
                                                           +--[string: pad--Rf--fb--Rg--ground switch]------------[clamps]----+
    mode sel clk rst_n --[nentap_control, vddd]--[7 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on
-                        [precharge: sense net, follower, ramp] --> mux_out before a measure gate closes
                                             [bias: beta multiplier with start-up] --> vbp, vbn
 
 The top cell nentap contains the analog macro nentap_analog and the controller nentap_control, placed and routed from the kit's standard cells.
@@ -69,12 +68,12 @@ Operation
 Measure mode
 ~~~~~~~~~~~~
 
-A small measure gate (1/0.6 um nmos with a full-size dummy on the node side) joins the selected node to mux_out, the non-inverting input of a p-input pair. The pair's input draws no current, so the gate's on-resistance (2.1 to 3.8 kohm at tt and 3.4 to 8.6 kohm at ss, 125 C over the input range, from a DC run of the gate alone outside the committed benches) does not enter the gain. The feedback string is taken from the pad side of the series resistor Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The first stage drives a class-AB output. Mn takes the first-stage output vgn directly and Mp takes it through the source follower Ms. A translinear replica servo sets the follower's current, so the output pair carries close to 50 times the 1 uA reference at any supply and the follower's voltage absorbs the supply change. A Miller capacitor Cc of 7.35 pF with its nulling resistor Rc compensates the loop for 10 to 100 pF at the pad, with or without a 10 kohm load.
+The selected transmission gate joins its node to mux_out, the non-inverting input of a p-input pair. The feedback string is taken from the pad side of the series resistor Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The first stage drives a class-AB output. Mn takes the first-stage output vgn directly and Mp takes it through the source follower Ms. A translinear replica servo sets the follower's current, so the output pair carries close to 50 times the 1 uA reference at any supply and the follower's voltage absorbs the supply change. A Miller capacitor Cc of 7.35 pF with its nulling resistor Rc compensates the loop for 10 to 100 pF at the pad, with or without a 10 kohm load.
 
 Force mode
 ~~~~~~~~~~
 
-With drive_on low, Mp's gate is pulled to vdd, Mn's gate to vss and the follower's drain path is opened, so the output stage is off. The string's ground switch opens so that the string carries no current. The force gate joins the pad to mux_out and, through the selected node's wide transmission gate (40/0.6 um nmos, 30/0.5 um pmos), to the node. The wide gates close in force mode only. The pad sees the force gate, one wide gate and the node's own 5 kohm, and leaks into the three unselected gates, the measure gates, the precharge switch and the clamps.
+With drive_on low, Mp's gate is pulled to vdd, Mn's gate to vss and the follower's drain path is opened, so the output stage is off. The string's ground switch opens so that the string carries no current. The force gate joins the pad to mux_out and, through the selected gate, to the node. The pad sees the force gate, one mux gate and the node's own 5 kohm, and leaks into the three unselected gates and the clamps.
 
 Controller sequence
 ~~~~~~~~~~~~~~~~~~~
@@ -104,36 +103,7 @@ The controller synchronises {mode, sel} as one word through two flip-flops and a
 
 A request is accepted on the fourth clock edge after a pin change, so the new configuration is applied 14 clocks after it (1.4 us at 10 MHz, 280 ns at 50 MHz). Reset loads an idle code that matches no request, so the configuration on the pins is applied after every reset, including measure mode on node0.
 
-Selecting a node
-~~~~~~~~~~~~~~~~
-
-In measure mode the measure gate closes one precharge window after the controller raises the node's mux_on, 0.33 to 0.98 us over the five corners, and opens about 60 ns after mux_on falls. While the window is open a 0.5/0.6 um sense gate joins the node to a sense net of about 10 fF, and a p-input follower, powered only inside the window, drives mux_out to the node's voltage. The follower's switch opens before the measure gate closes, so the two never drive the node together. In force mode the window stays shut and the follower never drives mux_out.
-
-mux_out is about 260 fF at tt and 259 to 279 fF over the corners and the input range, from an AC analysis of nentap_analog in measure mode with every gate open (1 A AC into mux_out, C = Im(1/V)/(2 pi f) at 10 kHz), run outside the committed benches. Without the precharge a node would share C (V_old - V_new) of it at every selection. The charge that a node receives at an edge of its own gate is below, from the system deck, which integrates (v(node) - source)/5 kohm from 20 ns before each edge to 300 ns after it, with no capacitance on the node (``signoff sim signoff/nentap.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/me/sys5``). A node with a capacitance C of its own moves by about Q/C, for example 13 mV for 12.9 fC on 1 pF.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Edge
-     - Charge into the node, tt
-     - Worst over the corners
-   * - Closing, first selection after reset
-     - -4.7 fC (90 mV peak with no capacitance)
-     - -6.6 fC (ff, 125 C)
-   * - Closing, after another measured node
-     - -4.0 to -5.9 fC
-     - -6.7 fC (ff, 125 C)
-   * - Closing, just after force mode
-     - -12.6 fC
-     - -12.9 fC (ss, 125 C)
-   * - Opening, measure mode
-     - -0.4 to 4.6 fC
-     - 5.9 fC (ff, 125 C)
-   * - Unselected node, any edge
-     - 0.41 fC
-     - 1.14 fC (ff, 125 C)
-
-The largest charge follows force mode, because the sense net then starts from vss and gives its charge to the node. Unselected nodes stay within 0.15 mV of their sources at every instant from 200 ns after each edge.
+SELECTING_PLACEHOLDER
 
 Power-up and loss of vddd
 ~~~~~~~~~~~~~~~~~~~~~~~~~

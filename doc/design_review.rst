@@ -132,7 +132,7 @@ The built circuit, its benches, layout script and model were read as at a design
    * - D2
      - The system deck watched unselected nodes only in 1 us windows at the end of each phase, so charge kicked into a node at the switch edges passed with errors = 0.
      - medium
-     - The deck watches every node over the whole run and prints the charge into each node at every switch edge, integrated from 20 ns before to 300 ns after it. It gave 699 fC at the first selection after reset, 147 fC just after force mode and up to 24.6 fC into an unselected node. Each node now has a 1/0.6 um measure gate, its wide gate closes in force mode only, and a follower precharges mux_out from a sense net before the measure gate closes. The worst charge is -12.9 fC into a selected node and 1.14 fC into an unselected one over the five corners (``signoff sim signoff/nentap.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``; note "Charge kicked into the nodes by the mux").
+     - The deck watches every node over the whole run, prints the charge into each node at every switch edge, integrated from 20 ns before to 300 ns after it, and counts as errors any unselected node more than 1 mV from its source 200 ns after the last edge. It gave 699 fC at the first selection after reset, 147 fC just after force mode and up to 24.6 fC into an unselected node. Precharged measure gates met both new rows (-12.9 fC and 1.14 fC over the five corners) but left ngspice without an operating point in benches that held before, so they did not land (records "selection_charge and crosstalk_charge, attempts 1 to 3", note "Charge kicked into the nodes by the mux"). Rows selection_charge and crosstalk_charge stay on the pending list.
      - system deck, rows selection_charge, crosstalk_charge and system
    * - D3
      - The layout drew dummies that the schematic lacked, among them a pmos that added a MOS capacitor of about 16 um2 from vgpr to vss.

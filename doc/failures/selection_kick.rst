@@ -40,34 +40,6 @@ Three charges reach the node when its gate switches.
 Fix
 ---
 
-Each node has a small measure gate (1/0.6 um nmos with a full-size dummy on the node side) for measure mode, and its wide gate closes in force mode only. Before a measure gate closes, a follower precharges mux_out from a sense net that a 0.5 um sense gate joins to the selected node. A ramp from a 0.5/10 um pmos into 1.2 pF in the vdd domain sets the precharge window, 0.32 to 0.95 us over the five corners, and the measure gate closes only after the precharge switch is open, 0.33 to 0.98 us after its mux_on rises (``signoff sim signoff/nentap.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/me/sys5``, from the deck's edge times). The follower draws a few uA only inside the window, and the window stays shut while ground_on is low, so the follower never drives mux_out in force mode. Every signal comes from the existing shifter outputs.
+Not landed. Three designs were simulated, each recorded ("selection_charge and crosstalk_charge, attempts 1 to 3"). Each node got a small measure gate (1/0.6 um nmos with a full-size dummy on the node side) for measure mode, and its wide gate closed in force mode only. Before a measure gate closed, a follower precharged mux_out from a sense net that a 0.5 um sense gate joined to the selected node, inside a window timed by a ramp in the vdd domain from the existing shifter outputs. The measure gate was held some 60 ns after mux_on fell, and the nmos of the wide and force gates opened over some 30 ns, so that the charge that the wide gates left on mux_out returned to the node and mux_out stayed above vss.
 
-The measure gate is held for some 60 ns after mux_on falls, and the nmos of the wide and force gates open over some 30 ns through weak drivers. The charge that the wide gates leave on mux_out then returns to the selected node before mux_out floats, and mux_out stays above vss.
-
-The remaining charge at a closing is mostly the sense net's (about 10 fF) against the node, largest when the sense net starts from vss after force mode or reset, and the follower's offset times mux_out's capacitance. mux_out now measures 259 to 279 fF over the corners and its range in the same AC analysis.
-
-The ramp was first a 0.5/100 um pmos into 180 fF. With the replicas of four fingers, ngspice then found no operating point in 25 to 30 of the 50 mismatch samples of the quiescent bench at tt, and none at tt without mismatch. Nodesets on the bias lines and on the follower's output did not help, and a stack of five 20 um devices failed as well. A 10 um gate with the capacitor ten times larger converged in all 50 samples (``signoff sim signoff/nentap.toml quiescent --corner tt -j 8 --out build/me/q50``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case, charge into the node
-     - tt
-     - Worst corner
-   * - Closing, first selection after reset
-     - -4.7 fC, 90 mV peak
-     - -6.6 fC (ff, 125 C)
-   * - Closing, after another measured node
-     - -4.0 to -5.9 fC
-     - -6.7 fC (ff, 125 C)
-   * - Closing, just after force mode
-     - -12.6 fC
-     - -12.9 fC (ss, 125 C)
-   * - Opening, measure mode
-     - -0.4 to 4.6 fC
-     - 5.9 fC (ff, 125 C)
-   * - Unselected node, any edge
-     - 0.41 fC
-     - 1.14 fC (ff, 125 C)
-
-These are from the same five-corner run of the system deck. Unselected nodes stayed within 0.145 mV of their sources at every instant from 200 ns after each edge, at every corner.
+That design met both rows at the five corners. In its last form (revision 2cab8de) the worst charge into a selected node was -12.9 fC (ss, 125 C) and into an unselected node 1.14 fC (ff, 125 C), with the measure gate closing 0.33 to 0.98 us after mux_on rose (``signoff sim signoff/nentap.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/me/sys5``). Its cells held several nodes only through long devices at zero drain voltage, and the follower's nets floated while it was off. ngspice then found no operating point in many mismatch samples of the quiescent bench, and in the final form at ss, -40 C in the swing, thd and force_path benches, so rows that held before could not be judged. The macro keeps the first version's mux, and the two rows stay on the pending list with the figures above as the best reached.

@@ -3,13 +3,12 @@
 Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. It brings one of four internal nodes (0.15 to 1.35 V, 5 kohm source) to a bond pad with a gain of 2 and a rail-to-rail output. In force mode the buffer goes high-impedance and the pad drives the selected node through the same mux. The analog macro is built from sg13_hv devices on a 3.0 to 3.6 V supply over -40 to 125 C, and a small controller on the 1.2 V logic supply sequences every switch break-before-make.
 
 ```
- node0..3 --5k-- [select x4] -mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
+ node0..3 --5k-- [tgate x4] --mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
                                        |               (-)                  |  [translinear replica and servo ]             |
                                        +--[force tgate]-|-------------------|-----------------------------------------------+
                                                         fb                  +--[Rc Cc]-- x                                  |
                                                         +--[string: pad--Rf--fb--Rg--ground switch]------------[clamps]----+
  mode sel clk rst_n --[nentap_control, vddd]--[7 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on
-                      [precharge: sense net, follower, ramp] --> mux_out before a measure gate closes
                                           [bias: beta multiplier with start-up] --> vbp, vbn
 ```
 
@@ -63,9 +62,9 @@ rst_n must be held low from before vddd rises until vddd is valid, at power-up a
 
 ## Operation
 
-In measure mode a small measure gate (1/0.6 um nmos) joins the selected node to mux_out, the non-inverting input of the p-input pair. Before it closes, a follower in the vdd domain precharges mux_out to the node's voltage through a 0.5 um sense gate, so that the node gives up little charge when it is selected (selection_charge, crosstalk_charge). The follower draws current only inside this precharge window, which a ramp in the vdd domain times from the node's mux_on, so the measure gate closes 0.33 to 0.98 us after the controller closes the selection. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.71 to 1.30 (sigma over mean 0.143, `signoff run signoff/nentap.toml` on revision c741834), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
+In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.71 to 1.30 (sigma over mean 0.143, `signoff run signoff/nentap.toml` on revision c741834), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
 
-In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected node's wide transmission gate, which closes in force mode only, to the node.
+In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
 The controller synchronises {mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
 
