@@ -103,7 +103,34 @@ The controller synchronises {mode, sel} as one word through two flip-flops and a
 
 A request is accepted on the fourth clock edge after a pin change, so the new configuration is applied 14 clocks after it (1.4 us at 10 MHz, 280 ns at 50 MHz). Reset loads an idle code that matches no request, so the configuration on the pins is applied after every reset, including measure mode on node0.
 
-SELECTING_PLACEHOLDER
+Selecting a node
+~~~~~~~~~~~~~~~~
+
+Every edge of a mux gate gives its node the gate's channel charge, and closing a gate shares mux_out's stale charge with the node. mux_out is 254 to 273 fF over the input range at tt, from an AC analysis of nentap_analog in measure mode with every gate open (1 A AC into mux_out, C = Im(1/V)/(2 pi f) at 10 kHz), run outside the committed benches. After reset mux_out sits near 2.0 V, and after force mode at the pad's last level. The charge that a node receives at each edge is below, from the system deck of the sign-off run of revision 750169c (``signoff run signoff/nentap.toml --release``). The deck integrates (v(node) - source)/5 kohm from 20 ns before each edge to 300 ns after it, with no capacitance on the node, so a node with a capacitance C of its own moves by about Q/C (0.70 V for 699 fC on 1 pF). These figures exceed the project rows selection_charge (50 fC) and crosstalk_charge (5 fC), which stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Charge into the node, tt
+     - Worst over the corners
+   * - Closing, first selection after reset
+     - 699 fC (1.42 V peak with no capacitance)
+     - 773 fC (ff, 125 C)
+   * - Closing, after another measured node
+     - -13 to -74 fC
+     - -82 fC (ss, -40 C) and 90 fC (ff, 125 C)
+   * - Closing, just after force mode
+     - 147 fC
+     - 199 fC (ff, -40 C)
+   * - Opening, measure mode
+     - -39 to -66 fC
+     - -104 fC (ff, 125 C)
+   * - Unselected node, any edge
+     - -8.9 fC
+     - -24.6 fC (ff, 125 C)
+
+Unselected nodes stay within 0.07 mV of their sources at every instant from 200 ns after each edge, at every corner.
 
 Power-up and loss of vddd
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -115,14 +142,14 @@ Electrical characteristics
 
 The table holds every row of the specification and every project row. Unless a row says otherwise, the conditions are the five corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, wcs passives, -40 and 125 C) and fast (ff, 3.6 V, bcs passives, -40 and 125 C), with vddd at 1.2, 1.08 and 1.32 V. The typical column is the tt corner. The worst column is the figure nearest its limit over the corners, or over the 50 fixed-seed mismatch samples drawn at tt, with the corner or sample named. The netlist column tells whether the figure comes from the schematic, from the whole circuit with the output core extracted from its layout (the other blocks as schematics), from the Verilog-A model, or from the controller's flow.
 
-Every figure below is from ``signoff run signoff/nentap.toml`` and ``signoff run signoff/nentap_output.toml`` on revision c741834, the run that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
+Every figure below is from ``signoff run signoff/nentap.toml --release`` and ``signoff run signoff/nentap_output.toml`` on revision 750169c, the runs that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
 
 .. include:: datasheet_table.rst
 
 Quiescent current
 ~~~~~~~~~~~~~~~~~
 
-The quiescent bench's supply current in measure mode, with the feedback string and the output at mid-supply, at each process and temperature corner and each supply (``signoff sim signoff/nentap.toml quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=3.0,3.3,3.6 --samples 0`` on revision c741834, extracted core). The specification's limit of 150 uA holds at 3.3 V and 27 C. The current rises with the supply, because the shifter's current follows the supply by design and the string carries half of it. It comes within 5 uA of 150 uA at ff, 125 C, 3.6 V.
+The quiescent bench's supply current in measure mode, with the feedback string and the output at mid-supply, at each process and temperature corner and each supply, without mismatch (row quiescent_current_corners of the sign-off run of revision 750169c, ``signoff run signoff/nentap.toml --release``, extracted core). The specification's limit of 150 uA holds at 3.3 V and 27 C, and the project holds the same limit at every corner and supply. The current rises with the supply, because the shifter's current follows the supply by design and the string carries half of it. It comes within 5.2 uA of 150 uA at ff, 125 C, 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -132,25 +159,32 @@ The quiescent bench's supply current in measure mode, with the feedback string a
      - 3.3 V (uA)
      - 3.6 V (uA)
    * - tt, 27 C
-     - 87.0
+     - 89.2
      - 95.6
-     - 105.4
+     - 102.7
    * - ss, -40 C
-     - 63.6
-     - 71.7
-     - 81.4
+     - 65.6
+     - 71.5
+     - 78.4
    * - ss, 125 C
-     - 93.7
-     - 100.5
-     - 108.2
+     - 97.4
+     - 102.6
+     - 108.4
    * - ff, -40 C
-     - 89.8
-     - 100.7
-     - 113.2
+     - 90.4
+     - 98.3
+     - 107.2
    * - ff, 125 C
-     - 127.0
-     - 135.6
-     - 145.2
+     - 130.8
+     - 137.5
+     - 144.8
+
+The macro's maximum supply current is 158 uA: the worst of 50 fixed-seed mismatch samples at ff, 125 C, 3.6 V in the same run (stretch row quiescent_current_mismatch_ff_hot, samples from 137.0 to 158.0 uA, 10 of them above 150 uA). Over 50 samples at typical the current is 88.6 to 108.8 uA.
+
+Output current over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The translinear servo holds Mn's quiescent current at close to 50 times the current of its replica M20, so the output current spreads only as the replicas mismatch their arrays. Runs that drew mismatch on one replica pair at a time put most of the first version's spread on xisr against xis and on M20 against Mn (record "Output bias spread, one replica pair at a time"). M20 and Mp_r are now four fingers each with a bias unit a finger, and xisr and Ms_r are two units each against two units of xis and Ms. Over 50 samples at tt, Mn over 50 M20 currents spreads by 4.76 % sigma over mean (row output_bias_spread, at most 7 %), against 14.3 % in the first version. The loop's phase margin with 100 pF at ss, -40 C, where the output current is smallest, is at least 75.0 deg over 50 samples (row phase_margin_mismatch), and the bias and servo start within 1.64 us of the end of a supply ramp in every one of 50 samples there (row startup_mismatch).
 
 Gate stress at 3.6 V
 ~~~~~~~~~~~~~~~~~~~~
@@ -316,7 +350,7 @@ The clock has 0.2 ns edges in this deck. With 2 ns edges ngspice 45 stops with `
 Area
 ----
 
-The drawn output core nentap_output measures 240 by 32 um, 7,669.4 um2 by the LVS figure nentap_output.area_um2 of ``signoff run signoff/nentap_output.toml``. The rest of the macro is not drawn yet, so its area is an estimate. ``python3 tools/area_estimate.py --drawn-area 7669.4 cells/*.spice`` sums the footprint of every device of each block (gate area with one contacted diffusion strip a finger, resistor bars with their heads, MIM capacitors with their enclosure), and scales the footprint of every device other than a MIM capacitor by the drawn core's own ratio of area to footprint (7.74). MIM capacitors keep their own footprint, because they cannot be packed closer. The controller's figure is the core area of its routed layout from the flow.
+The drawn output core nentap_output measures 228 by 32 um, 7,361.2 um2 by the LVS figure nentap_output.area_um2 of ``signoff run signoff/nentap_output.toml`` on revision 750169c, with the replicas of four fingers. The rest of the macro is not drawn yet, so its area is an estimate. The estimate below was made on revision c741834 with the first version's core of 7,669.4 um2, and was not rerun. ``python3 tools/area_estimate.py --drawn-area 7669.4 cells/*.spice`` sums the footprint of every device of each block (gate area with one contacted diffusion strip a finger, resistor bars with their heads, MIM capacitors with their enclosure), and scales the footprint of every device other than a MIM capacitor by the drawn core's own ratio of area to footprint (7.74). MIM capacitors keep their own footprint, because they cannot be packed closer. The controller's figure is the core area of its routed layout from the flow.
 
 .. list-table::
    :header-rows: 1

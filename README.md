@@ -14,36 +14,44 @@ Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. I
 
 ## Results
 
-The full table of every row, with its limit, typical and worst figure, corner and netlist, is in the datasheet (doc/datasheet.rst). The main rows are below, from `signoff run signoff/nentap.toml` and `signoff run signoff/nentap_output.toml` on revision c741834, the run that CI makes. The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C), or of the 50 fixed-seed mismatch samples at tt.
+The full table of every row, with its limit, typical and worst figure, corner and netlist, is in the datasheet (doc/datasheet.rst). The main rows are below, from `signoff run signoff/nentap.toml --release` and `signoff run signoff/nentap_output.toml` on revision 750169c, the runs that CI makes. The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C), or of the 50 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
 | system_tt, system (failed checks of the whole circuit with its controller) | 0 | 0 | 0 at every corner | met |
-| gain_error (endpoint slope, 10 kohm to mid-supply) | 0.3 % | 0.028 % | 0.073 % (ff_hot) | met |
-| thd (10 kHz, 0.3 to 2.7 V, 3.0 V) | -60 dBc | -96.6 dBc | -78.0 dBc (ff_hot) | met |
+| gain_error (endpoint slope, 10 kohm to mid-supply) | 0.3 % | 0.028 % | 0.071 % (ff_hot) | met |
+| thd (10 kHz, 0.3 to 2.7 V, 3.0 V) | -60 dBc | -96.3 dBc | -78.4 dBc (ff_hot) | met |
 | swing_low (sinking 1 mA) | 0.2 V | 0.102 V | 0.117 V (ss_hot) | met |
-| swing_high (vdd less the pad, sourcing 1 mA) | 0.25 V | 0.406 V | 0.765 V (ff_hot) | unmet at 3.3 and 3.6 V, out of reach after three recorded attempts, pending |
-| swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.132 V | 0.219 V (ff_hot) | met |
-| swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.149 V (ff_hot) | met |
-| phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 76.6 deg | 74.0 deg (ff_hot) | met |
-| servo_stability (replica servo, in both configurations) | 45 deg | 95.7 deg | 92.0 deg (ss_hot) | met |
+| swing_high (vdd less the pad, sourcing 1 mA) | 0.25 V | 0.406 V | 0.761 V (ff_hot) | unmet at 3.3 and 3.6 V, out of reach after three recorded attempts, pending |
+| swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.131 V | 0.217 V (ff_hot) | met |
+| swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.147 V (ff_hot) | met |
+| phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 74.9 deg | 71.8 deg (ff_hot) | met |
+| phase_margin_mismatch (project row, 100 pF, every one of 50 samples at ss_cold) | 55 deg | | 75.0 deg (sample 26) | met |
+| servo_stability (replica servo, in both configurations) | 45 deg | 81.0 deg | 75.8 deg (ss_hot) | met |
 | offset (3 sigma about the mean, 50 samples) | 12 mV | -4.1 to 6.4 mV | typical only | met |
 | force_leakage (125 C) | 200 nA | 18.9 nA | 46.0 nA (ff_cold at 125 C, 3.6 V) | met |
 | quiescent_current (3.3 V, 27 C) | 150 uA | 95.6 uA | typical only | met |
-| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 81.8 to 116.9 uA | typical only | met |
-| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.001 to 0.171 % | typical only | met |
-| output_bias_spread (stretch, Mn over 50 M20 currents, sigma over mean) | none | 0.143 | typical only | printed |
-| startup (bias and output cell within 5 %) | 20 us | 2.08 us | 3.80 us (ss_cold) | met |
+| quiescent_current_corners (project row, every corner at 3.0, 3.3 and 3.6 V) | 150 uA | 89.2 to 102.7 uA | 144.8 uA (ff_hot, 3.6 V) | met |
+| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 88.6 to 108.8 uA | typical only | met |
+| quiescent_current_mismatch_ff_hot (stretch, worst of 50 samples at ff_hot, 3.6 V) | 150 uA | | 158.0 uA (sample 44) | printed, the macro's maximum supply current |
+| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.001 to 0.194 % | typical only | met |
+| output_bias_spread (project row, Mn over 50 M20 currents, sigma over mean) | 0.07 | 0.048 | typical only | met |
+| startup (bias and output cell within 5 %) | 20 us | 0.66 us | 0.96 us (ss_hot) | met |
+| startup_mismatch (project row, every one of 50 samples at ss_cold) | 20 us | | 1.64 us (sample 28) | met |
+| selection_charge (project row, charge into a node at its own gate's edges) | 50 fC | 699 fC | 773 fC (ff_hot) | unmet after three recorded attempts, pending |
+| crosstalk_charge (project row, charge into an unselected node) | 5 fC | -8.9 fC | -24.6 fC (ff_hot) | unmet after three recorded attempts, pending |
 | settling (stretch, 1 %, 2 V step, 50 pF) | 5 us | 1.83 us | 2.66 us (ss_cold) | met |
 | detect_fall (project row, hold after a 2 us loss of vddd) | 0 ns | 0 ns | 0 ns at every corner | met |
-| model_bandwidth (Verilog-A model against the transistors, 10 kohm and 50 pF) | 15 % | 1.37 % | 1.80 % (ss_cold) | met |
+| model_bandwidth (Verilog-A model against the transistors, 10 kohm and 50 pF) | 15 % | 1.89 % | 3.63 % (ss_hot) | met |
 | logic_bench (RTL and synthesised netlist) | 0 | 0 | | met |
 | flow_setup_slack, flow_hold_slack (routed controller, 50 MHz, 5 % derate) | 0 ns | 8.78 ns, 0.117 ns | worst of the slow and fast corners | met |
 | flow_violations (detailed routing) | 0 | 0 | | met |
 
+The selection rows stay open. Precharged measure gates met both in simulation (-12.9 fC and 1.14 fC over the five corners) but left ngspice without an operating point in benches that held before, so the macro keeps the first version's mux (design review D2).
+
 The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V below it at 3.6 V, and a gain high enough to reach vdd less 0.25 V would miss gain_error by a factor of 17 at least (design review, R1). The row is run at every corner and stays printed as unmet. The stage itself is shown by the swing_deep row, and the specified case at 3.0 V by swing_high_3v0.
 
-The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,669 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner.
+The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,361 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner.
 
 ## Pins
 
@@ -62,7 +70,7 @@ rst_n must be held low from before vddd rises until vddd is valid, at power-up a
 
 ## Operation
 
-In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6`, extracted core). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads from 0.71 to 1.30 (sigma over mean 0.143, `signoff run signoff/nentap.toml` on revision c741834), because the loop holds Mn only as well as M20, Ms_r and Mp_r match their arrays.
+In measure mode the selected transmission gate joins its node to mux_out, the non-inverting input of the p-input pair. The string feeds back from the pad side of Rs, so Rs and the load sit inside the loop, and the gain is 1 + Rf/(Rg + Rswitch) = 2. The output stage is a class-AB common-source pair. Mn takes the first-stage output vgn and Mp takes it through the source follower Ms, whose current is set by a translinear replica servo. The servo holds Mn at close to 50 times the current of its unit replica M20 whatever the supply, so the shifter's voltage absorbs the supply change. At typical process and 27 C, Mn carries 47.3, 49.0 and 50.8 uA at 3.0, 3.3 and 3.6 V, which is 0.953, 0.959 and 0.964 times 50 M20 currents (`signoff sim signoff/nentap.toml output_bias --corner tt --samples 0 --at vdd=3.0,3.3,3.6` on revision c741834, extracted core, with single-finger replicas). The change with supply is that of the 1 uA reference itself. The ratio sits below 1 because Mp also supplies the feedback string, so at quiescence its fingers carry 1.19 uA against Mp_r's 0.95 uA and need 16 mV more gate drive, which the loop takes from Mn (0.631 V against M20's 0.648 V, operating point of the quiescent bench at tt). Every device of the core that sets the current is saturated there, and the switch xsw is in its linear region. Over 50 mismatch samples at typical the ratio spreads by 4.76 % sigma over mean (row output_bias_spread, `signoff run signoff/nentap.toml --release` on revision 750169c), against 14.3 % when each replica was a single finger, because the loop holds Mn only as well as M20, Ms_r, Mp_r and xisr match their arrays. Each replica is now four fingers (M20, Mp_r) or two units (Ms_r, xisr) interdigitated with its array.
 
 In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
@@ -78,7 +86,7 @@ The controller is placed and routed by the stock OpenROAD flow for ihp-sg13g2 wi
 
 ## Drawn output core
 
-The output stage, its level shifter and the translinear replica loop (the whole of nentap_output) are drawn by layout/nentap_output.py, a gdstk script that `make layout` runs. The transistors and ties are drawn directly on the kit's layers. The rppd bars and the MIM capacitor are the kit's PCells, generated through $PYTHON_EXE. The core is 240 by 32 um, 7,669 um2 by the LVS figure nentap_output.area_um2, and every bench of the whole circuit simulates its netlist as Magic extracts it, with wire capacitance.
+The output stage, its level shifter and the translinear replica loop (the whole of nentap_output) are drawn by layout/nentap_output.py, a gdstk script that `make layout` runs. The transistors and ties are drawn directly on the kit's layers. The rppd bars and the MIM capacitor are the kit's PCells, generated through $PYTHON_EXE. The core is 228 by 32 um, 7,361 um2 by the LVS figure nentap_output.area_um2, and every bench of the whole circuit simulates its netlist as Magic extracts it, with wire capacitance.
 
 ![nentap_output layout](doc/figures/nentap_output_layout.png)
 
