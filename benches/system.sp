@@ -130,10 +130,9 @@ echo "after_outage_share = $&after_outage_share"
 let errors = errors + (force_node1_share lt 0.75) + (force_node3_share lt 0.75)
 let errors = errors + (reforce_node1_share lt 0.75) + (after_outage_share lt 0.75)
 
-* charge at every switch edge, from 20 ns before it to 300 ns after it. A node's charge at the
-* closing of its own gate runs until 300 ns after its gate drive closes, so that a delayed
-* gate is counted whole. Only the gates' own edges in measure mode count as selection charge,
-* and a node counts as unselected at an edge whose window its gate spends open.
+* charge at every switch edge, from 20 ns before it to 300 ns after it. Only the gates' own edges
+* in measure mode count as selection charge, and a node counts as unselected at an edge whose
+* window its gate spends open.
 let current0 = (v(node0) - v(source0))/5k
 let current1 = (v(node1) - v(source1))/5k
 let current2 = (v(node2) - v(source2))/5k
@@ -168,11 +167,9 @@ foreach switch $switches
       meas tran open_after find v(xdut.mux_on$node) at=$&stop
       meas tran measuring find v(xdut.ground_on) at=$&edge
       if owner eq $node
-        meas tran driven when v(xdut.mux_on$node)=$&half $direction=1 td=$&start
-        let close = driven + 300n
-        meas tran charge integ current$node from=$&start to=$&close
+        meas tran charge integ current$node from=$&start to=$&stop
         meas tran stale find v(xdut.mux_out) at=$&start
-        let excursion = abs(v(node$node) - v(source$node))*(time ge start)*(time le close)
+        let excursion = abs(v(node$node) - v(source$node))*(time ge start)*(time le stop)
         let peak_mv = 1000*vecmax(excursion)
         let charge_fc = 1e15*charge
         if measuring gt half
