@@ -17,13 +17,15 @@ rnode2 source2 node2 5k
 rnode3 source3 node3 5k
 
 * switch requests through 1 kohm in place of the controller
-vmux0 request0 0 {vddd*(sel==0)}
-vmux1 request1 0 {vddd*(sel==1)}
-vmux2 request2 0 {vddd*(sel==2)}
-vmux3 request3 0 {vddd*(sel==3)}
-vforce requestf 0 {vddd*force}
-vdrive requestd 0 {vddd*(1-force)}
-vground requestg 0 {vddd*(1-force)}
+* in power-down (sleep=1) every request is low, as the controller leaves them
+vmux0 request0 0 {vddd*(sel==0)*(1-sleep)}
+vmux1 request1 0 {vddd*(sel==1)*(1-sleep)}
+vmux2 request2 0 {vddd*(sel==2)*(1-sleep)}
+vmux3 request3 0 {vddd*(sel==3)*(1-sleep)}
+vforce requestf 0 {vddd*force*(1-sleep)}
+vdrive requestd 0 {vddd*(1-force)*(1-sleep)}
+vground requestg 0 {vddd*(1-force)*(1-sleep)}
+vsleep requests 0 {vddd*sleep}
 rmux0 request0 mux_in0 1k
 rmux1 request1 mux_in1 1k
 rmux2 request2 mux_in2 1k
@@ -31,6 +33,7 @@ rmux3 request3 mux_in3 1k
 rforce requestf force_in 1k
 rdrive requestd drive_in 1k
 rground requestg ground_in 1k
+rsleep requests sleep_in 1k
 
 xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
-+ force_in drive_in ground_in vddd vdd 0 nentap_analog
++ force_in drive_in ground_in sleep_in vddd vdd 0 nentap_analog

@@ -1,7 +1,8 @@
-.subckt nentap_buffer inp inn x drive_on drive_onb vbp vbn vdd vss
+.subckt nentap_buffer inp inn x drive_on sleep sleepb vbp vbn vdd vss
 xinput inp inn vgn vbp vdd vss nentap_input_stage
 xmiller vgn x vss nentap_miller
-xoutput vgn x drive_on drive_onb vbp vbn vdd vss nentap_output
+xready diode vbn drive_on sleep drive_en drive_enb vdd vss nentap_ready
+xoutput vgn x drive_en drive_enb sleep sleepb diode vbp vbn vdd vss nentap_output
 
 * estimated wire loads
 xwg vgn vss cparasitic c=30f

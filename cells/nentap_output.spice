@@ -1,4 +1,4 @@
-.subckt nentap_output vgn x drive_on drive_onb vbp vbn vdd vss
+.subckt nentap_output vgn x drive_on drive_onb sleep sleepb diode vbp vbn vdd vss
 
 * output pair
 * 50 unit fingers each; 1 mA within 125 mV (Mn) at ss, 3.0 V, 125 C, and within 200 mV (Mp) at ff, 3.0 V, 125 C, where its gate drive is smallest
@@ -26,8 +26,10 @@ xm20_2 g20 g20 vss vss sg13_hv_nmos w=2.28u l=0.6u
 xm20_3 g20 g20 vss vss sg13_hv_nmos w=2.28u l=0.6u
 xm20_4 g20 g20 vss vss sg13_hv_nmos w=2.28u l=0.6u
 * two units of Ms fed by two units of xis, so the pair's ratio is 1:1
-xmsr1 vss g20 vgpr vgpr sg13_hv_pmos w=1.5u l=24u
-xmsr2 vss g20 vgpr vgpr sg13_hv_pmos w=1.5u l=24u
+xmsr1 sdr g20 vgpr vgpr sg13_hv_pmos w=1.5u l=24u
+xmsr2 sdr g20 vgpr vgpr sg13_hv_pmos w=1.5u l=24u
+* the same switch as xsw, so that Ms_r sees Ms's drain; it opens in power-down, where vgpr is pulled to vdd
+xswr sdr sleepb vss vss sg13_hv_nmos w=2u l=0.6u
 xisr1 vgpr diode vdd vdd sg13_hv_pmos w=7u l=7u ng=2
 xisr2 vgpr diode vdd vdd sg13_hv_pmos w=7u l=7u ng=2
 
@@ -64,4 +66,10 @@ xrz10 rz9 dr vss rppd w=0.5u l=19u
 * high-impedance pulls
 xpu vgp drive_on vdd vdd sg13_hv_pmos w=2u l=0.5u
 xpd vgn drive_onb vss vss sg13_hv_nmos w=2u l=0.6u
+
+* power-down: with the sinks off the servo would drive Mp_r off at full current, so vgpr goes to vdd
+* (Mp_r and xisr off, Ms_r's drain open) and dr to vss (xmx off, so the diode node rises and xis, xisr
+* and xmd carry nothing); switches only, shortest lengths
+xoff_vgpr vgpr sleepb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xoff_dr dr sleep vss vss sg13_hv_nmos w=1u l=0.6u
 .ends

@@ -1,4 +1,4 @@
-.subckt nentap_vddd_detect vddd hold vbp vdd vss
+.subckt nentap_vddd_detect vddd hold vbp sleep vdd vss
 * releases hold at 0.78 to 0.86 V of vddd over the corners, above where the controller can hold its reset
 * narrow and long, so that it matches the load's current there
 xsense sense vddd vss vss sg13_hv_nmos w=0.3u l=3.5u
@@ -10,6 +10,9 @@ xcup vdd sense cap_cmim w=3u l=3u
 * temperature as the sense threshold falls, which keeps the release within 0.08 V.
 * 2 um long like the bias diodes and saturated, so sense carries little channel charge when vddd falls
 xload sense vbp vdd vdd sg13_hv_pmos w=0.45u l=2u
+* in power-down the load is off with the bias, so sense is held low and hold stays low whatever
+* vddd does: the shifters keep their latched power-down through a loss and return of vddd
+xsleep sense sleep vss vss sg13_hv_nmos w=0.3u l=0.6u
 
 * schmitt trigger
 * sense moves at the load's current, so the output needs hysteresis
