@@ -1,6 +1,6 @@
 vddd detector threshold and supply current
-xdut vddd hold vbp vdet 0 nentap_vddd_detect
-xbias vbp vbn vdd 0 nentap_bias
+xdut vddd hold vbp 0 vdet 0 nentap_vddd_detect
+xbias vbp vbn 0 vdd vdd 0 nentap_bias
 xwire hold 0 cparasitic c=50f
 
 xs0 in0 out0 outb0 hold vddd vdd 0 nentap_level_shifter

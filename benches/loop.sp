@@ -3,10 +3,10 @@ nentap loop
 .include cells/nentap_buffer.spice
 
 * the macro's leaves, with the string lifted off the pad for the probe
-xbias vbp vbn vdd 0 nentap_bias
+xbias vbp vbn 0 vdd vdd 0 nentap_bias
 xmux node mux_out on off vdd 0 nentap_tgate
 xforce pad mux_out off on vdd 0 nentap_tgate
-xbuffer mux_out fb x on off vbp vbn vdd 0 nentap_buffer
+xbuffer mux_out fb x on 0 vdd vbp vbn vdd 0 nentap_buffer
 xprotect x pad vdd 0 nentap_pad_protect
 xstring top fb on 0 nentap_string
 xwm mux_out 0 cparasitic c=80f

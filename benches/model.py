@@ -71,8 +71,8 @@ echo "figure {name} = $&{name}"
 OUTPUT_BODY = """
 vsupply vdd 0 {vdd}
 vcell vdd_cell 0 {vdd}
-xbias vbp vbn vdd 0 nentap_bias
-xout vgn x drive_on drive_onb vbp vbn vdd_cell 0 nentap_output
+xbias vbp vbn 0 vdd vdd 0 nentap_bias
+xout vgn x drive_on drive_onb 0 vdd diode vbp vbn vdd_cell 0 nentap_output
 
 * drive on, the level shifters' outputs through 1 kohm
 vdrive drive_source 0 {vdd}
@@ -183,7 +183,7 @@ def input_stage(folder, header, netlist, vgn0):
     body = f"""
 vsupply vdd 0 {{vdd}}
 vstage vdd_stage 0 {{vdd}}
-xbias vbp vbn vdd 0 nentap_bias
+xbias vbp vbn 0 vdd vdd 0 nentap_bias
 xinput inp inn vgn vbp vdd_stage 0 nentap_input_stage
 
 vinp inp 0 dc {COMMON_MODE} ac 0

@@ -160,8 +160,8 @@ def servo_deck(header, netlist):
 .include {BIAS}
 
 vsupply vdd 0 {{vdd}}
-xbias vbp vbn vdd 0 nentap_bias
-xdut vgn x drive_on drive_onb vbp vbn vdd 0 {CELL}
+xbias vbp vbn 0 vdd vdd 0 nentap_bias
+xdut vgn x drive_on drive_onb 0 vdd diode vbp vbn vdd 0 {CELL}
 
 * level shifter inputs through 1 kohm
 vdrive drive_source 0 {{vdd}}

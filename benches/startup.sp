@@ -2,7 +2,7 @@ nentap startup of the bias and the output cell after a supply ramp
 
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vbias_meter supply bias_vdd 0
-xbias vbp vbn bias_vdd 0 nentap_bias
+xbias vbp vbn 0 supply bias_vdd 0 nentap_bias
 
 * mirror loads
 xtail tail vbp supply supply sg13_hv_pmos w=20u l=2u ng=10
@@ -18,7 +18,7 @@ xsink_load supply sink_load supply rppd w=1u l=48u b=11
 vout_meter supply out_vdd 0
 xinput inp fb vgn vbp supply 0 nentap_input_stage
 xmiller vgn x 0 nentap_miller
-xoutput vgn x on off vbp vbn out_vdd 0 nentap_output
+xoutput vgn x on off 0 supply diode vbp vbn out_vdd 0 nentap_output
 xprotect x pad supply 0 nentap_pad_protect
 xstring pad fb on 0 nentap_string
 ron supply on 1k
