@@ -3,9 +3,9 @@ nentap system
 .include cells/nentap_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies: ramped together, then vddd stepped to 0 and back in force mode
+* supplies: ramped together, then vddd stepped to 0 and back in force mode, and again in power-down
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vlogic vddd 0 pwl(0 0 1u {vddd} 64.5u {vddd} 65.5u 0 70u 0 71u {vddd})
+vlogic vddd 0 pwl(0 0 1u {vddd} 64.5u {vddd} 65.5u 0 70u 0 71u {vddd} 95u {vddd} 96u 0 100u 0 101u {vddd})
 
 * observed nodes behind 5 kohm
 vnode0 source0 0 0.3
@@ -18,28 +18,32 @@ rnode2 source2 node2 5k
 rnode3 source3 node3 5k
 
 * pins: reset at the default code, measure on each node, force on nodes 1 and 3,
-* measure on node 2, force on node 1, then vddd removed with rst_n held low across its return
+* measure on node 2, force on node 1, then vddd removed with rst_n held low across its return;
+* power-down from 80 us, vddd removed and restored in it as before, and measure on node 1 from 120 us
 vclk clock 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
-vrst reset 0 pwl(0 0 3.5u 0 3.502u {vddd} 64u {vddd} 64.002u 0 72u 0 72.002u {vddd})
-vmode mode 0 pwl(0 0 32u 0 32.002u {vddd} 48u {vddd} 48.002u 0 56u 0 56.002u {vddd})
+vrst reset 0 pwl(0 0 3.5u 0 3.502u {vddd} 64u {vddd} 64.002u 0 72u 0 72.002u {vddd}
++ 94u {vddd} 94.002u 0 102u 0 102.002u {vddd})
+ven enable 0 pwl(0 0 1u {vddd} 80u {vddd} 80.002u 0 120u 0 120.002u {vddd})
+vmode mode 0 pwl(0 0 32u 0 32.002u {vddd} 48u {vddd} 48.002u 0 56u 0 56.002u {vddd} 110u {vddd} 110.002u 0)
 vsel0 sel0 0 pwl(0 0 8u 0 8.002u {vddd} 16u {vddd} 16.002u 0 24u 0 24.002u {vddd}
 + 48u {vddd} 48.002u 0 56u 0 56.002u {vddd})
 vsel1 sel1 0 pwl(0 0 16u 0 16.002u {vddd} 32u {vddd} 32.002u 0 40u 0 40.002u {vddd}
 + 56u {vddd} 56.002u 0)
 rclk clock clk 1k
 rrst reset rst_n 1k
+ren enable en_pin 1k
 rmode mode mode_pin 1k
 rsel0 sel0 sel0_pin 1k
 rsel1 sel1 sel1_pin 1k
 
 * controller rtl through d_cosim
-apins [clk rst_n mode_pin sel1_pin sel0_pin] [d_clk d_rst_n d_mode d_sel1 d_sel0] pin_bridge
+apins [clk rst_n en_pin mode_pin sel1_pin sel0_pin] [d_clk d_rst_n d_en d_mode d_sel1 d_sel0] pin_bridge
 .model pin_bridge adc_bridge in_low=0.5 in_high=0.6 rise_delay=100p fall_delay=100p
-acontrol [d_clk d_rst_n d_mode d_sel1 d_sel0]
-+ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground] control
+acontrol [d_clk d_rst_n d_en d_mode d_sel1 d_sel0]
++ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/nentap_control.vvp"]
 
-* flops wake in any state while vddd is low: drive, force and two mux gates are flipped there
+* flops wake in any state while vddd is low: drive, force, sleep and two mux gates are flipped there
 alogic [vddd] [d_present] logic_bridge
 .model logic_bridge adc_bridge in_low=0.49 in_high=0.51 rise_delay=100p fall_delay=100p
 aabsent d_present d_absent absent_inverter
@@ -48,11 +52,12 @@ awake_drive [d_drive d_absent] d_drive_out wake_xor
 awake_force [d_force d_absent] d_force_out wake_xor
 awake_mux1 [d_mux1 d_absent] d_mux1_out wake_xor
 awake_mux2 [d_mux2 d_absent] d_mux2_out wake_xor
+awake_sleep [d_sleep d_absent] d_sleep_out wake_xor
 .model wake_xor d_xor rise_delay=100p fall_delay=100p
 
 * controller output cells on vddd
-aout [d_mux3 d_mux2_out d_mux1_out d_mux0 d_force_out d_drive_out d_ground]
-+ [a_mux3 a_mux2 a_mux1 a_mux0 a_force a_drive a_ground] out_bridge
+aout [d_mux3 d_mux2_out d_mux1_out d_mux0 d_force_out d_drive_out d_ground d_sleep_out]
++ [a_mux3 a_mux2 a_mux1 a_mux0 a_force a_drive a_ground a_sleep] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=200p t_fall=200p
 xbuf0 mux_in0 a_mux0 vddd 0 sg13g2_buf_1
 xbuf1 mux_in1 a_mux1 vddd 0 sg13g2_buf_1
@@ -61,23 +66,25 @@ xbuf3 mux_in3 a_mux3 vddd 0 sg13g2_buf_1
 xbuff force_in a_force vddd 0 sg13g2_buf_1
 xbufd drive_in a_drive vddd 0 sg13g2_buf_1
 xbufg ground_in a_ground vddd 0 sg13g2_buf_1
+xbufs sleep_in a_sleep vddd 0 sg13g2_buf_1
 
 * analog macro
 xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
-+ force_in drive_in ground_in vddd vdd 0 nentap_analog
++ force_in drive_in ground_in sleep_in vddd vdd 0 nentap_analog
 
 * pad: 50 pF, and the tester through 1 kohm in force mode
 cpad pad 0 50p
 vtester tester 0 pwl(0 2.0 40u 2.0 40.01u 0.2 48u 0.2 48.01u 2.0)
 stester tester pad connect 0 tester_switch
-vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1)
+vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1 80u 1 80.01u 0)
 .model tester_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
 set num_threads=1
 save pad node0 node1 node2 node3 source0 source1 source2 source3 vdd vddd xdut.mux_out
 + xdut.mux_on0 xdut.mux_on1 xdut.mux_on2 xdut.mux_on3 xdut.force_on xdut.drive_on xdut.ground_on
-tran 10n 80u 0 20n
++ xdut.sleep xdut.vbn vsupply#branch
+tran 10n 140u 0 20n
 
 * switches, the shifters' mux outputs first in the order of their nodes
 set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on )
@@ -96,19 +103,23 @@ meas tran pad_d find v(pad) at=31.5u
 meas tran node_d find v(node3) at=31.5u
 meas tran pad_e find v(pad) at=55.5u
 meas tran node_e find v(node2) at=55.5u
+meas tran pad_w find v(pad) at=139.5u
+meas tran node_w find v(node1) at=139.5u
 let measure_node0_mv = 1000*(pad_a - 2*node_a)
 let measure_node1_mv = 1000*(pad_b - 2*node_b)
 let measure_node2_mv = 1000*(pad_c - 2*node_c)
 let measure_node3_mv = 1000*(pad_d - 2*node_d)
 let remeasure_node2_mv = 1000*(pad_e - 2*node_e)
+let wake_node1_mv = 1000*(pad_w - 2*node_w)
 echo "measure_node0_mv = $&measure_node0_mv"
 echo "measure_node1_mv = $&measure_node1_mv"
 echo "measure_node2_mv = $&measure_node2_mv"
 echo "measure_node3_mv = $&measure_node3_mv"
 echo "remeasure_node2_mv = $&remeasure_node2_mv"
+echo "wake_node1_mv = $&wake_node1_mv"
 let errors = errors + (abs(measure_node0_mv) gt 30) + (abs(measure_node1_mv) gt 30)
 let errors = errors + (abs(measure_node2_mv) gt 30) + (abs(measure_node3_mv) gt 30)
-let errors = errors + (abs(remeasure_node2_mv) gt 30)
+let errors = errors + (abs(remeasure_node2_mv) gt 30) + (abs(wake_node1_mv) gt 30)
 
 * force mode: the node moves at least 75% of the way from its source to the pad
 meas tran pad_f find v(pad) at=39.5u
@@ -230,6 +241,28 @@ let closed = closed + (v(xdut.drive_on) gt half) + (v(xdut.ground_on) gt half)
 let closed_absent = vecmax(closed * (v(vddd) lt 0.5) * (time gt 2u))
 echo "closed_while_absent = $&closed_absent"
 let errors = errors + (closed_absent gt 0)
+
+* power-down: the bias off and sleep high from the gap after en falls until en rises, through the loss
+* and return of vddd, every switch open, and the supply current under 1 uA with vddd valid, absent
+* and back
+meas tran asleep_low min v(xdut.sleep) from=82u to=120u
+meas tran asleep_vbn max v(xdut.vbn) from=82u to=120u
+let asleep = (asleep_low gt half) * (asleep_vbn lt 0.1)
+echo "asleep_through_outage = $&asleep"
+let errors = errors + (asleep eq 0)
+let closed_asleep = vecmax(closed * (time gt 82u) * (time lt 120u))
+echo "closed_while_asleep = $&closed_asleep"
+let errors = errors + (closed_asleep gt 0)
+meas tran off_valid avg i(vsupply) from=85u to=95u
+meas tran off_absent avg i(vsupply) from=97u to=100u
+meas tran off_returned avg i(vsupply) from=110u to=120u
+let off_valid_na = -1e9*off_valid
+let off_absent_na = -1e9*off_absent
+let off_returned_na = -1e9*off_returned
+echo "off_valid_na = $&off_valid_na"
+echo "off_absent_na = $&off_absent_na"
+echo "off_returned_na = $&off_returned_na"
+let errors = errors + (off_valid_na gt 1000) + (off_absent_na gt 1000) + (off_returned_na gt 1000)
 
 echo "errors = $&errors"
 .endc

@@ -1,0 +1,94 @@
+nentap power-down supply current, branch by branch
+.include cells/nentap_buffer.spice
+
+* the blocks of nentap_analog and nentap_buffer, connected as there, each on a vdd meter of its own
+xdetect vddd hold vbp sleep vdd_detect 0 nentap_vddd_detect
+xshift0 mux_in0 mux_on0 mux_off0 hold vddd vdd_shifters 0 nentap_level_shifter
+xshift1 mux_in1 mux_on1 mux_off1 hold vddd vdd_shifters 0 nentap_level_shifter
+xshift2 mux_in2 mux_on2 mux_off2 hold vddd vdd_shifters 0 nentap_level_shifter
+xshift3 mux_in3 mux_on3 mux_off3 hold vddd vdd_shifters 0 nentap_level_shifter
+xshiftf force_in force_on force_off hold vddd vdd_shifters 0 nentap_level_shifter
+xshiftd drive_in drive_on drive_off hold vddd vdd_shifters 0 nentap_level_shifter
+xshiftg ground_in ground_on ground_off hold vddd vdd_shifters 0 nentap_level_shifter
+xshifts sleep_in sleep sleepb hold vddd vdd_shifters 0 nentap_level_shifter
+xbias vbp vbn sleep sleepb vdd_bias 0 nentap_bias
+xmux0 node0 mux_out mux_on0 mux_off0 vdd_gates 0 nentap_tgate
+xmux1 node1 mux_out mux_on1 mux_off1 vdd_gates 0 nentap_tgate
+xmux2 node2 mux_out mux_on2 mux_off2 vdd_gates 0 nentap_tgate
+xmux3 node3 mux_out mux_on3 mux_off3 vdd_gates 0 nentap_tgate
+xforce pad mux_out force_on force_off vdd_gates 0 nentap_tgate
+xinput mux_out fb vgn vbp vdd_input 0 nentap_input_stage
+xmiller vgn x 0 nentap_miller
+xready diode vbn drive_on sleep drive_en drive_enb vdd_ready 0 nentap_ready
+xoutput vgn x drive_en drive_enb sleep sleepb diode vbp vbn vdd_output 0 nentap_output
+xstring pad fb ground_on 0 nentap_string
+xprotect x pad vdd_clamps 0 nentap_pad_protect
+xwm mux_out 0 cparasitic c=80f
+xwf fb 0 cparasitic c=30f
+xwp pad 0 cparasitic c=100f
+xwg vgn 0 cparasitic c=30f
+xwx x 0 cparasitic c=60f
+
+vsupply vdd 0 {vdd}
+vdetect vdd vdd_detect 0
+vshifters vdd vdd_shifters 0
+vbias vdd vdd_bias 0
+vgates vdd vdd_gates 0
+vinput vdd vdd_input 0
+vready vdd vdd_ready 0
+voutput vdd vdd_output 0
+vclamps vdd vdd_clamps 0
+
+* measure mode on node 0 until the controller's requests fall at 2 us and sleep rises 200 ns later;
+* vddd is lost at 100 us for 20 us and returns, and sleep_in falls and rises with it
+vlogic vddd 0 pwl(0 {vddd} 100u {vddd} 102u 0 120u 0 122u {vddd})
+vsleep sleep_request 0 pwl(0 0 2.2u 0 2.21u {vddd} 100u {vddd} 102u 0 120u 0 122u {vddd})
+vmeasure measure_request 0 pwl(0 {vddd} 2u {vddd} 2.01u 0)
+rsleep sleep_request sleep_in 1k
+rmux0 measure_request mux_in0 1k
+rdrive measure_request drive_in 1k
+rground measure_request ground_in 1k
+rmux1 mux_in1 0 1k
+rmux2 mux_in2 0 1k
+rmux3 mux_in3 0 1k
+rforce force_in 0 1k
+
+* nodes behind 5 kohm, pad open
+vnode0 source0 0 0.75
+vnode1 source1 0 0.3
+vnode2 source2 0 0.6
+vnode3 source3 0 0.9
+rnode0 source0 node0 5k
+rnode1 source1 node1 5k
+rnode2 source2 node2 5k
+rnode3 source3 node3 5k
+
+.control
+tran 50n 200u
+
+* each branch with vddd valid, then the whole with vddd absent and back
+set branches = ( detect shifters bias gates input ready output clamps )
+foreach branch $branches
+  meas tran current avg i(v$branch) from=80u to=100u
+  let branch_na = 1e9*current
+  echo "off_{$branch}_na = $&branch_na"
+end
+meas tran valid avg i(vsupply) from=80u to=100u
+meas tran absent avg i(vsupply) from=110u to=120u
+meas tran returned avg i(vsupply) from=180u to=200u
+let valid_na = -1e9*valid
+let absent_na = -1e9*absent
+let returned_na = -1e9*returned
+echo "off_valid_na = $&valid_na"
+echo "off_absent_na = $&absent_na"
+echo "off_returned_na = $&returned_na"
+let off_idd_ua = max(max(valid_na, absent_na), returned_na)/1000
+echo "off_idd_ua = $&off_idd_ua"
+
+* the latched power-down holds through the loss of vddd
+meas tran sleep_absent min v(sleep) from=100u to=200u
+meas tran bias_absent max v(vbn) from=100u to=200u
+let held = (sleep_absent gt 0.9*vecmax(v(vdd))) * (bias_absent lt 0.1)
+echo "off_held = $&held"
+.endc
+.end
