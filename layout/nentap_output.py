@@ -10,7 +10,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "nentap_output"
-PORTS = ["vgn", "x", "drive_on", "drive_onb", "vbp", "vbn", "vdd", "vss"]
+PORTS = ["vgn", "x", "drive_on", "drive_onb", "sleep", "sleepb", "diode", "vbp", "vbn", "vdd", "vss"]
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -304,7 +304,7 @@ def build(folder):
     y_n, y_p, y_s = 2.5, 15.8, 26.5
     ms_w = 1.5
     tie_p = (22.6, 23.2)
-    channel = Channel(top, 6.8, ["vgn", "g20", "drive_on", "sd", "diode", "dr", "vgpr", "vgp"])
+    channel = Channel(top, 6.8, ["vgn", "g20", "drive_on", "sd", "diode", "dr", "vgpr", "vgp", "sleepb"])
 
     # the two replica pairs of each output array sit a quarter in from either end, so that
     # their centre is the array's
@@ -341,14 +341,17 @@ def build(folder):
     strap(top, 0.4, 2.2, [mn_x, mp_x], [METAL2, METAL2])
     ports = {"x": (METAL3, 1.3, 10.0)}
 
-    # servo, pull-down and replica sinks, one unit of the bias's nmos diode a finger of Mp_r
+    # drain switches of Ms and Ms_r, pull-down, replica sinks (one unit of the bias's nmos diode a
+    # finger of Mp_r), servo and the sleep pull on dr
     x = mn.x1 + 5.8
     sw = single(top, "n", x, y_n, 2.0, 0.6, "drive_on", "vss", "sd")
-    pd = single(top, "n", sw.x1 + 4.0, y_n, 2.0, 0.6, "drive_onb", "vss", "vgn")
+    swr = single(top, "n", sw.x1 + 4.0, y_n, 2.0, 0.6, "sleepb", "vss", "sdr")
+    pd = single(top, "n", swr.x1 + 4.0, y_n, 2.0, 0.6, "drive_onb", "vss", "vgn")
     gates, nets = paired([("vbn", "dr")] * 2, "vss")
     sink = Row(top, "n", pd.x1 + 4.0, y_n, 1.0, 2.0, gates, nets)
     mx = single(top, "n", sink.x1 + 4.0, y_n, 1.0, 8.0, "dr", "vss", "diode")
-    for device in (sw, pd, sink, mx):
+    off_dr = single(top, "n", mx.x1 + 4.0, y_n, 1.0, 0.6, "sleep", "vss", "dr")
+    for device in (sw, swr, pd, sink, mx, off_dr):
         for index, net in enumerate(device.diffusions):
             if net == "vss":
                 x = device.strip_x[index]
@@ -356,12 +359,14 @@ def build(folder):
     sink.tie_dummy(0)
     sink.tie_dummy(len(gates) - 1)
     sw_gate = sw.head(0, "top", reach=-1.3)
+    swr_gate = swr.head(0, "top", reach=-1.3)
     pd_gate = pd.head(0, "top", reach=-1.3)
     sink_left, _, sink_bar = sink.bar([1, 2, 3, 4])
     mx_gate = mx.head(0, "top", reach=-1.3)
+    off_dr_gate = off_dr.head(0, "top", reach=-1.3)
 
     # substrate tie along the n band, joined to the sources of Mn
-    n_end = mx.x1 + 3.0
+    n_end = off_dr.x1 + 3.0
     tap(top, 1.0, 0.0, n_end, 0.6)
     strap(top, mn.x1 + 0.6, mn.x1 + 2.6, [(0.0, 0.6), mn_vss], [METAL1, METAL2])
     ports["vss"] = (METAL3, mn.x1 + 1.6, 2.0)
@@ -391,8 +396,14 @@ def build(folder):
     box(top, METAL1, x - STRIP / 2, y_p + 1.9, x + STRIP / 2, sum(tie_p) / 2)
     pull_gate = pull.head(0, "bottom", reach=-1.3)
 
+    # sleep pull on vgpr, a gap wide enough that its drops clear the Ms band's sd drop
+    off_vgpr = single(top, "p", pull.x1 + 4.0, y_p, 1.0, 0.5, "sleepb", "vdd", "vgpr")
+    x = off_vgpr.strip_x[0]
+    box(top, METAL1, x - STRIP / 2, y_p + 0.9, x + STRIP / 2, sum(tie_p) / 2)
+    off_vgpr_gate = off_vgpr.head(0, "bottom", reach=-1.3)
+
     # vdd well and its tie, joined to the source tracks
-    p_end = pull.x1 + 0.7
+    p_end = off_vgpr.x1 + 0.7
     box(top, NWELL, 2.38, y_p - 0.62, p_end, tie_p[1] + 0.62)
     tap(top, 3.0, tie_p[0], p_end - 0.7, tie_p[1], well=True)
     strap(top, mp.x1 + 0.6, mp.x1 + 2.6, [mp_vdd, tie_p], [METAL2, METAL1])
@@ -405,14 +416,14 @@ def build(folder):
     # level shifter Ms, a unit in each of two wells, and the replica Ms_r in a third between them
     ms_a = Row(top, "p", 2.0, y_s, ms_w, 24.0, ["vgp", "vgn"], ["vgp", "vgp", "sd"])
     ms_r = Row(top, "p", ms_a.x1 + 3.6, y_s, ms_w, 24.0, ["vgpr", "g20", "g20", "vgpr"],
-               ["vgpr", "vgpr", "vss", "vgpr", "vgpr"])
+               ["vgpr", "vgpr", "sdr", "vgpr", "vgpr"])
     ms_b = Row(top, "p", ms_r.x1 + 3.6, y_s, ms_w, 24.0, ["vgn", "vgp"], ["sd", "vgp", "vgp"])
     ms_a.tie_dummy(0)
     ms_r.tie_dummy(0)
     ms_r.tie_dummy(3)
     ms_b.tie_dummy(1)
     high = y_s + ms_w + 0.4
-    for row, low_net, high_net, tie_strip in ((ms_a, "vgp", "sd", 0), (ms_r, "vgpr", "vss", 0),
+    for row, low_net, high_net, tie_strip in ((ms_a, "vgp", "sd", 0), (ms_r, "vgpr", "sdr", 0),
                                               (ms_b, "vgp", "sd", 2)):
         row.track(low_net, -0.6, 0.42)
         box(top, METAL2, row.x0, high, row.x1, high + 0.6)
@@ -473,11 +484,13 @@ def build(folder):
     box(top, METAL1, mn.gate_x[10] + 0.1, y_n + 2.5, mn.gate_x[10] + 0.5, y_n + 3.4)
     channel.drop("drive_on", sw.gate_x[0] - 0.8, sw_gate[1])
     channel.drop("sd", sw.strip_x[1], y_n + 1.0)
+    channel.drop("sleepb", swr.gate_x[0] - 0.8, swr_gate[1])
     channel.drop("vgn", pd.strip_x[1], y_n + 1.0)
     for index in (2, 4):
         channel.drop("dr", sink.strip_x[index], y_n + 0.5)
     channel.drop("dr", mx.gate_x[0] - 0.8, mx_gate[1])
     channel.drop("diode", mx.strip_x[1], y_n + 0.5)
+    channel.drop("dr", off_dr.strip_x[1], y_n + 0.5)
 
     # channel drops, p band
     channel.drop("vgp", mp.gate_x[30] + 0.25, y_p + 5.0 + 1.0)
@@ -494,10 +507,14 @@ def build(folder):
     channel.drop("drive_on", pull.gate_x[0] - 0.8, pull_gate[1])
     ports["drive_on"] = (METAL2, pull.gate_x[0] - 0.8, channel.y["drive_on"])
     channel.drop("vgp", pull.strip_x[1], y_p + 1.0)
+    channel.drop("sleepb", off_vgpr.gate_x[0] - 0.8, off_vgpr_gate[1])
+    ports["sleepb"] = (METAL2, off_vgpr.gate_x[0] - 0.8, channel.y["sleepb"])
+    channel.drop("vgpr", off_vgpr.strip_x[1], y_p + 0.5)
 
     # gates that are ports of their own, labelled on Metal3 above their contacts
-    for net, x, y in (("drive_onb", pd.gate_x[0] - 0.8, pd_gate[1]), ("vbn", sink_left + 0.3, sink_bar),
-                      ("vbp", feed_left + 0.3, feed_bar)):
+    for net, x, y in (("drive_onb", pd.gate_x[0] - 0.8, pd_gate[1]),
+                      ("sleep", off_dr.gate_x[0] - 0.8, off_dr_gate[1]),
+                      ("vbn", sink_left + 0.3, sink_bar), ("vbp", feed_left + 0.3, feed_bar)):
         via(top, x, y, METAL1, METAL3)
         ports[net] = (METAL3, x, y)
 
@@ -514,24 +531,26 @@ def build(folder):
                                (ms_b, "sd", high + 0.3, 14.0)):
         channel.drop(net, row.gate_x[0] + shift, y, bottom=METAL2)
 
-    # Ms_r's drain down to the substrate tie
-    vss_x = ms_r.gate_x[2] - 4.0
-    via(top, vss_x, high + 0.3, METAL2, METAL3)
-    box(top, METAL3, vss_x - PAD / 2, 0.3, vss_x + PAD / 2, high + 0.3)
-    via(top, vss_x, 0.3, METAL1, METAL3)
-    channel.drops.append(("vss", vss_x, 0.3, high + 0.3))
+    # Ms_r's drain straight down to its switch
+    sdr_x = swr.strip_x[1]
+    via(top, sdr_x, high + 0.3, METAL2, METAL3)
+    box(top, METAL3, sdr_x - PAD / 2, y_n + 1.0, sdr_x + PAD / 2, high + 0.3)
+    via(top, sdr_x, y_n + 1.0, METAL1, METAL3)
+    channel.drops.append(("sdr", sdr_x, y_n + 1.0, high + 0.3))
 
     # rz ends
     channel.drop("dr", bars_x[0] + 0.25, 1.72)
     channel.draw()
     ports["vgn"] = (METAL2, min(channel.span["vgn"]), channel.y["vgn"])
+    ports["diode"] = (METAL2, min(channel.span["diode"]), channel.y["diode"])
     for net in PORTS:
         layer, x, y = ports[net]
         label(top, layer, net, x, y)
 
     # inner nets named for probes
-    for net in ("dr", "g20", "vgp", "vgpr", "diode", "sd"):
+    for net in ("dr", "g20", "vgp", "vgpr", "sd"):
         label(top, METAL2, net, min(channel.span[net]), channel.y[net])
+    label(top, METAL2, "sdr", sdr_x, high + 0.3)
 
     library.add(top)
     return library
