@@ -4,12 +4,12 @@ nentap wake from power-down
 .include cells/nentap_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies ramped with rst_n low, so the macro starts in power-down; en rises at 20 us
+* supplies ramped with rst_n low, so the macro starts in power-down; en rises at 12 us
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vlogic vddd 0 pwl(0 0 1u {vddd})
 vclk clock 0 pulse(0 {vddd} 50n 1n 1n {0.5u/clk_mhz - 1n} {1u/clk_mhz})
 vrst reset 0 pwl(0 0 3.5u 0 3.502u {vddd})
-ven enable 0 pwl(0 0 20u 0 20.002u {vddd})
+ven enable 0 pwl(0 0 12u 0 12.002u {vddd})
 vlow low 0 0
 rclk clock clk 1k
 rrst reset rst_n 1k
@@ -52,25 +52,25 @@ xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
 cpad pad 0 50p
 vfar far 0 {vdd*(node0 < 0.75)}
 sfar far pad hold 0 tester_switch
-vhold hold 0 pwl(0 1 20u 1 20.01u 0)
+vhold hold 0 pwl(0 1 12u 1 12.01u 0)
 .model tester_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
 set num_threads=1
 save pad vdd source0 en_pin xdut.sleep xdut.drive_on xdut.xbuffer.drive_en
-tran 5n 60u 0 20n
+tran 5n 40u 0 20n
 
 * from en at half of vddd to the pad within 1% of its final value
 let logic_half = vecmax(v(en_pin))/2
 let half = vecmax(v(vdd))/2
 meas tran en_edge when v(en_pin)=$&logic_half rise=1
-meas tran pad_final avg v(pad) from=55u to=60u
+meas tran pad_final avg v(pad) from=35u to=40u
 let pad_error = abs(v(pad) - pad_final)
 let allowed = 0.01*pad_final
-meas tran pad_within when pad_error=$&allowed cross=last from=20u
-meas tran sleep_fall when v(xdut.sleep)=$&half fall=1 from=20u
-meas tran drive_rise when v(xdut.drive_on)=$&half rise=1 from=20u
-meas tran ready_rise when v(xdut.xbuffer.drive_en)=$&half rise=1 from=20u
+meas tran pad_within when pad_error=$&allowed cross=last from=12u
+meas tran sleep_fall when v(xdut.sleep)=$&half fall=1 from=12u
+meas tran drive_rise when v(xdut.drive_on)=$&half rise=1 from=12u
+meas tran ready_rise when v(xdut.xbuffer.drive_en)=$&half rise=1 from=12u
 let wake_us = 1e6*(pad_within - en_edge)
 let floor_us = 1e6*(drive_rise - en_edge)
 let ready_us = 1e6*(ready_rise - en_edge)
