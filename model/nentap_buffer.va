@@ -4,12 +4,12 @@
 // stands in for nentap_analog, pins in the same order
 
 module nentap_buffer(node0, node1, node2, node3, pad, mux_in0, mux_in1, mux_in2, mux_in3,
-                     force_in, drive_in, ground_in, vddd, vdd, vss);
+                     force_in, drive_in, ground_in, sleep_in, vddd, vdd, vss);
 inout node0, node1, node2, node3, pad, mux_in0, mux_in1, mux_in2, mux_in3;
-inout force_in, drive_in, ground_in, vddd, vdd, vss;
+inout force_in, drive_in, ground_in, sleep_in, vddd, vdd, vss;
 electrical node0, node1, node2, node3, pad, mux_in0, mux_in1, mux_in2, mux_in3;
-electrical force_in, drive_in, ground_in, vddd, vdd, vss;
-electrical mux_out, fb, vgn, cz, lag, x, sw;
+electrical force_in, drive_in, ground_in, sleep_in, vddd, vdd, vss;
+electrical mux_out, fb, vgn, cz, lag, x, sw, ready;
 
 // mux and force gates, ground switch
 (* type="instance" *) parameter real ron_gate = 200 from (0:inf);
@@ -50,7 +50,12 @@ electrical mux_out, fb, vgn, cz, lag, x, sw;
 (* type="instance" *) parameter real rg = 80e3 from (0:inf);
 (* type="instance" *) parameter real isupply = 30e-6 from [0:inf);
 
-real half, on0, on1, on2, on3, on_force, on_drive, on_ground;
+// power-down
+(* type="instance" *) parameter real isupply_off = 50e-12 from [0:inf);
+(* type="instance" *) parameter real gpad_off = 10e-12 from [0:inf);
+(* type="instance" *) parameter real t_ready = 0.5e-6 from (0:inf);
+
+real half, on0, on1, on2, on3, on_force, on_drive, on_ground, awake, enabled;
 real demand, source_limit, sink_limit, delivered, pull_up, pull_down;
 
 analog function real step;
@@ -75,6 +80,12 @@ analog begin
     on_force = step(V(force_in, vss) - half, switch_width);
     on_drive = step(V(drive_in, vss) - half, switch_width);
     on_ground = step(V(ground_in, vss) - half, switch_width);
+    awake = 1 - step(V(sleep_in, vss) - half, switch_width);
+
+    // ready crosses one half t_ready after a wake, and power-down clears it in a thousandth of that
+    I(ready, vss) <+ V(ready, vss) - awake + 1e3 * (1 - awake) * V(ready, vss);
+    I(ready, vss) <+ t_ready / `M_LN2 * ddt(V(ready, vss));
+    enabled = on_drive * step(V(ready, vss) - 0.5, switch_width);
 
     // gates
     I(node0, mux_out) <+ (on0 / ron_gate + (1 - on0) * goff_gate) * V(node0, mux_out);
@@ -89,7 +100,7 @@ analog begin
     I(sw, vss) <+ (on_ground / ron_ground + (1 - on_ground) * goff_ground) * V(sw, vss);
 
     // input stage, tail current limits the pair
-    I(vgn, vss) <+ itail * tanh(gm1 * (V(mux_out, fb) - vos) / itail);
+    I(vgn, vss) <+ awake * itail * tanh(gm1 * (V(mux_out, fb) - vos) / itail);
     I(vgn, vss) <+ (V(vgn, vss) - vgn0) / ro1;
 
     // miller capacitor with its nulling resistor
@@ -112,12 +123,15 @@ analog begin
     // class AB, the product of the two device currents held at iq squared
     pull_up = 0.5 * (delivered + sqrt(delivered * delivered + 4 * iq * iq));
     pull_down = pull_up - delivered;
-    I(vdd, x) <+ on_drive * pull_up;
-    I(x, vss) <+ on_drive * pull_down;
+    I(vdd, x) <+ enabled * pull_up;
+    I(x, vss) <+ enabled * pull_down;
     I(x, pad) <+ V(x, pad) / rs;
 
-    // bias, tail and the output cell's own branches
-    I(vdd, vss) <+ isupply;
+    // bias, tail and the output cell's own branches, or their leakage in power-down
+    I(vdd, vss) <+ awake * isupply + (1 - awake) * isupply_off;
+
+    // in power-down the output pair's leakage pulls an open pad toward vdd
+    I(vdd, pad) <+ (1 - awake) * gpad_off * V(vdd, pad);
 
     // node capacitances
     I(mux_out, vss) <+ c_mux * ddt(V(mux_out, vss));

@@ -10,7 +10,7 @@ from nentap_measure.netlist import cell_bounds, logical_lines, nested, tokens_of
 
 MODULE = "nentap_buffer"
 PINS = ("node0", "node1", "node2", "node3", "pad", "mux_in0", "mux_in1", "mux_in2", "mux_in3",
-        "force_in", "drive_in", "ground_in", "vddd", "vdd", "vss")
+        "force_in", "drive_in", "ground_in", "sleep_in", "vddd", "vdd", "vss")
 CORNER_KEYS = ("corner", "process", "vdd", "vddd", "temp")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -178,6 +178,18 @@ def lag_pole(frequency, response):
     if not -math.pi / 2 < phase < 0:
         raise FitError(f"the response does not lag by less than 90 degrees ({math.degrees(phase):.3g})")
     return frequency / math.tan(-phase)
+
+
+def leak_conductance(low, current_low, high, current_high):
+    """Conductance of a leaking pin through two points of the current into it."""
+    finite([low, current_low, high, current_high], "voltage and current")
+    if not low < high:
+        raise FitError(f"voltages must rise, got {low:g} and {high:g}")
+    conductance = (current_high - current_low) / (high - low)
+    if not conductance > 0:
+        raise FitError(f"the current into the pin falls from {current_low:g} to {current_high:g} A "
+                       "as the pin rises, so no leakage conductance fits")
+    return conductance
 
 
 def bandwidth_3db(frequency, gain):

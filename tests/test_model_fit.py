@@ -10,6 +10,14 @@ from nentap_measure.ngspice import run_batch
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
+# power-down parameters from the model bench at tt, which the parameter case predates
+POWER_DOWN = {"isupply_off": 36.4e-12, "gpad_off": 5.74e-12, "t_ready": 0.655e-6}
+
+
+def case_parameters():
+    corner, parameters = fit.read_parameters(CASES / "model_parameters.json")
+    return corner, {**parameters, **POWER_DOWN}
+
 
 # bandwidth
 
@@ -115,6 +123,20 @@ def test_lag_pole_of_a_one_pole_response():
         fit.lag_pole(1e6, -response)
 
 
+def test_leak_conductance_is_the_slope_of_the_current_into_the_pin():
+    assert fit.leak_conductance(0.825, -20.9e-12, 2.475, -11.5e-12) == pytest.approx(5.697e-12, rel=1e-3)
+    assert fit.leak_conductance(0.9, 1e-9, 2.7, 10e-9) == pytest.approx(5e-9)
+
+
+def test_leak_conductance_refuses_a_falling_current_and_bad_levels():
+    with pytest.raises(fit.FitError, match="no leakage conductance"):
+        fit.leak_conductance(0.825, -11.5e-12, 2.475, -20.9e-12)
+    with pytest.raises(fit.FitError, match="voltages must rise"):
+        fit.leak_conductance(2.475, -11.5e-12, 0.825, -20.9e-12)
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.leak_conductance(0.825, math.nan, 2.475, -11.5e-12)
+
+
 # files
 
 def test_garbled_and_missing_files_fail(tmp_path):
@@ -188,6 +210,7 @@ def test_model_fixture_replaces_the_parents():
     assert text.startswith(".subckt nentap_analog node0 node1")
     assert "nbuffer node0 node1 node2 node3 pad" in text and "gm1=7e-05" in text
     assert "xdut node0" in text
+    assert "ground_in sleep_in vddd vdd vss nentap_model" in text
     with pytest.raises(fit.FitError, match="0 nentap_analog"):
         fit.model_fixture(".include cells/nentap_analog.spice\nr1 a 0 1k\n", instance)
     with pytest.raises(fit.FitError, match="an OSDI instance"):
@@ -201,40 +224,94 @@ def test_model_fixture_replaces_the_parents():
 def test_parameter_names_of_the_model():
     names = fit.parameter_names((ROOT / "model" / "nentap_buffer.va").read_text())
     assert {"gm1", "itail", "cc", "rz", "gm2", "fp2", "rs", "rf", "rg", "isupply"} <= names
-    _, parameters = fit.read_parameters(CASES / "model_parameters.json")
+    assert {"isupply_off", "gpad_off", "t_ready"} <= names
+    _, parameters = case_parameters()
     assert names - set(parameters) == {"switch_width"}
     with pytest.raises(fit.FitError, match="no real parameters"):
         fit.parameter_names("module empty(a); endmodule")
 
 
-def test_model_closes_the_loop_with_a_gain_of_two(tmp_path):
-    corner, parameters = fit.read_parameters(CASES / "model_parameters.json")
-    osdi = fit.compile_model(ROOT / "model" / "nentap_buffer.va", tmp_path)
+def model_run(folder, title, sleep, body, control, names, node0=0.5):
+    _, parameters = case_parameters()
+    osdi = fit.compile_model(ROOT / "model" / "nentap_buffer.va", folder)
     instance = fit.instance_line("nbuffer", parameters)
-    deck = tmp_path / "loop.sp"
+    deck = folder / "model.sp"
     deck.write_text("\n".join([
-        "model loop",
-        ".param vdd=3.3 vddd=1.2 sel=0 force=0 node0=0.5 node1=0.3 node2=0.6 node3=0.9",
+        title,
+        f".param vdd=3.3 vddd=1.2 sel=0 force=0 sleep={sleep} node0={node0} node1=0.3 node2=0.6 node3=0.9",
         fit.model_fixture((ROOT / "benches" / "fixture.inc").read_text(), instance),
         f".model nentap_model {fit.MODULE}",
-        "rload pad mid 10k",
-        "vmid mid 0 1.65",
+        body,
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
-        "op",
-        "let pad = v(pad)",
-        "echo \"figure pad = $&pad\"",
-        "alter vnode0 dc = 1.2",
-        "op",
-        "let pad_high = v(pad)",
-        "echo \"figure pad_high = $&pad_high\"",
+        control,
         ".endc",
         ".end",
     ]))
-    log = run_batch(deck, tmp_path, lambda text: [line for line in text.splitlines() if "rror" in line])
-    figures = fit.read_figures(log, ["pad", "pad_high"])
+    log = run_batch(deck, folder, lambda text: [line for line in text.splitlines() if "rror" in line])
+    return parameters, fit.read_figures(log, names)
+
+
+def test_model_closes_the_loop_with_a_gain_of_two(tmp_path):
+    control = """op
+let pad = v(pad)
+echo "figure pad = $&pad"
+alter vnode0 dc = 1.2
+op
+let pad_high = v(pad)
+echo "figure pad_high = $&pad_high"
+"""
+    parameters, figures = model_run(tmp_path, "model loop", 0, "rload pad mid 10k\nvmid mid 0 1.65",
+                                    control, ["pad", "pad_high"])
 
     # the offset is mux_out less fb, and the finite loop gain takes 0.05 % off the pad
     assert figures["pad"] == pytest.approx(2 * (0.5 - parameters["vos"]), abs=1e-3)
     assert figures["pad_high"] == pytest.approx(2 * (1.2 - parameters["vos"]), abs=1.5e-3)
+
+
+def test_model_in_power_down_draws_its_leakage_alone(tmp_path):
+    control = """op
+let supply = -i(vsupply)
+let pad = -i(vpad)
+echo "figure supply = $&supply"
+echo "figure pad = $&pad"
+"""
+    parameters, figures = model_run(tmp_path, "model asleep", 1, "vpad pad 0 0.825", control,
+                                    ["supply", "pad"])
+
+    # the pad's leakage comes from vdd; the open gates and ground switch add under 1 pA
+    leak = parameters["gpad_off"] * (3.3 - 0.825)
+    assert figures["supply"] == pytest.approx(parameters["isupply_off"] + leak, abs=1e-12)
+    assert figures["pad"] == pytest.approx(-leak, abs=1e-12)
+
+
+def test_model_drive_waits_t_ready_after_every_wake(tmp_path):
+    _, parameters = case_parameters()
+    body = """rload pad mid 10k
+vmid mid 0 1.65
+vwake wake 0 pwl(0 1.2 1u 1.2 1.001u 0 2u 0 2.001u 1.2 2.05u 1.2 2.051u 0)
+rwake wake sleep_in 1"""
+
+    # node0 at fb while the pad rests on the string, so that the drive turns on at its quiescent
+    # point and adds iq to the supply at once; the second power-down lasts 50 ns only
+    threshold = -parameters["isupply"] - parameters["iq"] / 2
+    control = f"""tran 1n 4u
+meas tran wake1 when v(sleep_in)=0.6 fall=1
+meas tran driven1 when i(vsupply)={threshold:.6g} fall=1
+meas tran sleep2 when v(sleep_in)=0.6 rise=1
+meas tran stopped when i(vsupply)={threshold:.6g} rise=1
+meas tran wake2 when v(sleep_in)=0.6 fall=2
+meas tran driven2 when i(vsupply)={threshold:.6g} fall=2
+let first = driven1 - wake1
+let stop = stopped - sleep2
+let second = driven2 - wake2
+echo "figure first = $&first"
+echo "figure stop = $&stop"
+echo "figure second = $&second"
+"""
+    _, figures = model_run(tmp_path, "model wake", 0, body, control, ["first", "stop", "second"],
+                           node0=0.776)
+    assert figures["first"] == pytest.approx(parameters["t_ready"], rel=0.02)
+    assert figures["stop"] < 1e-9
+    assert figures["second"] == pytest.approx(parameters["t_ready"], rel=0.02)

@@ -48,7 +48,7 @@ def model_deck(title, corner, parameters, osdi, body, control, vdd=None):
     return "\n".join([
         title,
         f".param vdd={corner['vdd'] if vdd is None else vdd:g} vddd={corner['vddd']:g}",
-        ".param sel=0 force=0 node0=0.75 node1=0.3 node2=0.6 node3=0.9",
+        ".param sel=0 force=0 sleep=0 node0=0.75 node1=0.3 node2=0.6 node3=0.9",
         f".temp {corner['temp']:g}",
         # tight tolerances, because the model's distortion lies far under the default noise floor
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear",
