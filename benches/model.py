@@ -24,6 +24,8 @@ LOOP_SWEEP = "dec 50 10 1e9"
 SLOPE_SPAN = 5e-3
 RAIL_HEADROOM = (0.2, 1.0)
 GATES_ON_MUX_OUT = 5
+PAD_SHARES = (0.25, 0.75)
+WAKE_AT = 1e-6
 
 # the smoothing width of the model's switches belongs to the model, not to the circuit
 UNFITTED = {"switch_width"}
@@ -397,7 +399,7 @@ echo "figure vdd = $vdd_value"
 # closed loop, transistors and model in the same fixture
 
 LOAD = """
-.param sel=0 force=0 node0=%(node)g node1=0.3 node2=0.6 node3=0.9
+.param sel=0 force=0 sleep=0 node0=%(node)g node1=0.3 node2=0.6 node3=0.9
 rload pad mid 10k
 vmid mid 0 {vdd/2}
 cload pad 0 50p
@@ -418,6 +420,73 @@ def closed_loop(folder, header, netlist, name, fixture, preload=()):
                                           LOOP_CONTROL % {"name": name}, preload), ["supply"])
     data = fit.read_wrdata(folder / f"{name}.txt")
     return fit.bandwidth_3db(data["frequency"], data["v(pad)"]), figures["supply"]
+
+
+# power-down, transistors and model in the same fixture
+
+ASLEEP = f"""
+.param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
+"""
+
+
+def hold(name, vector):
+    """The mean of a vector over the second half of a transient that holds the operating point; a
+    failed operating point would pass unseen as a transient one."""
+    return f"""tran 20n 10u
+meas tran {name} avg {vector} from=5u to=10u"""
+
+
+def asleep(folder, header, netlist, name, fixture, preload=()):
+    supply_control = f"""{hold("supply", "i(vsupply)")}
+let supply_off = -supply
+echo "figure supply_off = $&supply_off"
+"""
+    supply = simulate(folder, f"{name}_supply",
+                      deck(f"nentap in power-down, {name}, pad open", header, netlist,
+                           ASLEEP + fixture, supply_control, preload), ["supply_off"])
+
+    # the pad held at two levels, one transient each
+    steps = []
+    for index, share in enumerate(PAD_SHARES):
+        steps.append(f"""alterparam pad_share = {share}
+reset
+{hold(f"out{index}", "i(vpad)")}
+meas tran level{index} avg v(pad) from=5u to=10u
+let into{index} = -out{index}
+echo "figure pad{index} = $&into{index}"
+echo "figure pad{index}_v = $&level{index}"
+""")
+    pad_body = ASLEEP + fixture + ".param pad_share=0.5\nvpad pad 0 {pad_share*vdd}\n"
+    names = [f"pad{index}{suffix}" for index in range(len(PAD_SHARES)) for suffix in ("", "_v")]
+    pad = simulate(folder, f"{name}_pad",
+                   deck(f"nentap in power-down, {name}, pad held", header, netlist, pad_body,
+                        "\n".join(steps), preload), names)
+    return {"supply": supply["supply_off"],
+            "pad": [(pad[f"pad{index}_v"], pad[f"pad{index}"]) for index in range(len(PAD_SHARES))]}
+
+
+WAKE = f"""
+.param sel=0 force=0 sleep=0 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
+%(fixture)s
+* sleep_in held high over the fixture's 1 kohm until the wake
+vwake wake 0 pwl(0 {{vddd}} {WAKE_AT:g} {{vddd}} {WAKE_AT + 1e-9:g} 0)
+rwake wake sleep_in 1
+"""
+
+
+def wake(folder, header, netlist, fixture):
+    control = f"""tran 2n {WAKE_AT + 5e-6:g}
+meas tran asleep_until when v(sleep_in)={{vddd/2}} fall=1
+meas tran enabled_at when v(xdut.xbuffer.drive_en)={{vdd/2}} rise=1
+let ready = enabled_at - asleep_until
+echo "figure ready = $&ready"
+"""
+    figures = simulate(folder, "wake_transistor",
+                       deck("nentap waking from power-down", header, netlist,
+                            WAKE % {"fixture": fixture}, control), ["ready"])
+    if not figures["ready"] > 0:
+        raise fit.FitError(f"the drive turns on {figures['ready']:g} s after the wake")
+    return figures["ready"]
 
 
 def model_parameters(blocks, loads):
@@ -453,6 +522,9 @@ def model_parameters(blocks, loads):
         "rf": blocks["string"]["rf"],
         "rg": blocks["string"]["rg"],
         "isupply": stage["bias_current"] + stage["tail_current"] + output["cell_current"] - output["iq"],
+        "isupply_off": blocks["asleep"]["supply"],
+        "gpad_off": fit.leak_conductance(*blocks["asleep"]["pad"][0], *blocks["asleep"]["pad"][1]),
+        "t_ready": blocks["ready"],
     }
     negative = [key for key, value in parameters.items() if value < 0 and key != "vos"]
     if negative:
@@ -472,7 +544,8 @@ FIGURES = {
     "c_pad": ("c_pad_ff", 1e15), "rf": ("rf_kohm", 1e-3), "rg": ("rg_kohm", 1e-3),
     "ron_gate": ("ron_gate_ohm", 1.0), "goff_gate": ("goff_gate_ps", 1e12),
     "ron_ground": ("ron_ground_ohm", 1.0), "goff_ground": ("goff_ground_ps", 1e12),
-    "isupply": ("isupply_ua", 1e6),
+    "isupply": ("isupply_ua", 1e6), "isupply_off": ("isupply_off_na", 1e9),
+    "gpad_off": ("gpad_off_ps", 1e12), "t_ready": ("t_ready_us", 1e6),
 }
 
 
@@ -510,13 +583,15 @@ def main():
         blocks["protect"] = protect(folder, header, netlist)
         blocks["string"] = string(folder, header, netlist)
         blocks["tgate"] = tgate(folder, header, netlist)
+        fixture = FIXTURE.read_text()
+        blocks["asleep"] = asleep(folder, header, netlist, "asleep_transistor", fixture)
+        blocks["ready"] = wake(folder, header, netlist, fixture)
         parameters = model_parameters(blocks, loads)
         unset = fit.parameter_names(MODEL.read_text()) - UNFITTED - set(parameters)
         if unset:
             raise fit.FitError(f"no block simulation sets {', '.join(sorted(unset))}")
 
         osdi = fit.compile_model(MODEL, folder)
-        fixture = FIXTURE.read_text()
         bw_transistor, supply_transistor = closed_loop(folder, header, netlist, "loop_transistor",
                                                        fixture)
         instance = fit.instance_line("nbuffer", parameters)
@@ -524,6 +599,7 @@ def main():
         bw_model, supply_model = closed_loop(folder, header, netlist, "loop_model", model_deck,
                                              [f"pre_osdi {osdi}"])
         error = fit.error_pct(bw_transistor, bw_model)
+        asleep_model = asleep(folder, header, netlist, "asleep_model", model_deck, [f"pre_osdi {osdi}"])
         fit.write_parameters(folder / "parameters.json", where, parameters)
     except (OSError, NetlistError, SimulationError, fit.FitError) as problem:
         print(f"model: {problem}", file=sys.stderr)
@@ -534,6 +610,15 @@ def main():
     print(f"bw_error_pct = {error:.4g}")
     print(f"idd_transistor_ua = {supply_transistor * 1e6:.6g}")
     print(f"idd_model_ua = {supply_model * 1e6:.6g}")
+
+    # power-down, pad open for the supply and held at two levels for its own current
+    print(f"idd_off_transistor_na = {blocks['asleep']['supply'] * 1e9:.6g}")
+    print(f"idd_off_model_na = {asleep_model['supply'] * 1e9:.6g}")
+    for index, ((level, transistor), (_, model)) in enumerate(zip(blocks["asleep"]["pad"],
+                                                                   asleep_model["pad"])):
+        print(f"vpad_off{index}_v = {level:.4g}")
+        print(f"ipad_off{index}_transistor_na = {transistor * 1e9:.6g}")
+        print(f"ipad_off{index}_model_na = {model * 1e9:.6g}")
     for key, value in parameters.items():
         name, scale = FIGURES[key]
         print(f"{name} = {value * scale:.6g}")
