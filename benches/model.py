@@ -36,9 +36,11 @@ NGSPICE_FAILURES = re.compile(r"error|fatal|failed|abort|interrupted|singular|to
 
 
 def failures(log):
-    # gmin stepping notes and warnings before a converged point are not failures
+    # gmin stepping notes and warnings before a converged point are not failures, but the fall-back
+    # to a transient operating point is, since it can end with nodes still moving
     return [line for line in log.splitlines()
-            if NGSPICE_FAILURES.search(line) and not line.startswith(("figure ", "Warning:", "Note:"))]
+            if NGSPICE_FAILURES.search(line)
+            and (not line.startswith(("figure ", "Warning:", "Note:")) or "transient op" in line.lower())]
 
 
 def deck(title, header, netlist, body, control, preload=()):
@@ -429,6 +431,20 @@ ASLEEP = f"""
 """
 
 
+def simulate_asleep(folder, name, text, names):
+    """A power-down deck as it stands, and again with the operating point going straight to gmin
+    stepping if it failed. The open pad leaks femtoamperes at -40 C, where plain Newton fails at ss
+    and gmin stepping alone fails at ff."""
+    try:
+        return simulate(folder, name, text, names)
+    except SimulationError as first:
+        title, rest = text.split("\n", 1)
+        try:
+            return simulate(folder, f"{name}_noopiter", f"{title}\n.options noopiter\n{rest}", names)
+        except SimulationError as second:
+            raise SimulationError(f"{first}; with noopiter, {second}") from None
+
+
 def hold(name, vector):
     """The mean of a vector over the second half of a transient that holds the operating point; a
     failed operating point would pass unseen as a transient one."""
@@ -441,9 +457,9 @@ def asleep(folder, header, netlist, name, fixture, preload=()):
 let supply_off = -supply
 echo "figure supply_off = $&supply_off"
 """
-    supply = simulate(folder, f"{name}_supply",
-                      deck(f"nentap in power-down, {name}, pad open", header, netlist,
-                           ASLEEP + fixture, supply_control, preload), ["supply_off"])
+    supply = simulate_asleep(folder, f"{name}_supply",
+                             deck(f"nentap in power-down, {name}, pad open", header, netlist,
+                                  ASLEEP + fixture, supply_control, preload), ["supply_off"])
 
     # the pad held at two levels, one transient each
     steps = []
@@ -458,9 +474,9 @@ echo "figure pad{index}_v = $&level{index}"
 """)
     pad_body = ASLEEP + fixture + ".param pad_share=0.5\nvpad pad 0 {pad_share*vdd}\n"
     names = [f"pad{index}{suffix}" for index in range(len(PAD_SHARES)) for suffix in ("", "_v")]
-    pad = simulate(folder, f"{name}_pad",
-                   deck(f"nentap in power-down, {name}, pad held", header, netlist, pad_body,
-                        "\n".join(steps), preload), names)
+    pad = simulate_asleep(folder, f"{name}_pad",
+                          deck(f"nentap in power-down, {name}, pad held", header, netlist, pad_body,
+                               "\n".join(steps), preload), names)
     return {"supply": supply["supply_off"],
             "pad": [(pad[f"pad{index}_v"], pad[f"pad{index}"]) for index in range(len(PAD_SHARES))]}
 
