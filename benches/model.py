@@ -446,8 +446,8 @@ def simulate_asleep(folder, name, text, names):
 
 
 def hold(name, vector):
-    """The mean of a vector over the second half of a transient that holds the operating point; a
-    failed operating point would pass unseen as a transient one."""
+    """The mean of a vector over the second half of a transient from the operating point, which
+    shows that the state holds."""
     return f"""tran 20n 10u
 meas tran {name} avg {vector} from=5u to=10u"""
 
@@ -484,7 +484,8 @@ echo "figure pad{index}_v = $&level{index}"
 WAKE = f"""
 .param sel=0 force=0 sleep=0 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
 %(fixture)s
-* sleep_in held high over the fixture's 1 kohm until the wake
+* sleep_in held high over the fixture's 1 kohm until the wake, with the drive already requested,
+* so that the ready signal alone sets the delay
 vwake wake 0 pwl(0 {{vddd}} {WAKE_AT:g} {{vddd}} {WAKE_AT + 1e-9:g} 0)
 rwake wake sleep_in 1
 """
