@@ -82,7 +82,7 @@ analog begin
     on_ground = step(V(ground_in, vss) - half, switch_width);
     awake = 1 - step(V(sleep_in, vss) - half, switch_width);
 
-    // ready crosses one half t_ready after a wake, and power-down clears it in a thousandth of that
+    // ready crosses its midpoint t_ready after a wake, and power-down clears it in a thousandth of that
     I(ready, vss) <+ V(ready, vss) - awake + 1e3 * (1 - awake) * V(ready, vss);
     I(ready, vss) <+ t_ready / `M_LN2 * ddt(V(ready, vss));
     enabled = on_drive * step(V(ready, vss) - 0.5, switch_width);
