@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 
 RTL := rtl/nentap_control.sv
 TESTBENCH := tb/nentap_control_tb.sv
-TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent settling startup thd
+TYPICAL_BENCHES := system transfer swing loop servo offset force_leak quiescent settling startup thd power_down off_pad wake
 
 LAYOUT := build/gds/nentap_output.gds
 

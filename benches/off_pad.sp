@@ -39,6 +39,14 @@ vpad held pad 0
 .control
 tran 20n 60u
 
+* the run starts from measure mode, so a bias line near vss before power-down means ngspice's
+* transient fallback, not the operating point, set the state
+meas tran awake_vbn find v(xdut.vbn) at=1.9u
+if awake_vbn lt 0.3
+  echo "error: the bias was not running before power-down"
+  quit 1
+end
+
 * the last 3 us of each step
 let off_pad_na = 0
 let off_pad_idd_na = 0

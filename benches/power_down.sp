@@ -66,6 +66,14 @@ rnode3 source3 node3 5k
 .control
 tran 50n 200u
 
+* the run starts from measure mode, so a bias line near vss before power-down means ngspice's
+* transient fallback, not the operating point, set the state
+meas tran awake_vbn find v(vbn) at=1.9u
+if awake_vbn lt 0.3
+  echo "error: the bias was not running before power-down"
+  quit 1
+end
+
 * each branch with vddd valid, then the whole with vddd absent and back
 set branches = ( detect shifters bias gates input ready output clamps )
 foreach branch $branches
