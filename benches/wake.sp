@@ -1,15 +1,19 @@
 nentap wake from power-down
 .param clk_mhz=1 node0=0.15
+* en rises a gap's worth of clocks after reset, and the run ends long enough after it to settle
+.param t_en={4u + 8u/clk_mhz} t_stop={t_en + 8u + 20u/clk_mhz}
+.csparam t_en={t_en}
+.csparam t_stop={t_stop}
 .include cells/nentap_buffer.spice
 .include cells/nentap_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies ramped with rst_n low, so the macro starts in power-down; en rises at 12 us
+* supplies ramped with rst_n low, so the macro starts in power-down
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vlogic vddd 0 pwl(0 0 1u {vddd})
 vclk clock 0 pulse(0 {vddd} 50n 1n 1n {0.5u/clk_mhz - 1n} {1u/clk_mhz})
 vrst reset 0 pwl(0 0 3.5u 0 3.502u {vddd})
-ven enable 0 pwl(0 0 12u 0 12.002u {vddd})
+ven enable 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vddd})
 vlow low 0 0
 rclk clock clk 1k
 rrst reset rst_n 1k
@@ -52,25 +56,29 @@ xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
 cpad pad 0 50p
 vfar far 0 {vdd*(node0 < 0.75)}
 sfar far pad hold 0 tester_switch
-vhold hold 0 pwl(0 1 12u 1 12.01u 0)
+vhold hold 0 pwl(0 1 {t_en} 1 {t_en + 10n} 0)
 .model tester_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
 set num_threads=1
 save pad vdd source0 en_pin xdut.sleep xdut.drive_on xdut.xbuffer.drive_en
-tran 5n 40u 0 20n
+let final_start = t_stop - 3u
+set t_stop = $&t_stop
+set t_en = $&t_en
+set final_start = $&final_start
+tran 5n $t_stop 0 20n
 
 * from en at half of vddd to the pad within 1% of its final value
 let logic_half = vecmax(v(en_pin))/2
 let half = vecmax(v(vdd))/2
 meas tran en_edge when v(en_pin)=$&logic_half rise=1
-meas tran pad_final avg v(pad) from=35u to=40u
+meas tran pad_final avg v(pad) from=$final_start to=$t_stop
 let pad_error = abs(v(pad) - pad_final)
 let allowed = 0.01*pad_final
-meas tran pad_within when pad_error=$&allowed cross=last from=12u
-meas tran sleep_fall when v(xdut.sleep)=$&half fall=1 from=12u
-meas tran drive_rise when v(xdut.drive_on)=$&half rise=1 from=12u
-meas tran ready_rise when v(xdut.xbuffer.drive_en)=$&half rise=1 from=12u
+meas tran pad_within when pad_error=$&allowed cross=last from=$t_en
+meas tran sleep_fall when v(xdut.sleep)=$&half fall=1 from=$t_en
+meas tran drive_rise when v(xdut.drive_on)=$&half rise=1 from=$t_en
+meas tran ready_rise when v(xdut.xbuffer.drive_en)=$&half rise=1 from=$t_en
 let wake_us = 1e6*(pad_within - en_edge)
 let floor_us = 1e6*(drive_rise - en_edge)
 let ready_us = 1e6*(ready_rise - en_edge)
