@@ -9,12 +9,14 @@ module nentap_control_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       en = 1'b0;
     logic       mode = 1'b0;
     logic [1:0] sel = 2'b00;
     logic [3:0] mux_on;
     logic       force_on;
     logic       drive_on;
     logic       ground_on;
+    logic       sleep;
 
     int failures = 0;
     int seed = 20240611;
@@ -22,12 +24,14 @@ module nentap_control_tb;
     nentap_control dut (
         .clk(clk),
         .rst_n(rst_n),
+        .en(en),
         .mode(mode),
         .sel(sel),
         .mux_on(mux_on),
         .force_on(force_on),
         .drive_on(drive_on),
-        .ground_on(ground_on)
+        .ground_on(ground_on),
+        .sleep(sleep)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -38,24 +42,33 @@ module nentap_control_tb;
             $display("FAIL at %0.1f ns: %s", $realtime, message);
     endtask
 
+    // pin codes are {en, mode, sel}, and every code with en low asks for the same power-down
+    function automatic logic [3:0] word(input logic [3:0] code);
+        return code[3] ? code : 4'b0000;
+    endfunction
+
+    function automatic logic [4:0] gates_of(input logic [3:0] code);
+        return code[3] ? {code[2], 4'b0001 << code[1:0]} : 5'b0;
+    endfunction
+
     // requests that any conforming design accepts, codes seen by two consecutive clock edges
     localparam int LATENCY = 6;
 
-    logic [2:0] pin_sample = 3'b000;
-    logic [2:0] request = 3'b000;
+    logic [3:0] pin_sample = 4'b0000;
+    logic [3:0] request = 4'b0000;
     int         request_age = 0;
-    logic [2:0] request_history[LATENCY + 1];
+    logic [3:0] request_history[LATENCY + 1];
     int         age_history[LATENCY + 1];
 
     always @(posedge clk) begin
         request_age++;
-        if ({mode, sel} == pin_sample && {mode, sel} != request) begin
-            request = {mode, sel};
+        if ({en, mode, sel} == pin_sample && word({en, mode, sel}) != request) begin
+            request = word({en, mode, sel});
             request_age = 0;
         end
         if (!rst_n)
             request_age = 0;
-        pin_sample = {mode, sel};
+        pin_sample = {en, mode, sel};
 
         for (int index = LATENCY; index > 0; index--) begin
             request_history[index] = request_history[index - 1];
@@ -68,8 +81,23 @@ module nentap_control_tb;
     // the request of the gates just closed was held through the gap within the last few edges
     function automatic logic served(input logic [4:0] gates);
         for (int index = 0; index <= LATENCY; index++)
-            if (gates == {request_history[index][2], 4'b0001 << request_history[index][1:0]}
+            if (request_history[index][3] && gates == gates_of(request_history[index])
                 && age_history[index] >= GAP + 1)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // the bias goes off at the end of the gap, one clock ahead of where gates would close
+    function automatic logic power_down_served();
+        for (int index = 0; index <= LATENCY; index++)
+            if (!request_history[index][3] && age_history[index] >= GAP)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic logic wake_requested();
+        for (int index = 0; index <= LATENCY; index++)
+            if (request_history[index][3])
                 return 1'b1;
         return 1'b0;
     endfunction
@@ -79,27 +107,38 @@ module nentap_control_tb;
     logic [3:0] allowed_mux = 4'b1111;
     logic       allowed_force = 1'b1;
     logic       allowed_drive = 1'b1;
+    logic       allowed_sleep = 1'b1;
+    logic       allowed_wake = 1'b1;
     int         output_changes = 0;
     int         open_samples = 0;
+    int         quiet_samples = 0;
+    int         awake_samples = 0;
 
     logic [4:0] previous_gates = 5'b0;
-    logic [6:0] previous_outputs = 7'b0;
+    logic [6:0] previous_switches = 7'b0;
+    logic [7:0] previous_outputs = 8'b0;
     logic       previous_ground = 1'b0;
     logic       previous_drive = 1'b0;
+    logic       previous_sleep = 1'b1;
 
     always @(negedge clk) begin
         logic [4:0] gates;
-        logic [6:0] outputs;
+        logic [6:0] switches;
+        logic [7:0] outputs;
 
         gates = {force_on, mux_on};
-        outputs = {mux_on, force_on, drive_on, ground_on};
+        switches = {mux_on, force_on, drive_on, ground_on};
+        outputs = {switches, sleep};
 
         if (checking) begin
             if ($isunknown(outputs))
                 fail($sformatf("unknown output %b", outputs));
 
-            if (!rst_n && outputs != 7'b0)
+            if (!rst_n && outputs != 8'b0000_0001)
                 fail($sformatf("outputs %b while in reset", outputs));
+
+            if (sleep && switches != 7'b0)
+                fail($sformatf("switches %b closed in power-down", switches));
 
             if ($countones(mux_on) > 1)
                 fail($sformatf("mux gates %b on together", mux_on));
@@ -122,6 +161,12 @@ module nentap_control_tb;
             if (drive_on && !allowed_drive)
                 fail("drive on for a request nobody made");
 
+            if (rst_n && sleep && !allowed_sleep)
+                fail("power-down for a request nobody made");
+
+            if (!sleep && !allowed_wake)
+                fail("bias awake for a request nobody made");
+
             // break before make
             if (previous_gates != 5'b0 && gates != 5'b0 && gates != previous_gates)
                 fail($sformatf("gates %b went to %b without opening", previous_gates, gates));
@@ -131,7 +176,7 @@ module nentap_control_tb;
                     fail($sformatf("gates open for only %0d clocks", open_samples));
                 if (!served(gates))
                     fail($sformatf("gates %b closed for no request held through the gap, pins %b",
-                                   gates, {mode, sel}));
+                                   gates, {en, mode, sel}));
             end
 
             if (rst_n && ground_on != previous_ground && open_samples < GAP)
@@ -143,15 +188,36 @@ module nentap_control_tb;
             if (force_on && !previous_gates[4] && previous_ground)
                 fail("force gate on in the same clock as the ground switch");
 
+            // power-down after the gates and the drive, wake before them
+            if (rst_n && sleep && !previous_sleep) begin
+                if (quiet_samples < GAP)
+                    fail($sformatf("bias off %0d clocks after the gates and drive opened",
+                                   quiet_samples));
+                if (!power_down_served())
+                    fail($sformatf("bias off for no request held through the gap, pins %b",
+                                   {en, mode, sel}));
+            end
+
+            if (rst_n && !sleep && previous_sleep && !wake_requested())
+                fail($sformatf("bias woke for no request, pins %b", {en, mode, sel}));
+
+            if ((switches & ~previous_switches) != 7'b0 && awake_samples < GAP)
+                fail($sformatf("switches %b closed %0d clocks after the bias woke",
+                               switches & ~previous_switches, awake_samples));
+
             if (outputs != previous_outputs)
                 output_changes++;
         end
 
         open_samples = (gates == 5'b0) ? open_samples + 1 : 0;
+        quiet_samples = ({gates, drive_on} == 6'b0) ? quiet_samples + 1 : 0;
+        awake_samples = sleep ? 0 : awake_samples + 1;
         previous_gates = gates;
+        previous_switches = switches;
         previous_outputs = outputs;
         previous_ground = ground_on;
         previous_drive = drive_on;
+        previous_sleep = sleep;
     end
 
     // stimulus helpers
@@ -159,19 +225,24 @@ module nentap_control_tb;
         repeat (count) @(negedge clk);
     endtask
 
-    task automatic set_pins(input logic [2:0] code);
-        {mode, sel} = code;
+    task automatic set_pins(input logic [3:0] code);
+        {en, mode, sel} = code;
     endtask
 
-    task automatic check_final(input logic [2:0] code);
-        logic [6:0] expected;
-        expected = {4'b0001 << code[1:0], code[2], !code[2], !code[2]};
-        if ({mux_on, force_on, drive_on, ground_on} !== expected)
-            fail($sformatf("pins %b give outputs %b, expected %b",
-                           code, {mux_on, force_on, drive_on, ground_on}, expected));
+    function automatic logic [7:0] settled(input logic [3:0] code);
+        if (!code[3])
+            return 8'b0000_0001;
+        return {4'b0001 << code[1:0], code[2], !code[2], !code[2], 1'b0};
+    endfunction
+
+    task automatic check_final(input logic [3:0] code);
+        logic [7:0] outputs;
+        outputs = {mux_on, force_on, drive_on, ground_on, sleep};
+        if (outputs !== settled(code))
+            fail($sformatf("pins %b give outputs %b, expected %b", code, outputs, settled(code)));
     endtask
 
-    task automatic apply(input logic [2:0] code);
+    task automatic apply(input logic [3:0] code);
         @(negedge clk);
         #(PERIOD / 10);
         set_pins(code);
@@ -184,72 +255,173 @@ module nentap_control_tb;
         #(PERIOD * 0.3);
         rst_n = 1'b0;
         #1;
-        if ({mux_on, force_on, drive_on, ground_on} !== 7'b0)
-            fail("reset did not open every switch at once");
+        if ({mux_on, force_on, drive_on, ground_on, sleep} !== 8'b0000_0001)
+            fail("reset did not open every switch and power down at once");
         clocks(3);
         #(PERIOD * 0.37);
         rst_n = 1'b1;
     endtask
 
-    // every transition of {mode, sel}
+    // every transition of {en, mode, sel}
     task automatic transitions();
         int changes;
-        for (int from = 0; from < 8; from++) begin
-            for (int to = 0; to < 8; to++) begin
-                apply(from[2:0]);
+        for (int from = 0; from < 16; from++) begin
+            for (int to = 0; to < 16; to++) begin
+                apply(from[3:0]);
                 changes = output_changes;
-                apply(to[2:0]);
-                if (from == to && output_changes != changes)
-                    fail($sformatf("outputs moved on a repeated request %b", to[2:0]));
+                apply(to[3:0]);
+                if (word(from[3:0]) == word(to[3:0]) && output_changes != changes)
+                    fail($sformatf("outputs moved on a repeated request %b to %b",
+                                   from[3:0], to[3:0]));
             end
         end
     endtask
 
     // reset released under each pin code, from the same and from another code
     task automatic reset_release();
-        for (int code = 0; code < 8; code++) begin
+        for (int code = 0; code < 16; code++) begin
             for (int history = 0; history < 2; history++) begin
-                apply(history == 0 ? code[2:0] : code[2:0] ^ 3'b101);
-                set_pins(code[2:0]);
+                apply(history == 0 ? code[3:0] : code[3:0] ^ 4'b1101);
+                set_pins(code[3:0]);
                 reset_pulse();
                 clocks(SETTLE);
-                check_final(code[2:0]);
+                check_final(code[3:0]);
             end
         end
     endtask
 
-    // pin bits changed one at a time around clock edges
-    task automatic skewed(input logic [2:0] from, input logic [2:0] to,
+    // entry into power-down, clocks counted from the pin change
+    task automatic enter_power_down(input logic [3:0] code);
+        logic grounded;
+        int   first_open;
+        int   all_open;
+        int   ground_open;
+        int   asleep;
+
+        grounded = ground_on;
+        first_open = -1;
+        all_open = -1;
+        ground_open = -1;
+        asleep = -1;
+
+        @(negedge clk);
+        #(PERIOD / 10);
+        set_pins(code);
+        for (int clock = 1; clock <= SETTLE; clock++) begin
+            @(negedge clk);
+            if (first_open < 0 && {mux_on, force_on, drive_on} != previous_switches[6:1])
+                first_open = clock;
+            if (all_open < 0 && {mux_on, force_on, drive_on} == 6'b0)
+                all_open = clock;
+            if (ground_open < 0 && !ground_on)
+                ground_open = clock;
+            if (asleep < 0 && sleep)
+                asleep = clock;
+        end
+
+        if (all_open < 0 || all_open > LATENCY || first_open != all_open)
+            fail($sformatf("pins %b: gates and drive began to open at clock %0d, all open at %0d",
+                           code, first_open, all_open));
+        if (asleep < 0 || asleep - all_open < GAP)
+            fail($sformatf("pins %b: gates open at clock %0d, bias off at %0d",
+                           code, all_open, asleep));
+        if (grounded && ground_open != asleep)
+            fail($sformatf("pins %b: ground switch open at clock %0d, bias off at %0d",
+                           code, ground_open, asleep));
+        check_final(code);
+    endtask
+
+    // exit from power-down, clocks counted from the pin change
+    task automatic leave_power_down(input logic [3:0] code);
+        int woke;
+        int grounded;
+        int closed;
+
+        woke = -1;
+        grounded = -1;
+        closed = -1;
+
+        @(negedge clk);
+        #(PERIOD / 10);
+        set_pins(code);
+        for (int clock = 1; clock <= SETTLE; clock++) begin
+            @(negedge clk);
+            if (woke < 0 && !sleep)
+                woke = clock;
+            if (grounded < 0 && ground_on)
+                grounded = clock;
+            if (closed < 0 && {mux_on, force_on, drive_on} != 6'b0)
+                closed = clock;
+        end
+
+        if (woke < 0 || woke > LATENCY)
+            fail($sformatf("pins %b: bias woke at clock %0d", code, woke));
+        if (closed < 0 || closed - woke < GAP)
+            fail($sformatf("pins %b: bias woke at clock %0d, gates closed at %0d",
+                           code, woke, closed));
+        if (!code[2] && (grounded < 0 || grounded - woke < GAP || closed <= grounded))
+            fail($sformatf("pins %b: bias woke at clock %0d, ground closed at %0d, drive at %0d",
+                           code, woke, grounded, closed));
+        if (code[2] && grounded >= 0)
+            fail($sformatf("pins %b: ground switch closed in force mode", code));
+        check_final(code);
+    endtask
+
+    // every configuration into power-down and out to every configuration, en moved alone
+    task automatic power_down_sequences();
+        int changes;
+        for (int from = 8; from < 16; from++)
+            for (int to = 8; to < 16; to++) begin
+                apply(from[3:0]);
+                enter_power_down(from[3:0] & 4'b0111);
+                changes = output_changes;
+                apply(to[3:0] & 4'b0111);
+                if (output_changes != changes)
+                    fail($sformatf("outputs moved in power-down, pins %b to %b",
+                                   from[3:0] & 4'b0111, to[3:0] & 4'b0111));
+                leave_power_down(to[3:0]);
+            end
+    endtask
+
+    // pin bits changed one at a time around clock edges, in the order-th permutation
+    task automatic skewed(input logic [3:0] from, input logic [3:0] to,
                           input int order, input int pattern);
-        logic [2:0] code;
-        int bits[3];
+        logic [3:0] code;
+        logic [4:0] from_gates;
+        logic [4:0] to_gates;
+        int pool[4];
+        int bits[4];
         int count;
-        int first;
+        int rest;
 
         apply(from);
-        allowed_mux = (4'b0001 << from[1:0]) | (4'b0001 << to[1:0]);
-        allowed_force = from[2] | to[2];
-        allowed_drive = !from[2] | !to[2];
+        from_gates = gates_of(from);
+        to_gates = gates_of(to);
+        allowed_mux = from_gates[3:0] | to_gates[3:0];
+        allowed_force = from_gates[4] | to_gates[4];
+        allowed_drive = (from[3] && !from[2]) || (to[3] && !to[2]);
+        allowed_sleep = !from[3] || !to[3];
+        allowed_wake = from[3] || to[3];
 
         count = 0;
-        for (int bit_index = 0; bit_index < 3; bit_index++)
+        for (int bit_index = 0; bit_index < 4; bit_index++)
             if (from[bit_index] != to[bit_index]) begin
-                bits[count] = bit_index;
+                pool[count] = bit_index;
                 count++;
             end
-        first = order % count;
-        if (order >= count) begin
-            int swap;
-            swap = bits[(first + 1) % count];
-            bits[(first + 1) % count] = bits[(first + 2) % count];
-            bits[(first + 2) % count] = swap;
+        rest = order;
+        for (int step = 0; step < count; step++) begin
+            int pick;
+            pick = rest % (count - step);
+            rest = rest / (count - step);
+            bits[step] = pool[pick];
+            for (int index = pick; index < count - step - 1; index++)
+                pool[index] = pool[index + 1];
         end
 
         code = from;
         @(negedge clk);
         for (int step = 0; step < count; step++) begin
-            int bit_index;
-            bit_index = bits[(first + step) % count];
             case (pattern)
                 // first bit just before an edge, the next just after it
                 0: if (step == 0) #(PERIOD / 2 - 0.2); else if (step == 1) #0.4; else #(PERIOD - 0.4);
@@ -258,7 +430,7 @@ module nentap_control_tb;
                 // each bit just after its own edge
                 default: if (step == 0) #(PERIOD / 2 + 0.2); else #(PERIOD);
             endcase
-            code[bit_index] = to[bit_index];
+            code[bits[step]] = to[bits[step]];
             set_pins(code);
         end
 
@@ -267,52 +439,84 @@ module nentap_control_tb;
         allowed_mux = 4'b1111;
         allowed_force = 1'b1;
         allowed_drive = 1'b1;
+        allowed_sleep = 1'b1;
+        allowed_wake = 1'b1;
     endtask
 
     task automatic skew_cases();
-        for (int from = 0; from < 8; from++)
-            for (int to = 0; to < 8; to++) begin
+        for (int from = 0; from < 16; from++)
+            for (int to = 0; to < 16; to++) begin
                 int distance;
-                distance = $countones(from[2:0] ^ to[2:0]);
+                int orders;
+                distance = $countones(from[3:0] ^ to[3:0]);
+                orders = 1;
+                for (int factor = 2; factor <= distance; factor++)
+                    orders *= factor;
                 if (distance >= 2)
-                    for (int order = 0; order < (distance == 3 ? 6 : 2); order++)
+                    for (int order = 0; order < orders; order++)
                         for (int pattern = 0; pattern < 3; pattern++)
-                            skewed(from[2:0], to[2:0], order, pattern);
+                            skewed(from[3:0], to[3:0], order, pattern);
             end
     endtask
 
     // a pin pulse seen by one clock edge only must not be accepted
     task automatic glitches();
         int changes;
-        for (int from = 0; from < 8; from++)
-            for (int to = 0; to < 8; to++)
+        for (int from = 0; from < 16; from++)
+            for (int to = 0; to < 16; to++)
                 if (from != to) begin
-                    apply(from[2:0]);
+                    apply(from[3:0]);
                     changes = output_changes;
                     @(negedge clk);
                     #(PERIOD / 2 - 20);
-                    set_pins(to[2:0]);
+                    set_pins(to[3:0]);
                     #40;
-                    set_pins(from[2:0]);
+                    set_pins(from[3:0]);
                     clocks(SETTLE);
                     if (output_changes != changes)
                         fail($sformatf("outputs moved on a one-sample pulse %b to %b",
-                                       from[2:0], to[2:0]));
-                    check_final(from[2:0]);
+                                       from[3:0], to[3:0]));
+                    check_final(from[3:0]);
                 end
     endtask
 
-    // a second request inside the gap restarts it
+    // en pulses shorter than a clock period, at every phase of the clock
+    task automatic en_pulses();
+        int changes;
+        for (int code = 0; code < 16; code++)
+            for (int width = 1; width <= 4; width++)
+                for (int phase = 0; phase < 5; phase++) begin
+                    apply(code[3:0]);
+                    changes = output_changes;
+                    @(negedge clk);
+                    #(PERIOD * (0.1 + 0.2 * phase));
+                    en = !en;
+                    #(PERIOD * (0.24 * width - 0.01));
+                    en = !en;
+                    clocks(SETTLE);
+                    if (output_changes != changes)
+                        fail($sformatf("outputs moved on an en pulse of %0.0f ns, pins %b",
+                                       PERIOD * (0.24 * width - 0.01), code[3:0]));
+                    check_final(code[3:0]);
+                end
+    endtask
+
+    // a second request inside the gap restarts it, also on the way into or out of power-down
     task automatic gap_restart();
-        for (int delay = 1; delay <= GAP + 4; delay++) begin
-            apply(3'b000);
-            @(negedge clk);
-            set_pins(3'b111);
-            clocks(delay);
-            set_pins(3'b010);
-            clocks(SETTLE);
-            check_final(3'b010);
-        end
+        logic [3:0] sequences[3][3];
+        sequences = '{'{4'b1000, 4'b1111, 4'b1010},
+                      '{4'b1000, 4'b0000, 4'b1010},
+                      '{4'b0000, 4'b1111, 4'b0000}};
+        for (int sequence_index = 0; sequence_index < 3; sequence_index++)
+            for (int delay = 1; delay <= GAP + 4; delay++) begin
+                apply(sequences[sequence_index][0]);
+                @(negedge clk);
+                set_pins(sequences[sequence_index][1]);
+                clocks(delay);
+                set_pins(sequences[sequence_index][2]);
+                clocks(SETTLE);
+                check_final(sequences[sequence_index][2]);
+            end
     endtask
 
     // seeded bursts of pin changes at arbitrary times
@@ -326,24 +530,26 @@ module nentap_control_tb;
                 set_pins($random(seed));
             end
             clocks(SETTLE);
-            check_final({mode, sel});
+            check_final({en, mode, sel});
         end
     endtask
 
     initial begin
-        set_pins(3'b000);
+        set_pins(4'b1000);
         #(PERIOD * 0.3);
         rst_n = 1'b0;
         checking = 1'b1;
         clocks(3);
         rst_n = 1'b1;
         clocks(SETTLE);
-        check_final(3'b000);
+        check_final(4'b1000);
 
         transitions();
         reset_release();
+        power_down_sequences();
         skew_cases();
         glitches();
+        en_pulses();
         gap_restart();
         bursts();
 
@@ -353,7 +559,7 @@ module nentap_control_tb;
 
     // bound on simulated time
     initial begin
-        #(PERIOD * 100000);
+        #(PERIOD * 400000);
         fail("simulation did not finish");
         $display("failures = %0d", failures);
         $finish;
