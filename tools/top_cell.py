@@ -7,16 +7,16 @@ from pathlib import Path
 
 MODULE = "nentap_control"
 TOP = "nentap"
-TOP_PINS = ["node0", "node1", "node2", "node3", "pad", "clk", "rst_n", "mode", "sel0", "sel1",
+TOP_PINS = ["node0", "node1", "node2", "node3", "pad", "clk", "rst_n", "en", "mode", "sel0", "sel1",
             "vddd", "vdd", "vss"]
 ANALOG = ("xanalog node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3 "
-          "force_in drive_in ground_in vddd vdd vss nentap_analog")
+          "force_in drive_in ground_in sleep_in vddd vdd vss nentap_analog")
 
 # controller port bits and the top cell's nets they join
 PORT_NETS = {
-    "clk": "clk", "rst_n": "rst_n", "mode": "mode", "sel[0]": "sel0", "sel[1]": "sel1",
+    "clk": "clk", "rst_n": "rst_n", "en": "en", "mode": "mode", "sel[0]": "sel0", "sel[1]": "sel1",
     "mux_on[0]": "mux_in0", "mux_on[1]": "mux_in1", "mux_on[2]": "mux_in2", "mux_on[3]": "mux_in3",
-    "force_on": "force_in", "drive_on": "drive_in", "ground_on": "ground_in",
+    "force_on": "force_in", "drive_on": "drive_in", "ground_on": "ground_in", "sleep": "sleep_in",
 }
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 CONSTANTS = {"1'b0": "vss", "1'b1": "vddd"}
@@ -276,7 +276,7 @@ def main(argv=None):
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
     try:
-        text = top_cell(arguments.netlist.read_text(), kit.read_text(), "make top-cell")
+        text = top_cell(arguments.netlist.read_text(), kit.read_text(), "tools/top_cell.py")
     except (TopCellError, OSError) as error:
         print(f"top_cell: {error}", file=sys.stderr)
         return 1

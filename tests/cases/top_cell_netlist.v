@@ -1,19 +1,23 @@
 module nentap_control (clk,
     drive_on,
+    en,
     force_on,
     ground_on,
     mode,
     rst_n,
     mux_on,
-    sel);
+    sel,
+    sleep);
  input clk;
  output drive_on;
+ input en;
  output force_on;
  output ground_on;
  input mode;
  input rst_n;
  output [3:0] mux_on;
  input [1:0] sel;
+ output sleep;
 
  wire \state[0] ;
  wire net1;
@@ -35,6 +39,8 @@ module nentap_control (clk,
  sg13g2_tiehi _12_ (.L_HI(net1));
  sg13g2_buf_1 _13_ (.A(net1),
     .X(drive_on));
+ sg13g2_inv_1 _14_ (.A(en),
+    .Y(sleep));
  sg13g2_inv_1 clkload0 (.A(clk));
  sg13g2_fill_1 FILLER_0_0 ();
 endmodule
