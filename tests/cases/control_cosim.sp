@@ -4,23 +4,24 @@ Nentap controller through d_cosim, reset then measure on node 2 and force on nod
 
 vclk clk 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 330n 0 331n {vddd})
+ven en 0 {vddd}
 vmode mode 0 pwl(0 0 4020n 0 4021n {vddd})
 vsel1 sel1 0 pwl(0 {vddd} 4020n {vddd} 4021n 0)
 vsel0 sel0 0 pwl(0 0 4020n 0 4021n {vddd})
 
 * pins into the digital domain
-ain [clk rst_n mode sel1 sel0] [d_clk d_rst_n d_mode d_sel1 d_sel0] pin_bridge
+ain [clk rst_n en mode sel1 sel0] [d_clk d_rst_n d_en d_mode d_sel1 d_sel0] pin_bridge
 .model pin_bridge adc_bridge in_low=0.59 in_high=0.61 rise_delay=10p fall_delay=10p
 
-* input vector clk rst_n mode sel[1] sel[0], output vector mux_on[3:0] force_on drive_on ground_on
+* input vector clk rst_n en mode sel[1] sel[0], output vector mux_on[3:0] force_on drive_on ground_on sleep
 * the .vvp path is opened from the folder ngspice starts in, the project's root here
-acontrol [d_clk d_rst_n d_mode d_sel1 d_sel0]
-+ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground] control
+acontrol [d_clk d_rst_n d_en d_mode d_sel1 d_sel0]
++ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep] control
 .model control d_cosim simulation="ivlng" sim_args=["build/cosim/nentap_control.vvp"]
 
 * switch controls at the logic supply
-aout [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground]
-+ [mux_on3 mux_on2 mux_on1 mux_on0 force_on drive_on ground_on] switch_bridge
+aout [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep]
++ [mux_on3 mux_on2 mux_on1 mux_on0 force_on drive_on ground_on sleep] switch_bridge
 .model switch_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
 
 .control
