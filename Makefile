@@ -88,11 +88,11 @@ top-cell: flow
 	$(PYTHON) tools/top_cell.py build/flow/run/$(FLOW_RESULTS)/6_final.v --out cells/nentap.spice
 
 # a bench of benches/system_cells.toml, run once at typical, with its figures and times recorded;
-# the second argument decides whether the record passes
+# the second argument decides whether the record passes, and a third is passed on to signoff
 define record_bench
 	@mkdir -p build/records
 	rm -rf build/records/$(1)
-	command="$(SIGNOFF) sim benches/system_cells.toml $(1) --corner tt --out build/records/$(1)"; \
+	command="$(SIGNOFF) sim benches/system_cells.toml $(1) --corner tt$(if $(3), $(3)) --out build/records/$(1)"; \
 	/usr/bin/time -v -o build/records/$(1)_time.txt $$command > build/records/$(1).log 2>&1; \
 	status=$$?; \
 	figures=$$(grep -E '^[a-z_0-9]+ *= ' build/records/$(1)/spec/$(1)/tt/run.log); \
@@ -105,9 +105,12 @@ define record_bench
 	$(2)
 endef
 
-# the whole circuit with the controller as transistors
+# the whole circuit with the controller as transistors. SYSTEM_CELLS_VIEW=--schematic simulates the
+# output core from its schematic, for a layout that cannot be extracted yet
+SYSTEM_CELLS_VIEW ?=
+
 system-cells: all
-	$(call record_bench,system_cells,test $$status = 0 && echo "$$figures" | grep -q '^errors = 0$$')
+	$(call record_bench,system_cells,test $$status = 0 && echo "$$figures" | grep -q '^errors = 0$$',$(SYSTEM_CELLS_VIEW))
 
 # the kit's flip-flops alone with slow and fast clock edges; ngspice's stop in the slow-edge
 # run is part of the record, so only a missing figure fails the target
