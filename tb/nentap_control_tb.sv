@@ -292,12 +292,14 @@ module nentap_control_tb;
 
     // entry into power-down, clocks counted from the pin change
     task automatic enter_power_down(input logic [3:0] code);
+        logic [5:0] closed;
         logic grounded;
         int   first_open;
         int   all_open;
         int   ground_open;
         int   asleep;
 
+        closed = {mux_on, force_on, drive_on};
         grounded = ground_on;
         first_open = -1;
         all_open = -1;
@@ -309,7 +311,7 @@ module nentap_control_tb;
         set_pins(code);
         for (int clock = 1; clock <= SETTLE; clock++) begin
             @(negedge clk);
-            if (first_open < 0 && {mux_on, force_on, drive_on} != previous_switches[6:1])
+            if (first_open < 0 && {mux_on, force_on, drive_on} != closed)
                 first_open = clock;
             if (all_open < 0 && {mux_on, force_on, drive_on} == 6'b0)
                 all_open = clock;
