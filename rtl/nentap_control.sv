@@ -67,7 +67,7 @@ module nentap_control (
             ground_on <= 1'b0;
             sleep     <= 1'b1;
         end else if (change) begin
-            // open every gate, wake the bias and restart the gap
+            // open every gate and restart the gap, waking the bias for en high
             target   <= request;
             state    <= GAP;
             count    <= 3'd0;
