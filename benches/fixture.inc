@@ -35,5 +35,10 @@ rdrive requestd drive_in 1k
 rground requestg ground_in 1k
 rsleep requests sleep_in 1k
 
+* the live bias and a pad near mid-supply as the first guess: from ngspice's own guess the operating
+* point of some mismatch samples ends in a singular string and fails to converge
+.nodeset v(xdut.xbias.core_n)=0.8 v(xdut.xbias.core_p)={vdd-0.9} v(xdut.vbp)={vdd-0.9} v(xdut.vbn)=0.8
++ v(pad)={vdd/2} v(xdut.fb)={vdd/4}
+
 xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
 + force_in drive_in ground_in sleep_in vddd vdd 0 nentap_analog

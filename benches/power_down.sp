@@ -53,7 +53,12 @@ rmux2 mux_in2 0 1k
 rmux3 mux_in3 0 1k
 rforce force_in 0 1k
 
-* nodes behind 5 kohm, pad open
+* pad open but for the board's 50 pF and 1 Gohm: with nothing on it the floating pad and string
+* stop ngspice's transient at or after the edge into power-down at some corners
+cpad pad 0 50p
+rpad pad 0 1g
+
+* nodes behind 5 kohm
 vnode0 source0 0 0.75
 vnode1 source1 0 0.3
 vnode2 source2 0 0.6

@@ -1,7 +1,7 @@
 Nentap analog test-pad buffer
 =============================
 
-Nentap brings one of four internal nodes of a power-management chip to a bond pad. In measure mode it buffers the selected node (0.15 to 1.35 V, 5 kohm source) with a gain of 2 and a rail-to-rail output stage. In force mode the buffer goes high-impedance and the pad drives the selected node through the same multiplexer, so that a tester can force it. The analog macro is built from sg13_hv devices of IHP SG13G2 on a 3.0 to 3.6 V supply over -40 to 125 C. A small controller of sg13g2 standard cells on the 1.2 V logic supply decodes the pins and sequences every switch break-before-make.
+Nentap brings one of four internal nodes of a power-management chip to a bond pad. In measure mode it buffers the selected node (0.15 to 1.35 V, 5 kohm source) with a gain of 2 and a rail-to-rail output stage. In force mode the buffer goes high-impedance and the pad drives the selected node through the same multiplexer, so that a tester can force it. In power-down every switch is open, the bias is off and the macro draws leakage alone. The analog macro is built from sg13_hv devices of IHP SG13G2 on a 3.0 to 3.6 V supply over -40 to 125 C. A small controller of sg13g2 standard cells on the 1.2 V logic supply decodes the pins and sequences every switch break-before-make.
 
 Block diagram
 -------------
@@ -13,8 +13,9 @@ Block diagram
                                          +--[force tgate]-|-------------------|-----------------------------------------------+
                                                           fb                  +--[Rc Cc]-- x                                  |
                                                           +--[string: pad--Rf--fb--Rg--ground switch]------------[clamps]----+
-   mode sel clk rst_n --[nentap_control, vddd]--[7 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on
-                                            [bias: beta multiplier with start-up] --> vbp, vbn
+   en mode sel clk rst_n --[nentap_control, vddd]--[8 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on sleep
+                                               [bias: beta multiplier with start-up] --> vbp, vbn
+                                               [ready: servo current sensed at the diode node] --> drive enable
 
 The top cell nentap contains the analog macro nentap_analog and the controller nentap_control, placed and routed from the kit's standard cells.
 
@@ -45,6 +46,10 @@ Pins
      - analog in/out
      - 0 V to vdd
      - bond pad
+   * - en
+     - logic in
+     - vddd
+     - 0 for power-down, 1 for measure or force as mode and sel say
    * - mode
      - logic in
      - vddd
@@ -60,7 +65,7 @@ Pins
    * - rst_n
      - logic in
      - vddd
-     - asynchronous reset, active low, which opens every switch and turns the drive off
+     - asynchronous reset, active low, which opens every switch, turns the drive off and puts the macro in power-down
 
 Operation
 ---------
@@ -75,10 +80,17 @@ Force mode
 
 With drive_on low, Mp's gate is pulled to vdd, Mn's gate to vss and the follower's drain path is opened, so the output stage is off. The string's ground switch opens so that the string carries no current. The force gate joins the pad to mux_out and, through the selected gate, to the node. The pad sees the force gate, one mux gate and the node's own 5 kohm, and leaks into the three unselected gates and the clamps.
 
+Power-down
+~~~~~~~~~~
+
+With en low the controller raises sleep, which its own level shifter carries to the vdd domain, once every switch is open and the drive is off. sleep pulls vbp to vdd and vbn to vss, holds the beta multiplier's core at its off rails and opens its start-up branch, so the tail, the replica feeds and the sinks stop. With the sinks off the servo alone would drive Mp_r off at full current, and Ms_r, xisr and xmd would carry 6 to 11 uA (design review V3). sleep therefore also opens Ms_r's drain through a switch equal to Ms's own, pulls vgpr to vdd, which turns Mp_r and xisr off, and pulls dr to vss, so that xmx turns off, the servo's diode node rises to vdd and xis, xisr and xmd carry nothing. The output pair is held off by its pulls, so the pad is high-impedance, and the supply current is leakage alone.
+
+On leaving power-down the bias starts first. The drive must not turn on before the bias and the servo carry their current, because with no current in Ms, vgp sits at vgn + |Vt| and Mp pulls the pad toward vdd. In the cell nentap_ready a pmos at the servo's diode node, 4/7 of an xis unit, mirrors the servo's current against a quarter of a bias unit. When the mirror wins, a latch raises ready, which stays high until the next power-down, and the output stage is enabled only while both the controller's drive_on and ready are high. The controller's gap of 8 clocks is therefore only a floor (design review V4).
+
 Controller sequence
 ~~~~~~~~~~~~~~~~~~~
 
-The controller synchronises {mode, sel} as one word through two flip-flops and accepts a request after two equal samples, so a change of several pins across a clock edge never forms a code that was not asked for. When the accepted request differs from the applied configuration the controller steps through the following sequence. A new request inside the gap restarts it.
+The controller synchronises {en, mode, sel} as one word through two flip-flops and accepts a request after two equal samples, so a change of several pins across a clock edge never forms a code that was not asked for. When the accepted request differs from the applied configuration the controller steps through the following sequence. A new request inside the gap restarts it.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +113,28 @@ The controller synchronises {mode, sel} as one word through two flip-flops and a
      - 1.0 us
      - 200 ns
 
-A request is accepted on the fourth clock edge after a pin change, so the new configuration is applied 14 clocks after it (1.4 us at 10 MHz, 280 ns at 50 MHz). Reset loads an idle code that matches no request, so the configuration on the pins is applied after every reset, including measure mode on node0.
+A request is accepted on the fourth clock edge after a pin change, so the new configuration is applied 14 clocks after it (1.4 us at 10 MHz, 280 ns at 50 MHz). Reset loads an idle code that matches no request and puts the macro in power-down, so the configuration on the pins is applied after every reset. With en low, mode and sel are ignored.
+
+Power-down is entered and left in the same sequence, break-before-make in both directions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Clock after acceptance
+     - Entering power-down (en falls)
+     - Leaving power-down (en rises)
+   * - 1
+     - every gate opens and the drive turns off
+     - sleep falls, so the bias starts
+   * - 9
+     - the ground switch opens and sleep rises, so the bias stops
+     - the ground switch is set for the mode
+   * - 10
+     - nothing more
+     - drive_on or the force gate, and the selected mux gate, as in the sequence above
+
+In measure mode the output stage turns on at the later of clock 10 and the bias's ready signal (see Power-down).
 
 Selecting a node
 ~~~~~~~~~~~~~~~~
@@ -135,7 +168,9 @@ Unselected nodes stay within 0.07 mV of their sources at every instant from 200 
 Power-up and loss of vddd
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flip-flops wake in any state. A detector on vdd holds every level shifter's output off, which opens every switch and turns the drive off, while vddd is below its release voltage of 0.78 to 0.86 V over the corners. On a 2 us fall of vddd, hold comes up 214 to 412 ns before vddd passes 0.5 V (row detect_fall, ``signoff sim signoff/nentap.toml detect`` at the five corners). The detector's load is a pmos on the bias line, so the bias must be running while vddd is absent, which it is whenever vdd is present. At power-up a small capacitor from vdd lifts the detector's sense node, so hold is high before the bias has started.
+rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flip-flops wake in any state. A detector on vdd holds every level shifter's output low, which opens every switch, turns the drive off and holds sleep low, while vddd is below its release voltage of 0.78 to 0.86 V over the corners. On a 2 us fall of vddd, hold comes up 214 to 412 ns before vddd passes 0.5 V (row detect_fall, ``signoff sim signoff/nentap.toml detect`` at the five corners). At power-up a small capacitor from vdd lifts the detector's sense node, so hold is high before the bias has started.
+
+The detector's load is a pmos on the bias line vbp, so it works only while the bias runs. Because hold forces sleep low, a loss of vddd while the macro is awake leaves the bias running and the detector loaded. In power-down the bias is off and the detector has no load. A switch on sleep then holds its sense node low, so hold stays low whatever vddd does, and the level shifters keep their latched state, with sleep high and every switch open, through a loss and return of vddd. rst_n held low across the return resets the controller to power-down, which is the state that the shifters hold (design review V5). The supply current stays at leakage throughout, as the power-down bench and the system deck show. From power-up until vddd is valid and the controller has been reset, hold keeps the bias running, which draws its own and the servo's current but drives nothing.
 
 Electrical characteristics
 --------------------------
