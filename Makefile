@@ -78,14 +78,15 @@ logic:
 	echo "gate_failures = $$gate"; \
 	echo "failures = $$((rtl + gate))"
 
-# the controller through the stock flow, from scratch
-flow:
+# the controller through the stock flow, from scratch, and the top cell typed out of its routed
+# netlist, which signoff compares with the committed one
+flow: $(VENV)/installed
 	rm -rf build/flow/run
 	flow/run.sh build/flow/run
+	$(PYTHON) tools/top_cell.py build/flow/run/$(FLOW_RESULTS)/6_final.v --out build/flow/run/nentap.spice
 
-# the committed top cell, typed out from the routed netlist
 top-cell: flow
-	$(PYTHON) tools/top_cell.py build/flow/run/$(FLOW_RESULTS)/6_final.v --out cells/nentap.spice
+	cp build/flow/run/nentap.spice cells/nentap.spice
 
 # a bench of benches/system_cells.toml, run once at typical, with its figures and times recorded;
 # the second argument decides whether the record passes, and a third is passed on to signoff
