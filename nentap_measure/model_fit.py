@@ -253,12 +253,22 @@ def control_block(control, preload=()):
 
 
 def model_fixture(fixture_text, instance):
-    """The transistors' fixture, with its parents' includes dropped and nentap_analog defined
-    as one instance of the model."""
+    """The transistors' fixture, with its parents' includes and its first guesses of their inner
+    nodes dropped, and nentap_analog defined as one instance of the model."""
     lines = fixture_text.splitlines()
     kept = [line for line in lines if not line.lower().startswith(".include")]
     if len(kept) == len(lines):
         raise FitError("the fixture includes no parent cells")
+    guesses = False
+    unguessed = []
+    for line in kept:
+        if line.lower().startswith(".nodeset"):
+            guesses = True
+        elif not line.startswith("+"):
+            guesses = False
+        if not guesses:
+            unguessed.append(line)
+    kept = unguessed
     calls = [group for group in logical_lines("\n".join(kept))
              if [token.lower() for token in tokens_of(group)[-1:]] == ["nentap_analog"]]
     if len(calls) != 1:

@@ -211,6 +211,11 @@ def test_model_fixture_replaces_the_parents():
     assert "nbuffer node0 node1 node2 node3 pad" in text and "gm1=7e-05" in text
     assert "xdut node0" in text
     assert "ground_in sleep_in vddd vdd vss nentap_model" in text
+    assert ".nodeset" not in text and "xdut.xbias" not in text
+    guessed = ".include cells/nentap_analog.spice\n.nodeset v(xdut.a)=1\n+ v(xdut.b)=2\nr1 a 0 1k\n" \
+              "xdut a nentap_analog\n"
+    kept = fit.model_fixture(guessed, instance)
+    assert "v(xdut" not in kept and "r1 a 0 1k" in kept and "xdut a nentap_analog" in kept
     with pytest.raises(fit.FitError, match="0 nentap_analog"):
         fit.model_fixture(".include cells/nentap_analog.spice\nr1 a 0 1k\n", instance)
     with pytest.raises(fit.FitError, match="an OSDI instance"):

@@ -1,6 +1,6 @@
 # Nentap
 
-Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. It brings one of four internal nodes (0.15 to 1.35 V, 5 kohm source) to a bond pad with a gain of 2 and a rail-to-rail output. In force mode the buffer goes high-impedance and the pad drives the selected node through the same mux. The analog macro is built from sg13_hv devices on a 3.0 to 3.6 V supply over -40 to 125 C, and a small controller on the 1.2 V logic supply sequences every switch break-before-make.
+Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. It brings one of four internal nodes (0.15 to 1.35 V, 5 kohm source) to a bond pad with a gain of 2 and a rail-to-rail output. In force mode the buffer goes high-impedance and the pad drives the selected node through the same mux. In power-down every switch is open, the bias is off and the macro draws leakage alone. The analog macro is built from sg13_hv devices on a 3.0 to 3.6 V supply over -40 to 125 C, and a small controller on the 1.2 V logic supply sequences every switch break-before-make.
 
 ```
  node0..3 --5k-- [tgate x4] --mux_out--+-------------(+)[input stage]--vgn--+--[output: Mn, Mp, shifter Ms,   ]--x--[Rs]--+-- pad
@@ -8,8 +8,9 @@ Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. I
                                        +--[force tgate]-|-------------------|-----------------------------------------------+
                                                         fb                  +--[Rc Cc]-- x                                  |
                                                         +--[string: pad--Rf--fb--Rg--ground switch]------------[clamps]----+
- mode sel clk rst_n --[nentap_control, vddd]--[7 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on
-                                          [bias: beta multiplier with start-up] --> vbp, vbn
+ en mode sel clk rst_n --[nentap_control, vddd]--[8 level shifters + vddd detector]--> mux_on[3:0] force_on drive_on ground_on sleep
+                                             [bias: beta multiplier with start-up] --> vbp, vbn
+                                             [ready: servo current sensed at the diode node] --> drive enable
 ```
 
 ## Results
@@ -61,12 +62,13 @@ The drawn core has its own configuration, whose CI run gives zero DRC errors in 
 | vddd | supply | 1.08 to 1.32 V | logic and level-shifter input supply |
 | node0 to node3 | analog in | 0.15 to 1.35 V, 5 kohm source | nodes to observe or force |
 | pad | analog in/out | 0 V to vdd | bond pad |
+| en | logic in | vddd | 0 power-down, 1 measure or force as mode and sel say |
 | mode | logic in | vddd | 0 measure, 1 force |
 | sel[1:0] | logic in | vddd | selected node |
 | clk | logic in | 1 to 50 MHz | controller clock |
-| rst_n | logic in | vddd | asynchronous reset, active low: every switch open, drive off |
+| rst_n | logic in | vddd | asynchronous reset, active low: every switch open, drive off, power-down |
 
-rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.78 to 0.86 V (over the corners) the vddd detector holds every switch open and the drive off. On a 2 us fall of vddd, hold comes up at least 214 ns before vddd passes 0.5 V (project row detect_fall). The detector's load is a small pmos on the bias line vbp, so hold relies on the bias running while vddd is absent. Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
+rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.78 to 0.86 V (over the corners) the vddd detector holds every switch open and the drive off. On a 2 us fall of vddd, hold comes up at least 214 ns before vddd passes 0.5 V (project row detect_fall). The detector's load is a small pmos on the bias line vbp, so hold relies on the bias running while vddd is absent. hold forces the power-down request low, so a loss of vddd while the macro is awake leaves the bias running. In power-down the detector has no load, a switch holds its sense node low, and the level shifters keep power-down latched through a loss and return of vddd, which rst_n low across the return then matches. Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
 
 ## Operation
 
@@ -74,7 +76,9 @@ In measure mode the selected transmission gate joins its node to mux_out, the no
 
 In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
-The controller synchronises {mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
+The controller synchronises {en, mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
+
+With en low the macro is in power-down, as it is after reset. The controller opens every gate and turns the drive off first, and raises sleep after the gap. sleep pulls the bias lines to their rails and holds the beta multiplier off, opens Ms_r's drain, pulls vgpr to vdd and dr to vss, so that the servo, the replica and the shifter carry nothing, and the pad is high-impedance. When en rises the bias starts first. The output stage turns on only once the controller's gap has passed and a ready signal, raised when a sense of the servo's current at its diode node beats a quarter of a bias unit, is high, because with no current in Ms the drive would pull the pad toward vdd.
 
 ## Verilog-A model
 
@@ -153,7 +157,7 @@ Run the tests:
 
     make test
 
-`bash .ci/run` installs what it needs, builds from source (build/venv included), runs `signoff run` on every configuration in signoff/, prints the pending list and runs the tests.
+`bash .ci/run` installs what it needs, builds from source (build/venv included) and runs the controller's flow, whose typed top cell signoff compares with cells/nentap.spice, runs `signoff run` on every configuration in signoff/, prints the pending list and runs the tests.
 
 ## Layout of the repository
 
