@@ -139,7 +139,7 @@ In measure mode the output stage turns on at the later of clock 10 and the bias'
 Selecting a node
 ~~~~~~~~~~~~~~~~
 
-Every edge of a mux gate gives its node the gate's channel charge, and closing a gate shares mux_out's stale charge with the node. mux_out is 254 to 273 fF over the input range at tt, from an AC analysis of nentap_analog in measure mode with every gate open (1 A AC into mux_out, C = Im(1/V)/(2 pi f) at 10 kHz), run outside the committed benches. After reset mux_out sits near 2.0 V, and after force mode at the pad's last level. The charge that a node receives at each edge is below, from the system deck of the sign-off run of revision 750169c (``signoff run signoff/nentap.toml --release``). The deck integrates (v(node) - source)/5 kohm from 20 ns before each edge to 300 ns after it, with no capacitance on the node, so a node with a capacitance C of its own moves by about Q/C (0.70 V for 699 fC on 1 pF). These figures exceed the project rows selection_charge (50 fC) and crosstalk_charge (5 fC), which stay on the pending list.
+Every edge of a mux gate gives its node the gate's channel charge, and closing a gate shares mux_out's stale charge with the node. mux_out is 254 to 273 fF over the input range at tt, from an AC analysis of nentap_analog in measure mode with every gate open (1 A AC into mux_out, C = Im(1/V)/(2 pi f) at 10 kHz), run outside the committed benches. After reset mux_out sits near 2.0 V, and after force mode at the pad's last level. The charge that a node receives at each edge is below, from the system deck of the sign-off run of revision f39614c (``signoff run signoff/nentap.toml --release``). The deck integrates (v(node) - source)/5 kohm from 20 ns before each edge to 300 ns after it, with no capacitance on the node, so a node with a capacitance C of its own moves by about Q/C (0.70 V for 698 fC on 1 pF). These figures exceed the project rows selection_charge (50 fC) and crosstalk_charge (5 fC), which stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +148,11 @@ Every edge of a mux gate gives its node the gate's channel charge, and closing a
      - Charge into the node, tt
      - Worst over the corners
    * - Closing, first selection after reset
-     - 699 fC (1.42 V peak with no capacitance)
+     - 698 fC (1.42 V peak with no capacitance)
      - 773 fC (ff, 125 C)
+   * - Closing, first selection after power-down
+     - 171 fC
+     - 300 fC (ff, 125 C)
    * - Closing, after another measured node
      - -13 to -74 fC
      - -82 fC (ss, -40 C) and 90 fC (ff, 125 C)
@@ -177,14 +180,14 @@ Electrical characteristics
 
 The table holds every row of the specification and every project row. Unless a row says otherwise, the conditions are the five corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, wcs passives, -40 and 125 C) and fast (ff, 3.6 V, bcs passives, -40 and 125 C), with vddd at 1.2, 1.08 and 1.32 V. The typical column is the tt corner. The worst column is the figure nearest its limit over the corners, or over the 50 fixed-seed mismatch samples drawn at tt, with the corner or sample named. The netlist column tells whether the figure comes from the schematic, from the whole circuit with the output core extracted from its layout (the other blocks as schematics), from the Verilog-A model, or from the controller's flow.
 
-Every figure below is from ``signoff run signoff/nentap.toml --release`` and ``signoff run signoff/nentap_output.toml`` on revision 750169c, the runs that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
+Every figure below is from ``signoff run signoff/nentap.toml --release`` and ``signoff run signoff/nentap_output.toml`` on revision f39614c, the runs that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
 
 .. include:: datasheet_table.rst
 
 Quiescent current
 ~~~~~~~~~~~~~~~~~
 
-The quiescent bench's supply current in measure mode, with the feedback string and the output at mid-supply, at each process and temperature corner and each supply, without mismatch (row quiescent_current_corners of the sign-off run of revision 750169c, ``signoff run signoff/nentap.toml --release``, extracted core). The specification's limit of 150 uA holds at 3.3 V and 27 C, and the project holds the same limit at every corner and supply. The current rises with the supply, because the shifter's current follows the supply by design and the string carries half of it. It comes within 5.2 uA of 150 uA at ff, 125 C, 3.6 V.
+The quiescent bench's supply current in measure mode, with the feedback string and the output at mid-supply, at each process and temperature corner and each supply, without mismatch (row quiescent_current_corners of the sign-off run of revision f39614c, ``signoff run signoff/nentap.toml --release``, extracted core). The specification's limit of 150 uA holds at 3.3 V and 27 C, and the project holds the same limit at every corner and supply. The current rises with the supply, because the shifter's current follows the supply by design and the string carries half of it. It comes within 4.8 uA of 150 uA at ff, 125 C, 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -194,32 +197,138 @@ The quiescent bench's supply current in measure mode, with the feedback string a
      - 3.3 V (uA)
      - 3.6 V (uA)
    * - tt, 27 C
-     - 89.2
-     - 95.6
-     - 102.7
+     - 89.4
+     - 95.8
+     - 102.9
    * - ss, -40 C
-     - 65.6
-     - 71.5
-     - 78.4
+     - 65.7
+     - 71.7
+     - 78.6
    * - ss, 125 C
-     - 97.4
-     - 102.6
-     - 108.4
+     - 97.6
+     - 102.8
+     - 108.6
    * - ff, -40 C
-     - 90.4
-     - 98.3
-     - 107.2
+     - 90.6
+     - 98.5
+     - 107.4
    * - ff, 125 C
-     - 130.8
-     - 137.5
-     - 144.8
+     - 131.2
+     - 137.9
+     - 145.2
 
-The macro's maximum supply current is 158 uA: the worst of 50 fixed-seed mismatch samples at ff, 125 C, 3.6 V in the same run (stretch row quiescent_current_mismatch_ff_hot, samples from 137.0 to 158.0 uA, 10 of them above 150 uA). Over 50 samples at typical the current is 88.6 to 108.8 uA.
+The macro's maximum supply current is 158 uA: the worst of 50 fixed-seed mismatch samples at ff, 125 C, 3.6 V in the same run (stretch row quiescent_current_mismatch_ff_hot, samples from 128.2 to 157.9 uA, 10 of them above 150 uA). Over 50 samples at typical the current is 80.8 to 106.5 uA. The ready cell adds the quarter-unit sink of its servo sense, 0.14 to 0.36 uA over the corners.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The power-down bench enters power-down from measure mode, as the controller does, with the pad open but for 50 pF and 1 Gohm of board, and reads each block's vdd current on a meter of its own from 80 to 100 us after entry. It then removes vddd for 20 us and restores it, and takes the worst of the three windows as row off_supply_current (at most 1 uA). Figures are from the sign-off run of revision f39614c (``signoff run signoff/nentap.toml --release``, extracted core). At the typical and cold corners the whole is under 0.6 nA and is set by nets still settling 80 us after entry rather than by leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - ff, 125 C, 3.6 V (nA)
+     - ss, 125 C, 3.0 V (nA)
+     - tt, 27 C, 3.3 V (nA)
+   * - output core (nentap_output)
+     - 20.1
+     - 3.69
+     - 0.177
+   * - pad clamps
+     - 14.5
+     - 2.48
+     - 0.009
+   * - level shifters, eight
+     - 4.91
+     - 0.653
+     - 0.008
+   * - transmission gates, five
+     - 3.47
+     - 1.36
+     - 0.021
+   * - ready cell
+     - 0.856
+     - 0.274
+     - 0.113
+   * - input stage
+     - 0.735
+     - 0.546
+     - 0.004
+   * - bias
+     - 0.672
+     - 0.167
+     - 0.034
+   * - vddd detector
+     - 0.309
+     - 0.046
+     - 0.001
+   * - whole macro, vddd valid
+     - 45.6
+     - 9.21
+     - 0.366
+   * - whole macro, vddd absent
+     - 45.3
+     - 9.03
+     - 0.298
+   * - whole macro, vddd restored
+     - 44.7
+     - 8.89
+     - 0.188
+
+In every case sleep stayed high and vbn at vss through the loss and return of vddd (row off_held). With the pad held by a tester anywhere from 0 V to vdd in power-down, the pad current is at most 42.8 nA at ff, 125 C, 3.6 V and 7.9 nA at ss, 125 C, 3.6 V (row off_pad_leakage, at most 200 nA), most of it Mp's off current from vdd with the pad at 0 V.
+
+Wake from power-down
+~~~~~~~~~~~~~~~~~~~~
+
+The wake bench runs the controller's RTL through d_cosim. It ramps the supplies with rst_n low, so that the macro starts in power-down, raises en a gap's worth of clocks after reset, and holds the pad at the far rail with 50 pF on it until then. The wake time runs from en rising to the pad within 1 % of its final value (row wake_time, at most 20 us). The turn-on is the later of the controller's drive_on and the bias's ready. Figures are from the sign-off run of revision f39614c, node at 0.15 V (pad from vdd to 0.3 V, the longer case).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz, turn-on (us)
+     - 1 MHz, wake (us)
+     - 50 MHz, drive_on (us)
+     - 50 MHz, turn-on (us)
+     - 50 MHz, wake (us)
+   * - tt
+     - 13.05
+     - 16.22
+     - 0.272
+     - 0.539
+     - 3.87
+   * - ss, -40 C
+     - 13.05
+     - 17.48
+     - 0.213
+     - 0.409
+     - 5.08
+   * - ss, 125 C
+     - 13.05
+     - 16.32
+     - 0.233
+     - 1.061
+     - 4.35
+   * - ff, -40 C
+     - 13.05
+     - 15.87
+     - 0.252
+     - 0.306
+     - 3.37
+   * - ff, 125 C
+     - 13.05
+     - 15.18
+     - 0.252
+     - 0.422
+     - 2.69
+
+At 1 MHz the controller's count sets the turn-on, and at 50 MHz the bias's ready does, 0.1 to 0.8 us after drive_on. The wake is longest at ss, -40 C and 1 MHz, 17.5 us, 2.5 us inside the limit. A tester that waits 20 us after raising en, at any clock from 1 to 50 MHz, finds the pad settled.
 
 Output current over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The translinear servo holds Mn's quiescent current at close to 50 times the current of its replica M20, so the output current spreads only as the replicas mismatch their arrays. Runs that drew mismatch on one replica pair at a time put most of the first version's spread on xisr against xis and on M20 against Mn (record "Output bias spread, one replica pair at a time"). M20 and Mp_r are now four fingers each with a bias unit a finger, and xisr and Ms_r are two units each against two units of xis and Ms. Over 50 samples at tt, Mn over 50 M20 currents spreads by 4.76 % sigma over mean (row output_bias_spread, at most 7 %), against 14.3 % in the first version. The loop's phase margin with 100 pF at ss, -40 C, where the output current is smallest, is at least 75.0 deg over 50 samples (row phase_margin_mismatch), and the bias and servo start within 1.64 us of the end of a supply ramp in every one of 50 samples there (row startup_mismatch).
+The translinear servo holds Mn's quiescent current at close to 50 times the current of its replica M20, so the output current spreads only as the replicas mismatch their arrays. Runs that drew mismatch on one replica pair at a time put most of the first version's spread on xisr against xis and on M20 against Mn (record "Output bias spread, one replica pair at a time"). M20 and Mp_r are now four fingers each with a bias unit a finger, and xisr and Ms_r are two units each against two units of xis and Ms. Over 50 samples at tt, Mn over 50 M20 currents spreads by 5.04 % sigma over mean (row output_bias_spread, at most 7 %, sign-off run of revision f39614c), against 14.3 % in the first version. The power-down devices and the ready cell draw mismatch of their own, so these 50 samples are not those of the previous revision, where the spread was 4.76 %. The loop's phase margin with 100 pF at ss, -40 C, where the output current is smallest, is at least 75.0 deg over 50 samples (row phase_margin_mismatch), and the bias and servo start within 1.61 us of the end of a supply ramp in every one of 50 samples there (row startup_mismatch).
 
 Gate stress at 3.6 V
 ~~~~~~~~~~~~~~~~~~~~
@@ -236,11 +345,12 @@ The model in model/nentap_buffer.va stands in for nentap_analog, with the same p
 - the input pair as a transconductance gm1 limited by its tail current itail (so the slew rate is itail/Cc), the first stage's output resistance ro1 and the input offset;
 - the Miller capacitor Cc in series with its nulling resistor Rz;
 - the output stage as a transconductance gm2 behind one pole fp2, with its output resistance ro2, soft current limits near each rail, and a class-AB split in which the product of the two device currents is held at iq squared;
-- the series resistor Rs, the node capacitances, and the supply current of the bias, tail and replica branches.
+- the series resistor Rs, the node capacitances, and the supply current of the bias, tail and replica branches;
+- power-down, with sleep_in above half of vddd: the tail stops, the drive is off, the supply current is the leakage isupply_off, and the pad carries a conductance gpad_off to vdd besides its capacitance and the leakage of the open gates and the string. After a wake the drive waits for an inner ready state, one pole of t_ready/ln 2 written with ddt() alone, to cross its midpoint, and power-down clears it at once.
 
-Every parameter is taken at each corner from simulations of the blocks in the model bench (``signoff sim signoff/nentap.toml model``), which then simulates the closed loop on the transistors and on the model with 10 kohm and 50 pF at the pad and compares their -3 dB bandwidths. No parameter is typed in. The vddd detector and the level shifters' delays are not modelled, and gm2 does not grow with the output current as the transistors' class-AB stage does, so the model's distortion is lower than the transistors'.
+Every parameter is taken at each corner from simulations of the blocks in the model bench (``signoff sim signoff/nentap.toml model``), which then simulates the closed loop on the transistors and on the model with 10 kohm and 50 pF at the pad and compares their -3 dB bandwidths. No parameter is typed in. isupply_off is the transistors' vdd current in power-down with the pad open, from a 10 us transient, gpad_off the slope of their pad current between a quarter and three quarters of vdd, and t_ready the time from sleep_in falling to the output stage's enable rising, with the drive already requested. A single conductance has the slope of the transistors' pad current in power-down but under-reads its level, by up to 16 nA at ff, 125 C, 3.6 V, because that current is mostly Mp's off current from vdd and nearly constant. The vddd detector and the level shifters' delays are not modelled, and gm2 does not grow with the output current as the transistors' class-AB stage does, so the model's distortion is lower than the transistors'.
 
-The agreement and the main parameters at each corner are from the model bench in ``signoff run signoff/nentap.toml`` on revision c741834 (row model_bandwidth, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure.
+The agreement and the main parameters at each corner are from the model bench in ``signoff run signoff/nentap.toml --release`` on revision f39614c (row model_bandwidth, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure.
 
 .. list-table::
    :header-rows: 1
@@ -259,77 +369,109 @@ The agreement and the main parameters at each corner are from the model bench in
      - Supply, transistors (uA)
      - Supply, model (uA)
    * - tt
-     - 801.9
-     - 790.9
-     - 1.37
+     - 823.5
+     - 807.7
+     - 1.91
      - 71.9
      - 10.14
      - 7.36
      - 2.64
-     - 1999
-     - 14.0
+     - 2014
+     - 6.2
      - 1.00
-     - 87.6
-     - 87.7
+     - 87.8
+     - 87.8
    * - ss_cold
-     - 654.2
-     - 642.4
-     - 1.80
+     - 673.2
+     - 651.3
+     - 3.26
      - 65.6
      - 7.20
      - 8.09
      - 2.87
-     - 1863
-     - 11.8
+     - 1874
+     - 6.2
      - 0.70
-     - 63.6
-     - 64.1
+     - 65.6
+     - 66.0
    * - ss_hot
-     - 616.9
-     - 606.4
-     - 1.70
+     - 637.8
+     - 614.3
+     - 3.67
      - 61.6
      - 11.05
      - 8.10
      - 2.95
-     - 1593
-     - 9.6
-     - 1.25
-     - 93.6
-     - 93.7
+     - 1609
+     - 5.6
+     - 1.24
+     - 97.5
+     - 97.3
    * - ff_cold
-     - 1,072.0
-     - 1,059.9
-     - 1.13
+     - 1,095.5
+     - 1,086.3
+     - 0.84
      - 85.5
      - 10.34
      - 6.62
      - 2.36
-     - 2580
-     - 20.1
+     - 2605
+     - 7.9
      - 0.99
-     - 98.2
-     - 98.4
+     - 92.3
+     - 92.4
    * - ff_hot
-     - 1,014.2
-     - 999.5
-     - 1.44
+     - 1,047.9
+     - 1,032.4
+     - 1.48
      - 79.3
      - 15.29
      - 6.63
      - 2.42
-     - 2096
-     - 14.6
+     - 2142
+     - 6.1
      - 1.87
-     - 129.4
-     - 129.7
+     - 129.0
+     - 129.2
+
+The power-down parameters at each corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - isupply_off (nA)
+     - gpad_off (pS)
+     - t_ready (us)
+   * - tt
+     - 0.033
+     - 4.7
+     - 0.67
+   * - ss_cold
+     - 0.0002
+     - 0.11
+     - 1.25
+   * - ss_hot
+     - 3.61
+     - 1,268
+     - 1.32
+   * - ff_cold
+     - 0.177
+     - 35.3
+     - 0.32
+   * - ff_hot
+     - 23.4
+     - 5,259
+     - 0.41
+
+The model's fp2 at tt is 6.2 MHz, against 14.0 MHz in the model bench of revision c741834, before the replicas were redrawn. The cause of the change was not traced. The bandwidth still agrees within 1.9 % at tt and 3.7 % at every corner.
 
 Long records
 ~~~~~~~~~~~~
 
 The records below would take too long on the transistors, so they are run through the model with the parameters of the model bench at tt. Each is a make target that runs that bench first and writes its figures under build/records/.
 
-All three ran on revision c741834 (``make linearity thd-sweep settling-load``, 9.5 s of wall time together with the model bench) and none of their points failed.
+All three ran on revision 58fe5d2 (``make linearity thd-sweep settling-load``, 33 s of wall time together with the model bench) and none of their points failed.
 
 .. list-table::
    :header-rows: 1
@@ -340,52 +482,52 @@ All three ran on revision c741834 (``make linearity thd-sweep settling-load``, 9
      - Result
    * - linearity
      - 1,000 input points from 0.15 to 1.35 V, 10 kohm to mid-supply, 3.3 V
-     - endpoint gain error -0.050 %, largest deviation from the endpoint line 0.25 uV (at 1.005 V)
+     - endpoint gain error -0.049 %, largest deviation from the endpoint line 0.24 uV (at 1.034 V)
    * - thd-sweep
      - 0.3 to 2.7 V at the pad, 10 kohm to mid-supply with 50 pF, 3.0 V
-     - -135.7, -134.7, -127.8, -108.9, -90.2, -65.9 and -46.7 dBc at 1, 2, 5, 10, 20, 50 and 100 kHz
+     - -135.9, -134.9, -127.9, -108.9, -90.2, -65.9 and -46.7 dBc at 1, 2, 5, 10, 20, 50 and 100 kHz
    * - settling-load
      - 2 V step, settling to 1 %, 3.3 V
-     - 1.88, 1.87, 1.85, 1.79 and 1.71 us with 10, 22, 50, 100 and 220 pF
+     - 1.88, 1.87, 1.85, 1.80 and 1.70 us with 10, 22, 50, 100 and 220 pF
 
-The model's gain is 0.050 % low, which is its 66 dB of loop gain alone, against 0.028 % low for the transistors at tt. Its distortion rises with frequency where the pair's tail current limits the slew of vgn. Below about 20 kHz it lies far under the transistors' -96.6 dBc at 10 kHz, because the model holds gm2 constant where the transistors' class-AB stage does not, so the THD record bounds the slew-rate limit and not the low-frequency distortion. The settling record agrees with the transistors' 1.83 us at 50 pF (settling bench, tt).
+The model's gain is 0.049 % low, which is its 66 dB of loop gain alone, against 0.028 % low for the transistors at tt. Its distortion rises with frequency where the pair's tail current limits the slew of vgn. Below about 20 kHz it lies far under the transistors' -96.6 dBc at 10 kHz, because the model holds gm2 constant where the transistors' class-AB stage does not, so the THD record bounds the slew-rate limit and not the low-frequency distortion. The settling record agrees with the transistors' 1.83 us at 50 pF (settling bench, tt).
 
 Controller
 ----------
 
 The controller is rtl/nentap_control.sv, synthesised, placed and routed by the stock OpenROAD flow for the ihp-sg13g2 platform (``make flow``, settings in flow/config.mk and constraints in flow/constraint.sdc) with a 20 ns clock, the fastest of the pin table. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The flow bench (``signoff sim signoff/nentap.toml flow``) runs it from scratch and times the routed netlist with OpenSTA at each corner alone, with the routed parasitics and a derate of 0.95 early and 1.05 late.
 
-The pins mode, sel and rst_n change with no relation to clk. Their paths to the first flip-flops, and every output path, are bounded to half a period (10 ns) with no hold check, so that the bits of one code reach the synchroniser together and every switch request has settled before the next step of the gap.
+The pins en, mode, sel and rst_n change with no relation to clk. Their paths to the first flip-flops, and every output path, are bounded to half a period (10 ns) with no hold check, so that the bits of one code reach the synchroniser together and every switch request has settled before the next step of the gap.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (flow bench in ``signoff run`` on revision c741834)
+   * - Figure (flow bench in ``signoff run`` on revision f39614c)
      - Slow, 1.08 V, 125 C
      - Fast, 1.32 V, -40 C
      - Row
    * - worst setup slack, 20 ns clock, 5 % derate
-     - 8.78 ns
-     - 9.49 ns
+     - 8.87 ns
+     - 9.53 ns
      - flow_setup_slack, met
    * - worst hold slack, 5 % derate
-     - 0.277 ns
-     - 0.117 ns
+     - 0.289 ns
+     - 0.122 ns
      - flow_hold_slack, met
 
-The detailed router leaves no violation (row flow_violations, met). The routed controller has 111 cells, 31 of them flip-flops, in 2,290 um2 of cells on a core of 3,484 um2. The flow takes 43 s of wall time and 50 s of CPU time on this machine.
+The detailed router leaves no violation (row flow_violations, met). The routed controller has 141 cells, 38 of them flip-flops, in 2,812 um2 of cells on a core of 4,380 um2. The flow bench took 72 s of wall time and 62 s of CPU time in that run, on a machine shared with the other benches.
 
 The logic bench (``make -s logic``) runs the self-checking testbench on the RTL and on the synthesised netlist with the kit's cell models in Icarus. Its reset test fails on any unknown output in both. The top cell nentap (cells/nentap.spice) joins nentap_analog and the routed controller as the kit's cell SPICE. It is typed out by ``make top-cell`` from the routed netlist, which leaves out the fill cells.
 
-``make system-cells`` runs the system deck once at typical on the top cell, with the controller as transistors. In its record the whole sequence passes with no error. In measure mode the pad is within -2.15 to -1.96 mV of twice its node, and again -2.01 mV on the second visit of node 2. In force mode node 1 moves 94.6 % of the way to the pad, before and after the loss and return of vddd, and node 3 moves 97.9 %. The unselected nodes stay within 0.03 uV of their sources, no two mux gates and never the force gate with the drive are on together, and no switch is closed while vddd is absent. The run took 1 h 5 min of wall time and 3,893 s of CPU time on one thread. Its figures match those of the system deck through d_cosim at typical in every digit printed, except the largest move of an unselected node (0.011 uV there).
+``make system-cells`` runs the system deck once at typical on the top cell, with the controller as transistors. Its last record, on revision 89d2b0b, simulated the output core from its schematic (``make system-cells SYSTEM_CELLS_VIEW=--schematic``), because the core was being redrawn for power-down at the time. The whole sequence passes with no error. In measure mode the pad is within -2.15 to -1.95 mV of twice its node, and again -2.01 mV on the second visit of node 2. In force mode node 1 moves 94.6 % of the way to the pad, before and after the loss and return of vddd and after a power-down, and node 3 moves 97.9 %. In power-down the supply current is 9.7 nA. The unselected nodes stay within 0.03 uV of their sources, no two mux gates and never the force gate with the drive are on together, and no switch is closed while vddd is absent or the bias is off. The 96 us run took 1 h 36 min of wall time and 5,753 s of CPU time on one thread, on a machine shared with other runs.
 
 The clock has 0.2 ns edges in this deck. With 2 ns edges ngspice 45 stops with ``Timestep too small`` inside the kit's flip-flops, in the first run of this deck at 32.55 us. ``make kit-flops`` shows the same with six of the kit's flip-flops alone: they stop at 75.85 us with 2 ns clock edges and run the full 200 us with 0.2 ns edges (see the note on the system deck on the kit's cell SPICE). A chip team that simulates the macro with its controller as the kit's cell SPICE in ngspice should drive clk with edges of that order.
 
 Area
 ----
 
-The drawn output core nentap_output measures 228 by 32 um, 7,361.2 um2 by the LVS figure nentap_output.area_um2 of ``signoff run signoff/nentap_output.toml`` on revision 750169c, with the replicas of four fingers. The rest of the macro is not drawn yet, so its area is an estimate. The estimate below was made on revision c741834 with the first version's core of 7,669.4 um2, and was not rerun. ``python3 tools/area_estimate.py --drawn-area 7669.4 cells/*.spice`` sums the footprint of every device of each block (gate area with one contacted diffusion strip a finger, resistor bars with their heads, MIM capacitors with their enclosure), and scales the footprint of every device other than a MIM capacitor by the drawn core's own ratio of area to footprint (7.74). MIM capacitors keep their own footprint, because they cannot be packed closer. The controller's figure is the core area of its routed layout from the flow.
+The drawn output core nentap_output measures 233 by 32 um, 7,528.5 um2 by the LVS figure nentap_output.area_um2 of ``signoff run signoff/nentap_output.toml`` on revision f39614c, with the replicas of four fingers and the power-down switches. The rest of the macro is not drawn yet, so its area is an estimate. ``python3 tools/area_estimate.py --drawn-area 7528.5 cells/*.spice``, run on revision 58fe5d2, sums the footprint of every device of each block (gate area with one contacted diffusion strip a finger, resistor bars with their heads, MIM capacitors with their enclosure), and scales the footprint of every device other than a MIM capacitor by the drawn core's own ratio of area to footprint (5.56). MIM capacitors keep their own footprint, because they cannot be packed closer. The controller's figure is the core area of its routed layout from the flow.
 
 .. list-table::
    :header-rows: 1
@@ -398,64 +540,69 @@ The drawn output core nentap_output measures 228 by 32 um, 7,361.2 um2 by the LV
      - Area (um2)
    * - nentap_output (drawn)
      - 1
-     - 895
+     - 1,222
      - 740
-     - 7,669
+     - 7,528
    * - nentap_miller
      - 1
      - 11
      - 5,069
-     - 5,155
+     - 5,131
    * - nentap_string
      - 1
      - 696
      - 0
-     - 5,386
+     - 3,866
    * - nentap_pad_protect
      - 1
      - 641
      - 0
-     - 4,962
+     - 3,562
    * - nentap_tgate
      - 5
      - 111
      - 0
-     - 4,297
+     - 3,084
    * - nentap_level_shifter
-     - 7
+     - 8
      - 61
      - 0
-     - 3,330
+     - 2,732
    * - nentap_bias
      - 1
-     - 258
+     - 265
      - 0
-     - 1,996
+     - 1,472
    * - nentap_input_stage
      - 1
      - 229
      - 0
-     - 1,774
+     - 1,274
+   * - nentap_ready
+     - 1
+     - 88
+     - 0
+     - 488
    * - nentap_vddd_detect
      - 1
-     - 28
+     - 29
      - 18
-     - 235
+     - 178
    * - nentap_analog, estimated
      -
      -
      -
-     - 34,804
-   * - nentap_control, core of its routed layout (111 cells, 65.7 % utilisation)
+     - 29,314
+   * - nentap_control, core of its routed layout (141 cells, 64 % utilisation)
      - 1
      -
      -
-     - 3,484
+     - 4,380
    * - nentap, estimated
      -
      -
      -
-     - 38,288
+     - 33,694
 
 The estimate leaves out the wiring between the blocks and any guard rings around them.
 

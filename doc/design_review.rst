@@ -157,3 +157,18 @@ Review of the second version
      - high
      - xisr and Ms_r are two units each against two units of xis and Ms (ratio 1:1), xis is 7/7 um a unit for current matching, and the two Ms units draw less than the seven before, which pays for the eight feed units. The quiescent current is 65.6 to 144.8 uA over every corner and supply without mismatch, and the worst of 50 samples at ff, 125 C, 3.6 V is 158.0 uA (``signoff sim signoff/nentap.toml quiescent``).
      - output-bias bench; quiescent bench at every corner and supply (row quiescent_current_corners), and 50 samples at ff, 125 C, 3.6 V (stretch row quiescent_current_mismatch_ff_hot)
+   * - V3
+     - In power-down with only vbn and vbp pulled, Mp_r's sink is gone, the servo drives Mp_r off at full current, and Ms_r, xisr and xmd carry about 6 to 11 uA against a budget of 1 uA.
+     - high
+     - sleep also opens Ms_r's drain through xswr, a switch equal to Ms's own xsw, pulls vgpr to vdd and pulls dr to vss, so that Mp_r, xisr, xmx, xmd and xis all turn off. The power-down supply current, read branch by branch from a transient 80 us after entry, is at most 45.6 nA, at ff, 125 C, 3.6 V (output core 20.1 nA, clamps 14.5 nA, shifters 4.9 nA, gates 3.5 nA, the rest under 1 nA each). The planted fault that leaves Ms_r's drain on the substrate tie gives 5.5 to 12.9 uA and is caught by off_supply_current. Figures from ``signoff run signoff/nentap.toml --release`` on revision f39614c.
+     - power-down bench at every corner and supply, rows off_supply_current and off_held; fault replica_drain_left_on_vss
+   * - V4
+     - Leaving power-down on a clock count alone lets the drive turn on before the bias and the servo carry their current at 50 MHz, where 8 clocks are 160 ns, so Mp pulls the pad toward vdd.
+     - high
+     - The drive is enabled in the vdd domain by nentap_ready, which raises ready once a sense of the servo's current at its diode node beats a quarter of a bias unit, and the controller's gap is only a floor under it. At 50 MHz the output stage turns on 0.31 to 1.06 us after en rises, against the gap's 0.21 to 0.27 us, and the pad is within 1 % of its final value 1.78 to 5.08 us after en. At 1 MHz the gap of 13.05 us sets the turn-on, and the wake is 14.4 to 17.5 us (ss, -40 C), under the 20 us of row wake_time.
+     - wake bench at every corner, at 1 and 50 MHz and at both ends of the node range (row wake_time); system deck
+   * - V5
+     - A vddd detector with a load of its own and an active-high sleep request would raise hold on a loss of vddd in power-down, force sleep low and restart the bias, 25 uA or more for as long as vddd is absent.
+     - high
+     - The detector keeps its load on the bias, and the request is carried as sleep, active high, so hold forces it low and a loss of vddd while the macro is awake leaves the bias running and the detector loaded. In power-down a switch on sleep holds the detector's sense node low, so hold stays low, and the level shifters keep sleep high and every switch open through the loss and return of vddd, which rst_n low across the return matches, since reset puts the controller in power-down. With vddd removed for 20 us in power-down the supply current stays at 45.3 nA at ff, 125 C, 3.6 V, sleep stays high and vbn stays at vss at every corner, and the system deck counts the supply current in power-down against 1 uA with vddd valid, absent and restored (7.0, 2.5 and 1.0 nA at tt, at most 58.2 nA at ff, 125 C) with no error.
+     - power-down bench (rows off_supply_current and off_held); system deck

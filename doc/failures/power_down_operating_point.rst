@@ -14,4 +14,4 @@ In power-down the circuit has nets with no path to a rail but leakage: mux_out b
 Fix
 ---
 
-Every power-down deck starts from a state that ngspice solves in every other bench, and reaches power-down as the macro does, in a transient: the controller's requests fall at 2 us and sleep rises 200 ns later. The pad-leakage deck starts in force mode with the tester already holding the pad at 0 V, so the pad and the string are never left floating, and steps the tester across the supply through a piecewise-linear source with 100 ns edges (a stepped behavioural source stopped ngspice at its first jump). The supply current is read over windows 80 us or more after power-down, when the floating nets have settled. Both decks now run at every corner and supply.
+Every power-down deck starts from a state that ngspice solves in every other bench, and reaches power-down as the macro does, in a transient: the controller's requests fall at 2 us and sleep rises 200 ns later. The pad-leakage deck starts in force mode with the tester already holding the pad at 0 V, so the pad and the string are never left floating, and steps the tester across the supply through a piecewise-linear source with 100 ns edges (a stepped behavioural source stopped ngspice at its first jump). The power-down bench keeps the pad open, as its row asks, but loads it with the board's 50 pF and 1 Gohm. With the pad's own 100 fF alone, ngspice stopped at tt, 3.3 V, 2.2 us after entry (``trouble with node "xstring.rf7"``), and the planted fault's copy stopped at another supply on node vbp, which voided the fault's catch. The 1 Gohm adds at most 3.6 nA to a limit of 1 uA. The supply current is read over windows 80 us or more after power-down, when the floating nets have settled. Both decks now run at every corner and supply.

@@ -15,7 +15,7 @@ Nentap is the analog test-pad buffer of a power-management chip on IHP SG13G2. I
 
 ## Results
 
-The full table of every row, with its limit, typical and worst figure, corner and netlist, is in the datasheet (doc/datasheet.rst). The main rows are below, from `signoff run signoff/nentap.toml --release` and `signoff run signoff/nentap_output.toml` on revision 750169c, the runs that CI makes. The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C), or of the 50 fixed-seed mismatch samples at tt.
+The full table of every row, with its limit, typical and worst figure, corner and netlist, is in the datasheet (doc/datasheet.rst). The main rows are below, from `signoff run signoff/nentap.toml --release` and `signoff run signoff/nentap_output.toml` on revision f39614c, the runs that CI makes. The output core nentap_output is simulated from its extracted layout with wire capacitance, and every other block from its schematic. The worst column is the worst of the five locked corners (tt 3.3 V 27 C, ss 3.0 V -40 and 125 C, ff 3.6 V -40 and 125 C), or of the 50 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -27,32 +27,36 @@ The full table of every row, with its limit, typical and worst figure, corner an
 | swing_high_3v0 (project row, the same case at 3.0 V) | 0.25 V | 0.131 V | 0.217 V (ff_hot) | met |
 | swing_deep (project row, input at vdd/2 + 0.1 V) | 0.25 V | 0.100 V | 0.147 V (ff_hot) | met |
 | phase_margin (10 to 100 pF, with and without 10 kohm) | 55 deg | 74.9 deg | 71.8 deg (ff_hot) | met |
-| phase_margin_mismatch (project row, 100 pF, every one of 50 samples at ss_cold) | 55 deg | | 75.0 deg (sample 26) | met |
-| servo_stability (replica servo, in both configurations) | 45 deg | 81.0 deg | 75.8 deg (ss_hot) | met |
-| offset (3 sigma about the mean, 50 samples) | 12 mV | -4.1 to 6.4 mV | typical only | met |
+| phase_margin_mismatch (project row, 100 pF, every one of 50 samples at ss_cold) | 55 deg | | 75.0 deg (sample 48) | met |
+| servo_stability (replica servo, in both configurations) | 45 deg | 80.9 deg | 75.7 deg (ss_hot) | met |
+| offset (3 sigma about the mean, 50 samples) | 12 mV | -4.0 to 7.2 mV | typical only | met |
 | force_leakage (125 C) | 200 nA | 18.9 nA | 46.0 nA (ff_cold at 125 C, 3.6 V) | met |
-| quiescent_current (3.3 V, 27 C) | 150 uA | 95.6 uA | typical only | met |
-| quiescent_current_corners (project row, every corner at 3.0, 3.3 and 3.6 V) | 150 uA | 89.2 to 102.7 uA | 144.8 uA (ff_hot, 3.6 V) | met |
-| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 88.6 to 108.8 uA | typical only | met |
-| quiescent_current_mismatch_ff_hot (stretch, worst of 50 samples at ff_hot, 3.6 V) | 150 uA | | 158.0 uA (sample 44) | printed, the macro's maximum supply current |
-| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.001 to 0.194 % | typical only | met |
-| output_bias_spread (project row, Mn over 50 M20 currents, sigma over mean) | 0.07 | 0.048 | typical only | met |
+| quiescent_current (3.3 V, 27 C) | 150 uA | 95.8 uA | typical only | met |
+| quiescent_current_corners (project row, every corner at 3.0, 3.3 and 3.6 V) | 150 uA | 89.4 to 102.9 uA | 145.2 uA (ff_hot, 3.6 V) | met |
+| quiescent_current_mismatch (project row, every one of 50 samples) | 150 uA | 80.8 to 106.5 uA | typical only | met |
+| quiescent_current_mismatch_ff_hot (stretch, worst of 50 samples at ff_hot, 3.6 V) | 150 uA | | 157.9 uA (sample 13) | printed, the macro's maximum supply current |
+| gain_error_mismatch (project row, every one of 50 samples) | 0.3 % | 0.0001 to 0.260 % | typical only | met |
+| output_bias_spread (project row, Mn over 50 M20 currents, sigma over mean) | 0.07 | 0.050 | typical only | met |
 | startup (bias and output cell within 5 %) | 20 us | 0.66 us | 0.96 us (ss_hot) | met |
-| startup_mismatch (project row, every one of 50 samples at ss_cold) | 20 us | | 1.64 us (sample 28) | met |
-| selection_charge (project row, charge into a node at its own gate's edges) | 50 fC | 699 fC | 773 fC (ff_hot) | unmet after three recorded attempts, pending |
+| startup_mismatch (project row, every one of 50 samples at ss_cold) | 20 us | | 1.61 us (sample 48) | met |
+| selection_charge (project row, charge into a node at its own gate's edges) | 50 fC | 698 fC | 773 fC (ff_hot) | unmet after three recorded attempts, pending |
 | crosstalk_charge (project row, charge into an unselected node) | 5 fC | -8.9 fC | -24.6 fC (ff_hot) | unmet after three recorded attempts, pending |
 | settling (stretch, 1 %, 2 V step, 50 pF) | 5 us | 1.83 us | 2.66 us (ss_cold) | met |
 | detect_fall (project row, hold after a 2 us loss of vddd) | 0 ns | 0 ns | 0 ns at every corner | met |
-| model_bandwidth (Verilog-A model against the transistors, 10 kohm and 50 pF) | 15 % | 1.89 % | 3.63 % (ss_hot) | met |
+| model_bandwidth (Verilog-A model against the transistors, 10 kohm and 50 pF) | 15 % | 1.91 % | 3.67 % (ss_hot) | met |
+| off_supply_current (project row, power-down, pad open, vddd valid, absent and restored, every corner at 3.0, 3.3 and 3.6 V) | 1 uA | 0.35 to 0.41 nA | 45.6 nA (ff_hot, 3.6 V) | met |
+| off_held (project row, power-down held through a loss of vddd) | 1 | 1 | 1 at every corner | met |
+| off_pad_leakage (project row, power-down, pad from 0 V to vdd, 125 C) | 200 nA | | 42.8 nA (ff_hot, 3.6 V) | met |
+| wake_time (project row, en to the pad within 1 %, clk at 1 and 50 MHz) | 20 us | 2.4 to 16.2 us | 17.5 us (ss_cold, 1 MHz) | met |
 | logic_bench (RTL and synthesised netlist) | 0 | 0 | | met |
-| flow_setup_slack, flow_hold_slack (routed controller, 50 MHz, 5 % derate) | 0 ns | 8.78 ns, 0.117 ns | worst of the slow and fast corners | met |
+| flow_setup_slack, flow_hold_slack (routed controller, 50 MHz, 5 % derate) | 0 ns | 8.87 ns, 0.122 ns | worst of the slow and fast corners | met |
 | flow_violations (detailed routing) | 0 | 0 | | met |
 
 The selection rows stay open. Precharged measure gates met both in simulation (-12.9 fC and 1.14 fC over the five corners) but left ngspice without an operating point in benches that held before, so the macro keeps the first version's mux (design review D2).
 
 The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V below it at 3.6 V, and a gain high enough to reach vdd less 0.25 V would miss gain_error by a factor of 17 at least (design review, R1). The row is run at every corner and stays printed as unmet. The stage itself is shown by the swing_deep row, and the specified case at 3.0 V by swing_high_3v0.
 
-The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,361 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner.
+The drawn core has its own configuration, whose CI run gives zero DRC errors in the kit's deck, an LVS match and 7,528 um2 (nentap_output.area_um2). The project's rule script gives 4.18 um for LU.b (20 um) and 0.405 um as the least Metal1 space beside a wide line. The block rows of signoff/nentap.toml (level shifter, detector, gates, string, pad protection) are all met at every corner.
 
 ## Pins
 
@@ -82,7 +86,7 @@ With en low the macro is in power-down, as it is after reset. The controller ope
 
 ## Verilog-A model
 
-model/nentap_buffer.va stands in for nentap_analog with the same pins. It holds the input pair's transconductance with its tail-current limit, the Miller capacitor with its nulling resistor, the output stage's transconductance, pole and output resistance, its rail limits and class-AB split, Rs, the string with its ground switch, the input offset, the gates as resistances with their leakage, and the supply current. The model bench (`benches/model.py`) takes every parameter from simulations of the blocks at the corner being run, compiles the model with OpenVAF, and compares the closed-loop -3 dB bandwidth of the model and of the transistors with 10 kohm and 50 pF at the pad. The datasheet lists the parameters and the agreement at each corner, and the long records run through the model.
+model/nentap_buffer.va stands in for nentap_analog with the same pins. It holds the input pair's transconductance with its tail-current limit, the Miller capacitor with its nulling resistor, the output stage's transconductance, pole and output resistance, its rail limits and class-AB split, Rs, the string with its ground switch, the input offset, the gates as resistances with their leakage, and the supply current. The model bench (`benches/model.py`) takes every parameter from simulations of the blocks at the corner being run, compiles the model with OpenVAF, and compares the closed-loop -3 dB bandwidth of the model and of the transistors with 10 kohm and 50 pF at the pad. It also holds power-down, with sleep_in high: the supply current falls to a fitted leakage, the pad carries a fitted conductance, and after a wake the drive waits a fitted t_ready. The datasheet lists the parameters and the agreement at each corner, and the long records run through the model.
 
 ## Controller
 
@@ -90,7 +94,7 @@ The controller is placed and routed by the stock OpenROAD flow for ihp-sg13g2 wi
 
 ## Drawn output core
 
-The output stage, its level shifter and the translinear replica loop (the whole of nentap_output) are drawn by layout/nentap_output.py, a gdstk script that `make layout` runs. The transistors and ties are drawn directly on the kit's layers. The rppd bars and the MIM capacitor are the kit's PCells, generated through $PYTHON_EXE. The core is 228 by 32 um, 7,361 um2 by the LVS figure nentap_output.area_um2, and every bench of the whole circuit simulates its netlist as Magic extracts it, with wire capacitance.
+The output stage, its level shifter and the translinear replica loop (the whole of nentap_output) are drawn by layout/nentap_output.py, a gdstk script that `make layout` runs. The transistors and ties are drawn directly on the kit's layers. The rppd bars and the MIM capacitor are the kit's PCells, generated through $PYTHON_EXE. The core is 233 by 32 um, 7,528 um2 by the LVS figure nentap_output.area_um2, and every bench of the whole circuit simulates its netlist as Magic extracts it, with wire capacitance.
 
 ![nentap_output layout](doc/figures/nentap_output_layout.png)
 
@@ -107,7 +111,9 @@ The picture is drawn by `make picture`. From the bottom up it shows the substrat
 
 The translinear loop holds the output current only as well as the replicas match their arrays. M20 and Mp_r are four fingers each, drawn as two drain-sharing pairs a quarter in from either end of the Mn and Mp arrays, so that their centre is the array's, and each finger has its own bias unit. xisr is two units between the two units of xis, and Ms_r two units in a well between the two wells of Ms, so that each of these pairs is 1:1. Every dummy has its gate and both diffusions on its own well or bulk net and shares no diffusion with a device of another net, so LVS drops each one as shorted and the extracted netlist holds no device that the schematic lacks. rz is ten straight 19 um bars in series, in the schematic as in the layout.
 
-The output current runs on Metal2 tracks of 0.9 um (Mn) and 1.35 um (Mp) joined by a Metal3 strap of 1.8 um, with six vias at each join. The supplies leave the arrays on Metal2 tracks of 0.9 um (vss) and 1.45 um (vdd) and Metal3 straps of 2 um, with eight and twelve vias. That carries at least 1.8 mA within the kit's 2 mA/um on Metal2 and Metal3 and 0.4 mA a via (process specification, section 2.15). A 2 V step into 50 pF draws about 65 uA at the 1.3 V/us slew rate, so the load's 1 mA sets the widths. Every port is labelled on metal in the top cell, and the inner nets dr, g20, vgp, vgpr, diode, sd and cz are labelled for probes.
+The power-down switches are drawn with the small devices. xswr, Ms_r's drain switch, sits 4 um to the right of xsw and the same way round, so that Ms_r sees the same drain as Ms. xoff_dr sits after xmx in the substrate, xoff_vgpr in the vdd well after the pull-up, and sleepb runs on a ninth track of the channel.
+
+The output current runs on Metal2 tracks of 0.9 um (Mn) and 1.35 um (Mp) joined by a Metal3 strap of 1.8 um, with six vias at each join. The supplies leave the arrays on Metal2 tracks of 0.9 um (vss) and 1.45 um (vdd) and Metal3 straps of 2 um, with eight and twelve vias. That carries at least 1.8 mA within the kit's 2 mA/um on Metal2 and Metal3 and 0.4 mA a via (process specification, section 2.15). A 2 V step into 50 pF draws about 65 uA at the 1.3 V/us slew rate, so the load's 1 mA sets the widths. Every port is labelled on metal in the top cell, diode among them, and the inner nets dr, g20, vgp, vgpr, sd, sdr and cz are labelled for probes.
 
 The kit's DRC deck finds no error and LVS matches (`signoff run signoff/nentap_output.toml`). The project measures two more rules with its own script, `make rules`. The worst distance from an N+ area outside a well to a substrate tie is 4.18 um against 20 um (LU.b), and the smallest space beside a wide line is 0.405 um on Metal1 and 0.250 um on Metal2, with no violation on any layer.
 
@@ -128,7 +134,7 @@ The kit's DRC deck finds no error and LVS matches (`signoff run signoff/nentap_o
 
 ## Running
 
-Build everything and run the whole circuit, and every bench, at the typical corner, printing their figures. Every bench runs. The command names the missed rows that signoff/pending lists (swing_high at 3.3 V) and exits 0 when there are no others. Any other miss, or a bench that stops without judging its rows, gives a non-zero exit and is named:
+Build everything and run the whole circuit, and every bench, at the typical corner, printing their figures. Every bench runs. The command names the missed rows that signoff/pending lists (swing_high at 3.3 V, selection_charge and crosstalk_charge) and exits 0 when there are no others. Any other miss, or a bench that stops without judging its rows, gives a non-zero exit and is named:
 
     make typical
 
