@@ -10,13 +10,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from tools import top_cell  # noqa: E402
-
 FLOW = ROOT / "flow"
 WORK = Path("build/flow/bench")
 DESIGN = "nentap_control"
-TOP_CELL = "nentap.spice"
 CORNERS = ("slow", "fast")
 
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$")
@@ -93,16 +89,9 @@ def read_report(path):
 
 
 def run_flow(work):
-    # everything but the typed top cell goes, so that the flow runs from scratch. the cell stays
-    # until this run replaces it, because signoff's rebuilt check may read it meanwhile
-    work.mkdir(parents=True, exist_ok=True)
-    for entry in work.iterdir():
-        if entry.name == TOP_CELL:
-            continue
-        if entry.is_dir() and not entry.is_symlink():
-            shutil.rmtree(entry)
-        else:
-            entry.unlink()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     log = work / "flow.log"
     start = time.monotonic()
     with open(log, "w") as output:
@@ -139,17 +128,6 @@ def time_corner(work, corner, libraries):
     return worst_slacks(text)
 
 
-# the top cell from this run's routed netlist, which signoff compares with the committed one
-def type_top_cell(work):
-    netlist = work / "results" / "ihp-sg13g2" / DESIGN / "base" / "6_final.v"
-    if not netlist.is_file():
-        raise ReportError(f"the flow left no {netlist}")
-    typed = work / (TOP_CELL + ".new")
-    if top_cell.main([str(netlist), "--out", str(typed)]) != 0:
-        raise ReportError("the top cell could not be typed out of the routed netlist")
-    os.replace(typed, work / TOP_CELL)
-
-
 def main():
     work = ROOT / WORK
     try:
@@ -159,7 +137,6 @@ def main():
         libraries = liberty_files(read_report(logs / "6_report.log"))
         slacks = {corner: time_corner(work, corner, libraries[corner]) for corner in CORNERS}
         worst = worst_over_corners(slacks)
-        type_top_cell(work)
     except (ReportError, OSError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
