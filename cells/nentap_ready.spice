@@ -4,7 +4,7 @@
 
 * servo sense: a narrow unit at xis's length, mirroring the servo's current from the diode node, against
 * a quarter of a bias unit; ok rises once the sense carries more than the sink
-xsense ok diode vdd vdd sg13_hv_pmos w=4u l=7u ; 4/7 of an xis unit: 2.2 to 2.4 times the sink with the servo settled at every corner, so ok rises near half its current
+xsense ok diode vdd vdd sg13_hv_pmos w=4u l=7u ; 4/7 of an xis unit: about 2.1 to 2.4 times the sink with the servo settled at every corner, so ok rises near half its current
 xsink ok vbn vss vss sg13_hv_nmos w=1u l=8u ; a quarter of the 1/2 um bias unit
 * once up, ok is latched until power-down, so the drive never drops while the servo moves
 xlatch ok readyb vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak, loses at once to xclear

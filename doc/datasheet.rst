@@ -217,7 +217,7 @@ The quiescent bench's supply current in measure mode, with the feedback string a
      - 137.9
      - 145.2
 
-The macro's maximum supply current is 158 uA: the worst of 50 fixed-seed mismatch samples at ff, 125 C, 3.6 V in the same run (stretch row quiescent_current_mismatch_ff_hot, samples from 128.2 to 157.9 uA, 10 of them above 150 uA). Over 50 samples at typical the current is 80.8 to 106.5 uA. The ready cell adds the quarter-unit sink of its servo sense, 0.14 to 0.36 uA over the corners.
+The macro's maximum supply current is 158 uA: the worst of 50 fixed-seed mismatch samples at ff, 125 C, 3.6 V in the same run (stretch row quiescent_current_mismatch_ff_hot, samples from 128.2 to 157.9 uA, 10 of them above 150 uA). Over 50 samples at typical the current is 80.8 to 106.5 uA. The ready cell adds the quarter-unit sink of its servo sense, 0.14 to 0.37 uA over the corners (operating point of the quiescent deck at each corner's own supply, schematic, ``signoff sim signoff/nentap.toml quiescent --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0`` on revision 7efd13e, with the deck's transient replaced by an operating point).
 
 Power-down current
 ~~~~~~~~~~~~~~~~~~
