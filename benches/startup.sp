@@ -50,13 +50,18 @@ if live_gate < 0.4
   quit 1
 end
 
-* supply ramp
+* supply ramp, the step capped at a thousandth of the ramp and at 100 ns for the fast one
 let tstop = ramp_time + 100e-6
 let tail_start = tstop - 10e-6
+let max_step = ramp_time/1000
+if max_step < 100e-9
+  let max_step = 100e-9
+end
 set tstop = $&tstop
 set tail_start = $&tail_start
 set ramp = $&ramp_time
-tran 20n $tstop 0 100n
+set max_step = $&max_step
+tran 20n $tstop 0 $max_step
 meas tran ifinal avg i(vbias_meter) from=$tail_start to=$tstop
 let ibias_ua = ifinal*1e6
 echo "ibias_ua = $&ibias_ua"
