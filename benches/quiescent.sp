@@ -3,7 +3,8 @@ nentap quiescent
 .include benches/fixture.inc
 
 .control
-tran 50n 60u
+save pad vsupply#branch
+tran 50n 60u 0 1u
 meas tran idd avg i(vsupply) from=40u to=60u
 meas tran pad_v avg v(pad) from=40u to=60u
 let idd_ua = -1e6*idd
