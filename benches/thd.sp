@@ -11,7 +11,8 @@ cload pad 0 50p
 
 .control
 alter rnode0 r = 1e12
-tran 20n 500u 90u 20n
+save pad
+tran 20n 500u 90u 100n
 wrdata thd.txt v(pad)
 meas tran pad_min min v(pad) from=100u
 meas tran pad_max max v(pad) from=100u
