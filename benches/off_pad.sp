@@ -37,7 +37,8 @@ vstep held 0 pwl(0 0 20u 0 20.1u {vdd/4} 30u {vdd/4} 30.1u {vdd/2} 40u {vdd/2} 4
 vpad held pad 0
 
 .control
-tran 20n 60u
+save vpad#branch vsupply#branch xdut.vbn
+tran 20n 60u 0 200n
 
 * the run starts from measure mode, so a bias line near vss before power-down means ngspice's
 * transient fallback, not the operating point, set the state

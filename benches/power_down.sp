@@ -69,7 +69,9 @@ rnode2 source2 node2 5k
 rnode3 source3 node3 5k
 
 .control
-tran 50n 200u
+save vdetect#branch vshifters#branch vbias#branch vgates#branch vinput#branch vready#branch voutput#branch vclamps#branch
+save vsupply#branch vbn sleep vdd
+tran 50n 200u 0 1u
 
 * the run starts from measure mode, so a bias line near vss before power-down means ngspice's
 * transient fallback, not the operating point, set the state
