@@ -10,7 +10,8 @@ cload pad 0 50p
 .control
 alter vnode0 dc = 0.25
 alter rnode0 r = 1e12
-tran 10n 35u
+save pad
+tran 10n 35u 0 50n
 wrdata settling.txt v(pad)
 meas tran rise_final find v(pad) at=19.9u
 meas tran fall_final find v(pad) at=34.9u

@@ -10,7 +10,8 @@ iload 0 pad pwl(0 0 2u 0 4u 1m 10u 1m 12u -1m)
 
 .control
 alter rnode0 r = 1e12
-tran 20n 25u
+save pad vdd
+tran 20n 25u 0 200n
 meas tran low_v find v(pad) at=9.5u
 meas tran high_v find v(pad) at=17.5u
 meas tran deep_v find v(pad) at=24.5u
