@@ -7,6 +7,8 @@ rload pad mid 10k
 vmid mid 0 {vdd/2}
 
 .control
+save pad
+
 * swept downwards, because ngspice finds no operating point at 0.15 V for some mismatch samples
 dc vnode0 1.35 0.15 -0.01
 wrdata transfer.txt v(pad)
