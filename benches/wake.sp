@@ -66,7 +66,7 @@ let final_start = t_stop - 3u
 set t_stop = $&t_stop
 set t_en = $&t_en
 set final_start = $&final_start
-tran 5n $t_stop 0 20n
+tran 5n $t_stop 0 100n
 
 * from en at half of vddd to the pad within 1% of its final value
 let logic_half = vecmax(v(en_pin))/2
