@@ -1,7 +1,8 @@
 nentap wake from power-down
 .param clk_mhz=1 node0=0.15
-* en rises a gap's worth of clocks after reset, and the run ends long enough after it to settle
-.param t_en={4u + 8u/clk_mhz} t_stop={t_en + 8u + 20u/clk_mhz}
+* en rises a gap's worth of clocks after reset, and the run ends long enough after it to settle and
+* average the last microsecond
+.param t_en={4u + 8u/clk_mhz} t_stop={t_en + 6.4u + 20u/clk_mhz}
 .csparam t_en={t_en}
 .csparam t_stop={t_stop}
 .include cells/nentap_buffer.spice
@@ -62,7 +63,7 @@ vhold hold 0 pwl(0 1 {t_en} 1 {t_en + 10n} 0)
 .control
 set num_threads=1
 save pad vdd source0 en_pin xdut.sleep xdut.drive_on xdut.xbuffer.drive_en
-let final_start = t_stop - 3u
+let final_start = t_stop - 1u
 set t_stop = $&t_stop
 set t_en = $&t_en
 set final_start = $&final_start
