@@ -79,11 +79,18 @@ logic:
 	echo "failures = $$((rtl + gate))"
 
 # the controller through the stock flow, from scratch, and the top cell typed out of its routed
-# netlist, which signoff compares with the committed one
+# netlist, which signoff compares with the committed one. the flow bench reads this run, and
+# refuses it unless the hashes of its inputs, taken before it started, still match
+FLOW_INPUTS := $(RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
+	flow/fastroute.tcl flow/post_cts.tcl
+
 flow: $(VENV)/installed
 	rm -rf build/flow/run
+	@mkdir -p build/flow/run
+	sha256sum $(FLOW_INPUTS) > build/flow/run/inputs.started
 	flow/run.sh build/flow/run
 	$(PYTHON) tools/top_cell.py build/flow/run/$(FLOW_RESULTS)/6_final.v --out build/flow/run/nentap.spice
+	mv build/flow/run/inputs.started build/flow/run/inputs.sha256
 
 top-cell: flow
 	cp build/flow/run/nentap.spice cells/nentap.spice

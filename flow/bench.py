@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
+import hashlib
 import math
 import os
 import re
-import resource
-import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-WORK = Path("build/flow/bench")
 DESIGN = "nentap_control"
 CORNERS = ("slow", "fast")
+
+# make flow's run, with the hashes of the files it was started from
+RUN = Path("build/flow/run")
+INPUTS = "inputs.sha256"
+RTL = "rtl/nentap_control.sv"
+REPORTS = Path("build/flow/bench")
 
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$")
 LIBERTY = re.compile(r"read_liberty -corner (\S+) (\S+)\s*$")
@@ -88,25 +91,28 @@ def read_report(path):
     return path.read_text(errors="replace")
 
 
-def run_flow(work):
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    log = work / "flow.log"
-    start = time.monotonic()
-    with open(log, "w") as output:
-        result = subprocess.run([str(FLOW / "run.sh"), str(work)], stdout=output,
-                                stderr=subprocess.STDOUT, cwd=ROOT)
-    wall = time.monotonic() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        sys.stdout.write("".join(read_report(log).splitlines(keepends=True)[-30:]))
-        raise ReportError(f"the flow failed with status {result.returncode}, log in {log}")
-    return wall, usage.ru_utime + usage.ru_stime
+def check_inputs(run, root):
+    manifest = run / INPUTS
+    if not manifest.is_file():
+        raise ReportError(f"no finished flow in {run}, run make flow first")
+    listed = set()
+    for line in manifest.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise ReportError(f"unreadable line in {manifest}: {line.strip()}")
+        digest, name = words
+        path = root / name
+        if not path.is_file():
+            raise ReportError(f"{name}, an input of the flow in {run}, is missing")
+        if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            raise ReportError(f"{name} changed after the flow in {run} started, run make flow again")
+        listed.add(name)
+    if RTL not in listed:
+        raise ReportError(f"{manifest} does not list {RTL}")
 
 
-def time_corner(work, corner, libraries):
-    results = work / "results" / "ihp-sg13g2" / DESIGN / "base"
+def time_corner(run, reports, corner, libraries):
+    results = run / "results" / "ihp-sg13g2" / DESIGN / "base"
     netlist = results / "6_final.v"
     parasitics = results / "6_final.spef"
     for path in (netlist, parasitics):
@@ -117,7 +123,7 @@ def time_corner(work, corner, libraries):
                        NENTAP_NETLIST=str(netlist),
                        NENTAP_SPEF=str(parasitics),
                        NENTAP_SDC=str(FLOW / "constraint.sdc"))
-    report = work / f"timing_{corner}.rpt"
+    report = reports / f"timing_{corner}.rpt"
     with open(report, "w") as output:
         result = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", str(FLOW / "timing.tcl")],
                                 stdout=output, stderr=subprocess.STDOUT, env=environment, cwd=ROOT)
@@ -129,20 +135,20 @@ def time_corner(work, corner, libraries):
 
 
 def main():
-    work = ROOT / WORK
+    run = ROOT / RUN
+    reports = Path(os.environ.get("SIGNOFF_DIR", ROOT / REPORTS))
     try:
-        wall, cpu = run_flow(work)
-        logs = work / "logs" / "ihp-sg13g2" / DESIGN / "base"
+        check_inputs(run, ROOT)
+        reports.mkdir(parents=True, exist_ok=True)
+        logs = run / "logs" / "ihp-sg13g2" / DESIGN / "base"
         violations = route_violations(read_report(logs / "5_2_route.log"))
         libraries = liberty_files(read_report(logs / "6_report.log"))
-        slacks = {corner: time_corner(work, corner, libraries[corner]) for corner in CORNERS}
+        slacks = {corner: time_corner(run, reports, corner, libraries[corner]) for corner in CORNERS}
         worst = worst_over_corners(slacks)
     except (ReportError, OSError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"flow_wall_s = {wall:.1f}")
-    print(f"flow_cpu_s = {cpu:.1f}")
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[corner]['setup']:.4f}")

@@ -84,3 +84,57 @@ def test_missing_liberty_corner_fails():
     text = "\n".join(line for line in case("flow_report.log").splitlines() if "-corner fast" not in line)
     with pytest.raises(bench.ReportError, match="corner fast"):
         bench.liberty_files(text)
+
+
+def flow_run(tmp_path, rtl_text="module nentap_control; endmodule\n"):
+    root = tmp_path / "project"
+    (root / "rtl").mkdir(parents=True)
+    (root / "rtl" / "nentap_control.sv").write_text(rtl_text)
+    run = root / "build" / "flow" / "run"
+    run.mkdir(parents=True)
+    digest = bench.hashlib.sha256(rtl_text.encode()).hexdigest()
+    (run / "inputs.sha256").write_text(f"{digest}  rtl/nentap_control.sv\n")
+    return root, run
+
+
+def test_inputs_of_a_finished_flow(tmp_path):
+    root, run = flow_run(tmp_path)
+    bench.check_inputs(run, root)
+
+
+def test_unfinished_flow_fails(tmp_path):
+    root, run = flow_run(tmp_path)
+    (run / "inputs.sha256").unlink()
+    with pytest.raises(bench.ReportError, match="run make flow first"):
+        bench.check_inputs(run, root)
+
+
+def test_changed_rtl_fails(tmp_path):
+    root, run = flow_run(tmp_path)
+    (root / "rtl" / "nentap_control.sv").write_text("module nentap_control(input chop); endmodule\n")
+    with pytest.raises(bench.ReportError, match="rtl/nentap_control.sv changed"):
+        bench.check_inputs(run, root)
+
+
+def test_missing_input_fails(tmp_path):
+    root, run = flow_run(tmp_path)
+    (root / "rtl" / "nentap_control.sv").unlink()
+    with pytest.raises(bench.ReportError, match="is missing"):
+        bench.check_inputs(run, root)
+
+
+def test_inputs_without_rtl_fail(tmp_path):
+    root, run = flow_run(tmp_path)
+    (root / "flow").mkdir()
+    (root / "flow" / "config.mk").write_text("export PLATFORM = ihp-sg13g2\n")
+    digest = bench.hashlib.sha256(b"export PLATFORM = ihp-sg13g2\n").hexdigest()
+    (run / "inputs.sha256").write_text(f"{digest}  flow/config.mk\n")
+    with pytest.raises(bench.ReportError, match="does not list rtl/nentap_control.sv"):
+        bench.check_inputs(run, root)
+
+
+def test_garbled_inputs_fail(tmp_path):
+    root, run = flow_run(tmp_path)
+    (run / "inputs.sha256").write_text("rtl/nentap_control.sv\n")
+    with pytest.raises(bench.ReportError, match="unreadable line"):
+        bench.check_inputs(run, root)
