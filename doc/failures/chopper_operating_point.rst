@@ -1,7 +1,7 @@
 Chopper switches without an operating point
 ===========================================
 
-The chopped first stage has not landed. This note records the first cut (revision 1c1ca15), which is kept apart from the macro until every bench converges with it.
+The chopped first stage has not landed. This note records its first cut (revision b65fcdc), which is kept apart from the macro until every bench converges with it.
 
 Symptom
 -------
@@ -16,12 +16,13 @@ In the release run of the first version almost every operating point was already
 Fix tried
 ---------
 
-The first cut's configuration finds every operating point by powering the circuit up: ``optran 0 0 0 10n 20u 5u`` skips Newton's method, gmin and source stepping, ramps the supplies over 5 us and runs 20 us with steps of 10 ns at most. With it the probe, the offset, swing, quiescent, transfer, THD and settling decks converged at all five corners in both frozen phases, and the figures agree with Newton's where that converged (0.0037 mV of offset at tt, 71.696 uA at ss, -40 C, 3.3 V). Two decks need Newton's method and set the default back in their own control block: the start-up deck, whose live state comes from its first guesses, and the model bench's blocks, whose parameters need operating points that have stopped moving.
+The first cut's configuration finds every operating point by powering the circuit up: ``optran 0 0 0 10n 20u 5u`` skips Newton's method, gmin and source stepping, ramps the supplies over 5 us and runs 20 us with steps of 10 ns at most. With it the probe and the offset, swing, quiescent, transfer, THD and settling decks converged at all five corners in both frozen phases, and the figures agree with Newton's where that converged (0.0037 mV of offset at tt, 71.696 uA at ss, -40 C, 3.3 V). Two decks need Newton's method and set the default back in their own control block: the start-up deck, whose live state comes from its first guesses, and the model bench's blocks, whose parameters need operating points that have stopped moving.
 
 Still failing
 -------------
 
-With the fix above the first cut still misses in two places, so it has not landed.
+With the fix above the first cut still misses in these places, so it has not landed.
 
-- The model bench's power-down decks (operating point taken in power-down itself) fail at tt: the 10 us hold that follows Newton's operating point stops (``Transient solution failed``), and with the supply ramped the pad current falls as the pad rises, so no leakage conductance fits. They should reach power-down by a transient from measure mode, as the power-down and pad-leakage benches do.
-- The system deck counts three errors at tt: the unselected nodes stray 1.05 to 1.08 mV (limit 1 mV) at the chop edges, through the open gates' capacitance, with 2 um input switches. With 1 um switches the chop bench's unselected node strays 0.40 mV at ss, -40 C and 0.86 mV at ff, -40 C, 8 MHz. The system deck was not run again with them.
+- The model bench's power-down decks took their operating point in power-down itself, and at tt the 10 us hold after it stopped (``Transient solution failed``). They now enter power-down as the controller does, from measure mode with the pad on 50 pF and 1 Gohm, or from force mode with the pad held, and read their means from 40 to 60 us. The supply deck then gives 0.67 nA at tt. The pad deck runs, but at tt the pad current is a few tens of pA and still follows the string's slow charge 40 us after entry, so it falls as the pad rises and no leakage conductance fits.
+- With 2 um input switches the system deck counted three errors at tt: the unselected nodes strayed 1.05 to 1.08 mV (limit 1 mV), kicked through the open gates at each chop edge. With 1 um switches it counts none at tt (0.547 mV at most); the other corners were not run.
+- With mismatch (50 samples at tt, clk 8 MHz) the amplifier's residual, mux_out less fb over whole chop periods, lies between -0.018 and 0.059 mV (3 sigma about the mean -0.035 to 0.079 mV), but the pad over whole periods, halved, less the node spreads from -1.18 to 1.05 mV (3 sigma 1.68 mV), because the feedback string's mismatch, which chopping does not touch, sets the gain. The ripple reaches 13.4 mV peak to peak in the worst sample.
