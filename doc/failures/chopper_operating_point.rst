@@ -11,7 +11,7 @@ With the chopper's switch sets in the input stage and the chop phases made in th
 Cause
 -----
 
-In the release run of the first version almost every operating point was already ngspice's fall-back, a 10 us transient with 100 ns steps, started after Newton's method, gmin stepping and source stepping had failed. That fall-back starts from the failed steps' last state. With the switches added it ends in ``nan`` at the cold corners, where an open switch or an idle latch leaks too little to hold its net. A transient from zero with ``uic`` reached the right state in every case tried, which points at the starting state and not at the circuit.
+In the release run of the first version almost every operating point was already ngspice's fall-back, a 10 us transient with 100 ns steps, started after Newton's method, gmin stepping and source stepping had failed. That fall-back starts from the failed steps' last state. With the switches added it ends in ``nan`` at the cold corners, where an open switch or an idle latch leaks too little to hold its net. A transient from zero with ``uic`` reached the right state in two of the three cases tried, and the third did once the phase drivers' nodes were given initial values (``.ic``), which points at the starting state more than at the circuit.
 
 Fix tried
 ---------
