@@ -1,12 +1,12 @@
 nentap loop
-.param cload=100p rload=10k
+.param cload=100p rload=10k phase=1
 .include cells/nentap_buffer.spice
 
 * the macro's leaves, with the string lifted off the pad for the probe
 xbias vbp vbn 0 vdd vdd 0 nentap_bias
 xmux node mux_out on off vdd 0 nentap_tgate
 xforce pad mux_out off on vdd 0 nentap_tgate
-xbuffer mux_out fb x on 0 vdd vbp vbn vdd 0 nentap_buffer
+xbuffer mux_out fb x on 0 vdd phase1 phase2 vbp vbn vdd 0 nentap_buffer
 xprotect x pad vdd 0 nentap_pad_protect
 xstring top fb on 0 nentap_string
 xwm mux_out 0 cparasitic c=80f
@@ -23,6 +23,10 @@ von level_on 0 {vdd}
 voff level_off 0 0
 ron level_on on 1k
 roff level_off off 1k
+
+* chopper held in one phase: the loop is probed in each
+vphase1 phase1 0 {vdd*(phase==1)}
+vphase2 phase2 0 {vdd*(phase==2)}
 vnode source 0 0.75
 rnode source node 5k
 

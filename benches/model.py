@@ -188,7 +188,7 @@ def input_stage(folder, header, netlist, vgn0):
 vsupply vdd 0 {{vdd}}
 vstage vdd_stage 0 {{vdd}}
 xbias vbp vbn 0 vdd vdd 0 nentap_bias
-xinput inp inn vgn vbp vdd_stage 0 nentap_input_stage
+xinput inp inn vgn vdd 0 vbp vdd_stage 0 nentap_input_stage
 
 vinp inp 0 dc {COMMON_MODE} ac 0
 vinn inn 0 dc {COMMON_MODE} ac 0
@@ -401,7 +401,7 @@ echo "figure vdd = $vdd_value"
 # closed loop, transistors and model in the same fixture
 
 LOAD = """
-.param sel=0 force=0 sleep=0 node0=%(node)g node1=0.3 node2=0.6 node3=0.9
+.param sel=0 force=0 sleep=0 node0=%(node)g node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1 clk_mhz=10
 rload pad mid 10k
 vmid mid 0 {vdd/2}
 cload pad 0 50p
@@ -427,7 +427,7 @@ def closed_loop(folder, header, netlist, name, fixture, preload=()):
 # power-down, transistors and model in the same fixture
 
 ASLEEP = f"""
-.param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
+.param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1 clk_mhz=10
 """
 
 
@@ -482,7 +482,7 @@ echo "figure pad{index}_v = $&level{index}"
 
 
 WAKE = f"""
-.param sel=0 force=0 sleep=0 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
+.param sel=0 force=0 sleep=0 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1 clk_mhz=10
 %(fixture)s
 * sleep_in held high over the fixture's 1 kohm until the wake, with the drive already requested,
 * so that the ready signal alone sets the delay

@@ -18,6 +18,9 @@ rground ground_in 0 1k
 rmux1 mux_in1 0 1k
 rmux2 mux_in2 0 1k
 rmux3 mux_in3 0 1k
+* chopper at rest in phase 1
+rchop1 vddd chop_in1 1k
+rchop2 chop_in2 0 1k
 
 vnode0 source0 0 0.75
 vnode1 source1 0 0.3
@@ -29,7 +32,7 @@ rnode2 source2 node2 5k
 rnode3 source3 node3 5k
 
 xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
-+ force_in drive_in ground_in sleep_in vddd vdd 0 nentap_analog
++ force_in drive_in ground_in sleep_in chop_in1 chop_in2 vddd vdd 0 nentap_analog
 
 * tester stepping the pad from 0 V to vdd in quarters of vdd, 10 us a step from 10 us
 vstep held 0 pwl(0 0 20u 0 20.1u {vdd/4} 30u {vdd/4} 30.1u {vdd/2} 40u {vdd/2} 40.1u {3*vdd/4}

@@ -11,13 +11,15 @@ xshiftf force_in force_on force_off hold vddd vdd_shifters 0 nentap_level_shifte
 xshiftd drive_in drive_on drive_off hold vddd vdd_shifters 0 nentap_level_shifter
 xshiftg ground_in ground_on ground_off hold vddd vdd_shifters 0 nentap_level_shifter
 xshifts sleep_in sleep sleepb hold vddd vdd_shifters 0 nentap_level_shifter
+xshiftc1 chop_in1 chop1 chop1b hold vddd vdd_shifters 0 nentap_level_shifter
+xshiftc2 chop_in2 chop2 chop2b hold vddd vdd_shifters 0 nentap_level_shifter
 xbias vbp vbn sleep sleepb vdd_bias 0 nentap_bias
 xmux0 node0 mux_out mux_on0 mux_off0 vdd_gates 0 nentap_tgate
 xmux1 node1 mux_out mux_on1 mux_off1 vdd_gates 0 nentap_tgate
 xmux2 node2 mux_out mux_on2 mux_off2 vdd_gates 0 nentap_tgate
 xmux3 node3 mux_out mux_on3 mux_off3 vdd_gates 0 nentap_tgate
 xforce pad mux_out force_on force_off vdd_gates 0 nentap_tgate
-xinput mux_out fb vgn vbp vdd_input 0 nentap_input_stage
+xinput mux_out fb vgn chop1 chop2 vbp vdd_input 0 nentap_input_stage
 xmiller vgn x 0 nentap_miller
 xready diode vbn drive_on sleep drive_en drive_enb vdd_ready 0 nentap_ready
 xoutput vgn x drive_en drive_enb sleep sleepb diode vbp vbn vdd_output 0 nentap_output
@@ -52,6 +54,9 @@ rmux1 mux_in1 0 1k
 rmux2 mux_in2 0 1k
 rmux3 mux_in3 0 1k
 rforce force_in 0 1k
+* chopper at rest in phase 1, as the controller leaves it in power-down
+rchop1 vddd chop_in1 1k
+rchop2 chop_in2 0 1k
 
 * pad open but for the board's 50 pF and 1 Gohm: with nothing on it the floating pad and string
 * stop ngspice's transient at or after the edge into power-down at some corners

@@ -1,5 +1,5 @@
 .subckt nentap_analog node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
-+ force_in drive_in ground_in sleep_in vddd vdd vss
++ force_in drive_in ground_in sleep_in chop_in1 chop_in2 vddd vdd vss
 
 * supply detector and level shifters
 xdetect vddd hold vbp sleep vdd vss nentap_vddd_detect
@@ -10,6 +10,9 @@ xshift3 mux_in3 mux_on3 mux_off3 hold vddd vdd vss nentap_level_shifter
 xshiftf force_in force_on force_off hold vddd vdd vss nentap_level_shifter
 xshiftd drive_in drive_on drive_off hold vddd vdd vss nentap_level_shifter
 xshiftg ground_in ground_on ground_off hold vddd vdd vss nentap_level_shifter
+* chopper phases, both low when vddd is lost
+xshiftc1 chop_in1 chop1 chop1b hold vddd vdd vss nentap_level_shifter
+xshiftc2 chop_in2 chop2 chop2b hold vddd vdd vss nentap_level_shifter
 * hold forces sleep low, so a loss of vddd leaves the bias running while it runs; in power-down the
 * detector has no load and holds hold low, and the latch keeps sleep high until vddd returns
 xshifts sleep_in sleep sleepb hold vddd vdd vss nentap_level_shifter
@@ -25,7 +28,7 @@ xmux3 node3 mux_out mux_on3 mux_off3 vdd vss nentap_tgate
 xforce pad mux_out force_on force_off vdd vss nentap_tgate
 
 * amplifier, string and pad
-xbuffer mux_out fb x drive_on sleep sleepb vbp vbn vdd vss nentap_buffer
+xbuffer mux_out fb x drive_on sleep sleepb chop1 chop2 vbp vbn vdd vss nentap_buffer
 xstring pad fb ground_on vss nentap_string
 xprotect x pad vdd vss nentap_pad_protect
 
