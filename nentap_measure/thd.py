@@ -47,7 +47,7 @@ def thd_dbc(time, value, frequency, periods, harmonics=10):
     return 10 * math.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     rows = []
     with open(path) as file:
         for number, line in enumerate(file, start=1):
@@ -56,10 +56,10 @@ def read_wrdata(path):
                 continue
 
             # set wr_vecnames adds a title row
-            if number == 1 and len(fields) == 2 and fields[0] == "time":
+            if number == 1 and len(fields) == 2 and fields[0] == scale:
                 continue
             if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: expected two columns (time, value), "
+                raise ValueError(f"{path}:{number}: expected two columns ({scale}, value), "
                                  f"found {len(fields)}")
             try:
                 rows.append((float(fields[0]), float(fields[1])))

@@ -175,7 +175,7 @@ Run the tests:
 | layout/ | the drawing script of the output core, its rule checks (LU.b, wide-metal spacing) and its picture |
 | rtl/, tb/ | the controller in SystemVerilog and its self-checking testbench |
 | benches/ | ngspice decks, one per row of the specification, the servo probe and the model bench |
-| nentap_measure/ | THD and output bias measurements, the model's parameter extraction, netlist and ngspice helpers |
+| nentap_measure/ | THD, output bias and chopped-noise measurements, the model's parameter extraction, netlist and ngspice helpers |
 | tools/ | gm/ID table generator (tables are built into build/gmid by make), the crossings run, the model's long records, the top cell writer, the datasheet's table, curves and area estimate |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, record of crossings, notes on design failures, figures |
