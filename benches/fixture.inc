@@ -84,6 +84,14 @@ echo "operating point by Newton's method from the fixture's first guesses, with 
 + v(xdut.xshiftc2.inb)={vddd*(1-(1-chop_first))} v(xdut.xshiftc2.q)={vdd*(1-chop_first)} v(xdut.xshiftc2.qb)={vdd*(1-(1-chop_first))}
 + v(xdut.chop2)={vdd*(1-chop_first)} v(xdut.chop2b)={vdd*(1-(1-chop_first))}
 
+* chopper phase latch and its non-overlapping phases
+.nodeset v(xdut.xchop.q)={vdd*chop_first} v(xdut.xchop.qb)={vdd*(1-chop_first)}
++ v(xdut.phase1)={vdd*chop_first} v(xdut.phase2)={vdd*(1-chop_first)}
++ v(xdut.xchop.early1)={vdd*(1-chop_first)} v(xdut.xchop.late1)={vdd*chop_first}
++ v(xdut.xchop.early2)={vdd*chop_first} v(xdut.xchop.late2)={vdd*(1-chop_first)}
++ v(xdut.xchop.qtop)={vdd*chop_first} v(xdut.xchop.qbtop)={vdd*(1-chop_first)}
++ v(xdut.xchop.top1)={vdd*chop_first} v(xdut.xchop.top2)={vdd*(1-chop_first)}
+
 * detector, bias and ready latch
 .nodeset v(xdut.hold)=0 v(xdut.xdetect.sense)={0.04*fx_on} v(xdut.xdetect.tail_n)={vdd-0.78-0.12*sleep}
 + v(xdut.xdetect.tail_p)={vdd} v(xdut.xdetect.valid)={vdd}
@@ -98,9 +106,11 @@ echo "operating point by Newton's method from the fixture's first guesses, with 
 + v(pad)={2*fx_node*fx_measure + vdd/2*sleep} v(xdut.x)={2*fx_node*fx_measure + vdd/2*sleep}
 + v(xdut.xstring.sw)={vdd/2*sleep}
 + v(xdut.xbuffer.xinput.gate1)={fx_node*fx_measure + vdd/2*sleep} v(xdut.xbuffer.xinput.gate2)={fx_node*(1-fx_force)}
-+ v(xdut.xbuffer.xinput.tail)={(fx_node*fx_measure+1.23)*fx_on + vdd*sleep} v(xdut.xbuffer.xinput.mirror)={0.92*fx_on+0.17*sleep}
-+ v(xdut.xbuffer.xinput.branch1)={(0.92*chop_first+0.64*(1-chop_first))*fx_measure + 0.92*fx_force + (vdd-0.5)*sleep}
-+ v(xdut.xbuffer.xinput.branch2)={(0.64*chop_first+0.92*(1-chop_first))*fx_measure + (vdd-0.5)*sleep}
++ v(xdut.xbuffer.xinput.tail)={(1.43 + 0.73*fx_node*fx_measure)*fx_on + vdd*sleep}
++ v(xdut.xbuffer.xinput.mirror)={0.66*fx_on} v(xdut.xbuffer.xinput.source1)={0.11*fx_on}
++ v(xdut.xbuffer.xinput.source2)={0.11*fx_on}
++ v(xdut.xbuffer.xinput.branch1)={0.66*fx_measure + 0.66*fx_force*chop_first}
++ v(xdut.xbuffer.xinput.branch2)={0.66*fx_measure + 0.66*fx_force*(1-chop_first)}
 + v(xdut.xbuffer.vgn)={0.64*fx_measure} v(xdut.xbuffer.xmiller.mid)={0.64*fx_measure}
 + v(xdut.xbuffer.diode)={vdd-0.99*fx_on-0.53*sleep} v(xdut.xbuffer.drive_en)={vdd*fx_measure}
 + v(xdut.xbuffer.drive_enb)={vdd*(1-fx_measure)}

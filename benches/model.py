@@ -188,7 +188,7 @@ def input_stage(folder, header, netlist, vgn0):
 vsupply vdd 0 {{vdd}}
 vstage vdd_stage 0 {{vdd}}
 xbias vbp vbn 0 vdd vdd 0 nentap_bias
-xinput inp inn vgn vdd 0 vbp vdd_stage 0 nentap_input_stage
+xinput inp inn vgn vdd 0 vbp vbn vdd_stage 0 nentap_input_stage
 
 vinp inp 0 dc {COMMON_MODE} ac 0
 vinn inn 0 dc {COMMON_MODE} ac 0

@@ -13,13 +13,14 @@ xshiftg ground_in ground_on ground_off hold vddd vdd_shifters 0 nentap_level_shi
 xshifts sleep_in sleep sleepb hold vddd vdd_shifters 0 nentap_level_shifter
 xshiftc1 chop_in1 chop1 chop1b hold vddd vdd_shifters 0 nentap_level_shifter
 xshiftc2 chop_in2 chop2 chop2b hold vddd vdd_shifters 0 nentap_level_shifter
+xchop chop1 chop2 phase1 phase2 vdd_shifters 0 nentap_chop_driver
 xbias vbp vbn sleep sleepb vdd_bias 0 nentap_bias
 xmux0 node0 mux_out mux_on0 mux_off0 vdd_gates 0 nentap_tgate
 xmux1 node1 mux_out mux_on1 mux_off1 vdd_gates 0 nentap_tgate
 xmux2 node2 mux_out mux_on2 mux_off2 vdd_gates 0 nentap_tgate
 xmux3 node3 mux_out mux_on3 mux_off3 vdd_gates 0 nentap_tgate
 xforce pad mux_out force_on force_off vdd_gates 0 nentap_tgate
-xinput mux_out fb vgn chop1 chop2 vbp vdd_input 0 nentap_input_stage
+xinput mux_out fb vgn phase1 phase2 vbp vbn vdd_input 0 nentap_input_stage
 xmiller vgn x 0 nentap_miller
 xready diode vbn drive_on sleep drive_en drive_enb vdd_ready 0 nentap_ready
 xoutput vgn x drive_en drive_enb sleep sleepb diode vbp vbn vdd_output 0 nentap_output

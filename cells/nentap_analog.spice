@@ -10,9 +10,10 @@ xshift3 mux_in3 mux_on3 mux_off3 hold vddd vdd vss nentap_level_shifter
 xshiftf force_in force_on force_off hold vddd vdd vss nentap_level_shifter
 xshiftd drive_in drive_on drive_off hold vddd vdd vss nentap_level_shifter
 xshiftg ground_in ground_on ground_off hold vddd vdd vss nentap_level_shifter
-* chopper phases, both low when vddd is lost
+* chopper requests and phases; with vddd lost both requests fall and the latch keeps its phase
 xshiftc1 chop_in1 chop1 chop1b hold vddd vdd vss nentap_level_shifter
 xshiftc2 chop_in2 chop2 chop2b hold vddd vdd vss nentap_level_shifter
+xchop chop1 chop2 phase1 phase2 vdd vss nentap_chop_driver
 * hold forces sleep low, so a loss of vddd leaves the bias running while it runs; in power-down the
 * detector has no load and holds hold low, and the latch keeps sleep high until vddd returns
 xshifts sleep_in sleep sleepb hold vddd vdd vss nentap_level_shifter
@@ -28,7 +29,7 @@ xmux3 node3 mux_out mux_on3 mux_off3 vdd vss nentap_tgate
 xforce pad mux_out force_on force_off vdd vss nentap_tgate
 
 * amplifier, string and pad
-xbuffer mux_out fb x drive_on sleep sleepb chop1 chop2 vbp vbn vdd vss nentap_buffer
+xbuffer mux_out fb x drive_on sleep sleepb phase1 phase2 vbp vbn vdd vss nentap_buffer
 xstring pad fb ground_on vss nentap_string
 xprotect x pad vdd vss nentap_pad_protect
 

@@ -1,4 +1,4 @@
-.subckt nentap_input_stage inp inn vgn chop1 chop2 vbp vdd vss
+.subckt nentap_input_stage inp inn vgn chop1 chop2 vbp vbn vdd vss
 
 * tail
 * ten bias units (2u/2u at 1 uA each), 10 uA
@@ -13,15 +13,22 @@ xip1 gate1 chop2 inp vss sg13_hv_nmos w=1u l=0.45u
 xin2 gate2 chop2 inn vss sg13_hv_nmos w=1u l=0.45u
 
 * pair, wells on vdd
-* 30/1 for under 2.5 mV sigma, gm/id near 15 at 5 uA (pmos table, L = 1 um)
+* 60/2 at gm/id near 14: the length halves the drain conductance of 30/1, which the chopper leaves in
+* the offset because the two branches' drains sit at different levels whenever the load moves vgn
 * the body effect raises vsg near 0.3 V at the bottom of the input range, which keeps the pair saturated down to 0.05 V
-xm1 branch1 gate1 tail vdd sg13_hv_pmos w=30u l=1u ng=6
-xm2 branch2 gate2 tail vdd sg13_hv_pmos w=30u l=1u ng=6
+xm1 branch1 gate1 tail vdd sg13_hv_pmos w=60u l=2u ng=6
+xm2 branch2 gate2 tail vdd sg13_hv_pmos w=60u l=2u ng=6
+
+* cascodes on vbn, so that the mirror's drains sit at one level in both phases
+* wide and short, to leave the mirror near 0.1 V of drain at every corner
+xc1 branch1 vbn source1 vss sg13_hv_nmos w=40u l=1u ng=4
+xc2 branch2 vbn source2 vss sg13_hv_nmos w=40u l=1u ng=4
 
 * mirror load, each device wired to its own pair device
-* 16 um2 for matching, gm/id near 6 at 5 uA keeps gm3/gm1 under 0.5
-xm3 branch1 mirror vss vss sg13_hv_nmos w=4u l=4u
-xm4 branch2 mirror vss vss sg13_hv_nmos w=4u l=4u
+* five units of the output stage's replica (2.28/0.6 at 1 uA each), so that the diode sits at vgn's
+* quiescent level at every corner and the swap moves neither node far
+xm3 source1 mirror vss vss sg13_hv_nmos w=11.4u l=0.6u ng=5
+xm4 source2 mirror vss vss sg13_hv_nmos w=11.4u l=0.6u ng=5
 
 * output chopper and mirror swap in one set
 * the branch that carries the inn device is the mirror's diode and the other drives vgn, so both

@@ -62,4 +62,4 @@ def test_a_changed_connection_is_seen():
     bench = [normal(tokens) for tokens in bench_instances((ROOT / "benches" / "power_down.sp").read_text())]
     changed = [(name, nets[::-1], cell) if name == "xready" else (name, nets, cell) for name, nets, cell in bench]
     assert sorted(changed) != sorted(macro_instances())
-    assert len(macro_instances()) == 28
+    assert len(macro_instances()) == 29
