@@ -47,19 +47,23 @@ rsleep requests sleep_in 1k
 rchop1 requestc1 chop_in1 1k
 rchop2 requestc2 chop_in2 1k
 
-* operating point: Newton's method from these first guesses, in the state that the deck's pins ask
-* for, and nothing else. gmin and source stepping are turned off, because from ngspice's own guess
-* they settle the level-shifter latches and the chopper's floating switch nodes in states that the
-* pins do not ask for, or fail at the cold corners. measure-mode values are from the typical corner
-* at 3.3 V, written against vdd where a node follows it. optran with a zero step removes ngspice's
-* last fallback, a transient from the failed state, so that a wrong guess stops the run
-.options gminsteps=0 srcsteps=0
+* operating point: first guesses for every latch and switch drive, in the state that the deck's pins
+* ask for, and for the loop's main nodes; Newton's method from them, continued by dynamic gmin
+* stepping from the same guesses where Newton's method alone does not converge. From ngspice's own
+* guess the latches can settle in states that the pins do not ask for. Source stepping and the
+* transient fallback are off, so that a failed solution stops the run and is never replaced by the
+* end of a transient. measure-mode values are from the typical corner at 3.3 V, written against vdd
+* where a node follows it
+.options srcsteps=0
 .control
-optran 1 0 0 0 1u 0
-echo "operating point by Newton's method from the fixture's first guesses, with no stepping and no fallback"
+optran 1 1 0 0 1u 0
+echo "operating point from the fixture's first guesses by Newton's method, gmin stepping where it does not converge, no source stepping and no transient fallback"
 .endc
 .param fx_on={1-sleep} fx_measure={(1-force)*(1-sleep)} fx_force={force*(1-sleep)}
 .param fx_node={(sel==0)*node0 + (sel==1)*node1 + (sel==2)*node2 + (sel==3)*node3}
+* vgn and the mirror's diode sit near 0.68 V over the corners; vgn rises as the pad falls, because the
+* decks load the pad to mid-supply
+.param fx_vgn={0.68 - 0.12*(fx_node - 0.75)}
 
 * level shifters
 .nodeset
@@ -107,11 +111,11 @@ echo "operating point by Newton's method from the fixture's first guesses, with 
 + v(xdut.xstring.sw)={vdd/2*sleep}
 + v(xdut.xbuffer.xinput.gate1)={fx_node*fx_measure + vdd/2*sleep} v(xdut.xbuffer.xinput.gate2)={fx_node*(1-fx_force)}
 + v(xdut.xbuffer.xinput.tail)={(1.43 + 0.73*fx_node*fx_measure)*fx_on + vdd*sleep}
-+ v(xdut.xbuffer.xinput.mirror)={0.66*fx_on} v(xdut.xbuffer.xinput.source1)={0.11*fx_on}
++ v(xdut.xbuffer.xinput.mirror)={0.68*fx_on} v(xdut.xbuffer.xinput.source1)={0.11*fx_on}
 + v(xdut.xbuffer.xinput.source2)={0.11*fx_on}
-+ v(xdut.xbuffer.xinput.branch1)={0.66*fx_measure + 0.66*fx_force*chop_first}
-+ v(xdut.xbuffer.xinput.branch2)={0.66*fx_measure + 0.66*fx_force*(1-chop_first)}
-+ v(xdut.xbuffer.vgn)={0.64*fx_measure} v(xdut.xbuffer.xmiller.mid)={0.64*fx_measure}
++ v(xdut.xbuffer.xinput.branch1)={0.68*fx_measure + 0.68*fx_force*chop_first}
++ v(xdut.xbuffer.xinput.branch2)={0.68*fx_measure + 0.68*fx_force*(1-chop_first)}
++ v(xdut.xbuffer.vgn)={fx_vgn*fx_measure} v(xdut.xbuffer.xmiller.mid)={fx_vgn*fx_measure}
 + v(xdut.xbuffer.diode)={vdd-0.99*fx_on-0.53*sleep} v(xdut.xbuffer.drive_en)={vdd*fx_measure}
 + v(xdut.xbuffer.drive_enb)={vdd*(1-fx_measure)}
 + v(xdut.xbuffer.xoutput.cz)={1.12*fx_on} v(xdut.xbuffer.xoutput.dr)={1.12*fx_on}
