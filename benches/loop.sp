@@ -35,6 +35,25 @@ rload pad mid {rload}
 cload pad 0 {cload}
 vmid mid 0 {vdd/2}
 
+* operating point as the fixture reaches it: first guesses for the bias and the loop's main nodes,
+* Newton's method from them with gmin stepping as its continuation, no source stepping and no
+* transient fallback
+.options srcsteps=0
+.nodeset v(xbias.core_n)=0.79 v(xbias.core_p)={vdd-0.92} v(vbn)=0.79 v(vbp)={vdd-0.93}
++ v(xbias.degen)=0.1 v(xbias.start)=0 v(xbias.start_top)={vdd}
++ v(mux_out)=0.75 v(fb)=0.75 v(pad)=1.5 v(x)=1.5
++ v(xbuffer.xinput.gate1)=0.75 v(xbuffer.xinput.gate2)=0.75 v(xbuffer.xinput.tail)=1.98
++ v(xbuffer.xinput.mirror)=0.68 v(xbuffer.xinput.source1)=0.11 v(xbuffer.xinput.source2)=0.11
++ v(xbuffer.xinput.branch1)=0.68 v(xbuffer.xinput.branch2)=0.68
++ v(xbuffer.vgn)=0.68 v(xbuffer.xmiller.mid)=0.68 v(xbuffer.diode)={vdd-0.99}
++ v(xbuffer.xoutput.cz)=1.12 v(xbuffer.xoutput.dr)=1.12 v(xbuffer.xoutput.g20)=0.65
++ v(xbuffer.xoutput.sd)=0 v(xbuffer.xoutput.sdr)=0 v(xbuffer.xoutput.vgp)={vdd-0.64}
++ v(xbuffer.xoutput.vgpr)={vdd-0.64}
+
+.control
+optran 1 1 0 0 1u 0
+.endc
+
 .control
 op
 alter vprobe acmag = 1

@@ -19,6 +19,25 @@ alter @vnode0[acmag] = 1
 noise v(pad) vnode0 dec 20 0.01 10meg 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* the chopped stage's share, every device of nentap_input_stage, referred to the input
+let stage_power = onoise_n.xdut.xbuffer.xinput.xtail.nsg13_hv_pmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xm1.nsg13_hv_pmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xm2.nsg13_hv_pmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xin1.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xip2.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xip1.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xin2.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xc1.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xc2.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xm3.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xm4.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xdiode1.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xdrive2.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xdiode2.nsg13_hv_nmos^2
+let stage_power = stage_power + onoise_n.xdut.xbuffer.xinput.xdrive1.nsg13_hv_nmos^2
+let stage = inoise_spectrum * sqrt(stage_power) / onoise_spectrum
+wrdata noise_stage.txt stage
 let amplifier = inoise_spectrum * sqrt(1 - (onoise_rnode0 / onoise_spectrum)^2)
 
 * densities, chop off

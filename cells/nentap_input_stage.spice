@@ -20,15 +20,15 @@ xm1 branch1 gate1 tail vdd sg13_hv_pmos w=60u l=2u ng=6
 xm2 branch2 gate2 tail vdd sg13_hv_pmos w=60u l=2u ng=6
 
 * cascodes on vbn, so that the mirror's drains sit at one level in both phases
-* wide and short, to leave the mirror near 0.1 V of drain at every corner
+* wide and short, so that vgs stays well under vbn and the mirror keeps about 0.1 V of drain
 xc1 branch1 vbn source1 vss sg13_hv_nmos w=40u l=1u ng=4
 xc2 branch2 vbn source2 vss sg13_hv_nmos w=40u l=1u ng=4
 
 * mirror load, each device wired to its own pair device
-* five units of the output stage's replica (2.28/0.6 at 1 uA each), so that the diode sits at vgn's
-* quiescent level at every corner and the swap moves neither node far
-xm3 source1 mirror vss vss sg13_hv_nmos w=11.4u l=0.6u ng=5
-xm4 source2 mirror vss vss sg13_hv_nmos w=11.4u l=0.6u ng=5
+* 40/2 in moderate inversion puts the diode near vgn's quiescent level (0.64 V at tt), so the pair's two
+* drains sit close in both phases; 80 um2 a device holds the unchopped offset under 5 mV at 3 sigma
+xm3 source1 mirror vss vss sg13_hv_nmos w=40u l=2u ng=4
+xm4 source2 mirror vss vss sg13_hv_nmos w=40u l=2u ng=4
 
 * output chopper and mirror swap in one set
 * the branch that carries the inn device is the mirror's diode and the other drives vgn, so both

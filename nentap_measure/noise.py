@@ -46,15 +46,35 @@ def fit_flicker(frequency, density, low, high):
 
 
 def chopped_density(white, flicker, chop):
-    """Flat density of the chopped stage: the flicker's value at fch, folded to low frequency.
-
-    K holds every flicker source of the fitted density, so the flicker of parts outside the
-    chopper (the feedback string's rppd and the bias) is moved to fch as well, which the
-    circuit does not do.
-    """
+    """Flat density of the chopped stage: its flicker's value at fch, folded to low frequency."""
     if not (math.isfinite(chop) and chop > 0):
         raise ValueError(f"the chop frequency must be positive, got {chop}")
     return math.sqrt(white + flicker / chop)
+
+
+def chopped_spectrum(total, stage, stage_density):
+    """Density with the chopped stage's share replaced by its flat chopped density; the rest
+    (the node's source resistor, the feedback string, the bias and the output stage) keeps its
+    own spectrum."""
+    total = np.asarray(total, dtype=float)
+    stage = np.asarray(stage, dtype=float)
+    if total.shape != stage.shape:
+        raise ValueError("the total and the stage's share must have equal lengths")
+    if np.any(stage > total * (1 + 1e-9)):
+        raise ValueError("the stage's share exceeds the total density")
+    rest = np.clip(total ** 2 - stage ** 2, 0, None)
+    return np.sqrt(stage_density ** 2 + rest)
+
+
+def band_peak_to_peak(frequency, density, low=BAND[0], high=BAND[1]):
+    """6.6 times the rms of a density integrated from low to high, trapezoids in the power."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if low < frequency[0] * (1 - 1e-6) or high > frequency[-1] * (1 + 1e-6):
+        raise ValueError(f"the band {low:g} to {high:g} Hz is not inside the record")
+    grid = np.geomspace(low, high, 2001)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
+    return PEAK_FACTOR * math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
 
 
 def peak_to_peak(density, low=BAND[0], high=BAND[1]):
@@ -69,6 +89,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m nentap_measure.noise",
                                      description="chopped-stage noise estimate from an ngspice .noise density")
     parser.add_argument("file", help="wrdata of inoise_spectrum")
+    parser.add_argument("--stage", required=True,
+                        help="wrdata of the chopped stage's share of the input-referred density")
     parser.add_argument("--fit", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"),
                         help="band of the fit in Hz")
     parser.add_argument("--chop", type=float, action="append", required=True,
@@ -83,7 +105,14 @@ def main(arguments=None):
             raise ValueError(f"chop frequencies {options.chop} give the same name twice")
         frequency, density = read_wrdata(path, scale="frequency")
         white, flicker = fit_flicker(frequency, density, *options.fit)
-        chopped = [chopped_density(white, flicker, chop) for chop in options.chop]
+        stage_frequency, stage = read_wrdata(os.path.expandvars(options.stage), scale="frequency")
+        if stage_frequency.shape != frequency.shape or not np.allclose(stage_frequency, frequency, rtol=1e-9):
+            raise ValueError("the stage's share is not on the total's frequencies")
+        stage_white, stage_flicker = fit_flicker(frequency, stage, *options.fit)
+        chopped = [chopped_spectrum(density, stage, chopped_density(stage_white, stage_flicker, chop))
+                   for chop in options.chop]
+        low = [float(np.exp(np.interp(0.0, np.log(frequency), np.log(spectrum)))) for spectrum in chopped]
+        spread = [band_peak_to_peak(frequency, spectrum) for spectrum in chopped]
     except (OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -92,10 +121,12 @@ def main(arguments=None):
     print(f"white_nv = {1e9 * math.sqrt(white):.4g}")
     print(f"flicker_corner_khz = {flicker / white / 1e3:.4g}")
 
-    # chopped estimate
-    for label, value in zip(labels, chopped):
+    print(f"stage_corner_khz = {stage_flicker / stage_white / 1e3:.4g}")
+
+    # chopped estimate, density at 1 Hz
+    for label, value, pp in zip(labels, low, spread):
         print(f"{label}_density_nv = {1e9 * value:.4g}")
-        print(f"{label}_pp_uv = {1e6 * peak_to_peak(value):.4g}")
+        print(f"{label}_pp_uv = {1e6 * pp:.4g}")
     return 0
 
 
