@@ -26,9 +26,18 @@ RAIL_HEADROOM = (0.2, 1.0)
 GATES_ON_MUX_OUT = 5
 PAD_SHARES = (0.25, 0.75)
 WAKE_AT = 1e-6
+ASLEEP_ITERATIONS = 5000
 
-# the smoothing width of the model's switches belongs to the model, not to the circuit
-UNFITTED = {"switch_width"}
+# chop mode at the fixture's clk, fch = clk/64
+CHOP_CLK_MHZ = 10
+CHOP_DIVIDE = 64
+CHOP_PERIODS = (1, 2)
+CHOP_SETTLED = 5e-6
+CHOP_STEP = 20e-9
+
+# the smoothing width of the model's switches and the averaging time of its chopper phase belong to
+# the model, not to the circuit
+UNFITTED = {"switch_width", "t_chop"}
 
 NGSPICE_FAILURES = re.compile(r"error|fatal|failed|abort|interrupted|singular|too small|no such|"
                               r"not found|unable to|unknown subckt|undefined|too (few|many) parameters|"
@@ -36,8 +45,8 @@ NGSPICE_FAILURES = re.compile(r"error|fatal|failed|abort|interrupted|singular|to
 
 
 def failures(log):
-    # gmin stepping notes and warnings before a converged point are not failures, but the fall-back
-    # to a transient operating point is, since it can end with nodes still moving
+    # notes and warnings are not failures, but a transient operating point is, since it can end with
+    # nodes still moving
     return [line for line in log.splitlines()
             if NGSPICE_FAILURES.search(line)
             and (not line.startswith(("figure ", "Warning:", "Note:")) or "transient op" in line.lower())]
@@ -188,11 +197,17 @@ def input_stage(folder, header, netlist, vgn0):
 vsupply vdd 0 {{vdd}}
 vstage vdd_stage 0 {{vdd}}
 xbias vbp vbn 0 vdd vdd 0 nentap_bias
-xinput inp inn vgn vdd 0 vbp vdd_stage 0 nentap_input_stage
+xinput inp inn vgn chop1 chop2 vbp vdd_stage 0 nentap_input_stage
+vchop1 chop1 0 {{vdd}}
+vchop2 chop2 0 0
 
 vinp inp 0 dc {COMMON_MODE} ac 0
 vinn inn 0 dc {COMMON_MODE} ac 0
 vo vgn 0 dc {vgn0:.6g} ac 0
+
+* with the pair steered away from the mirror's diode its gate is held by leakage alone, and at
+* ss, -40 C ngspice finds no operating point there from its own first guess
+.nodeset v(xinput.mirror)=0.5
 """
     control = f"""op
 let vdd_now = v(vdd)
@@ -221,22 +236,19 @@ op
 {susceptance("vo", "output_b")}
 {susceptance("vinp", "inp_b", ["vo"])}
 {susceptance("vinn", "inn_b", ["vinp"])}
+
+* pair transfer with the chopper held in phase 2
+alter vchop1 dc = 0
+alter vchop2 dc = $vdd_value
+dc vinp {COMMON_MODE - 0.5:g} {COMMON_MODE + 0.5:g} 1m
+wrdata input_pair_phase2.txt i(vo)
 """
     figures = simulate(folder, "input_stage",
                        deck("nentap_input_stage", header, netlist, body, control),
                        ["bias", "tail", "output_b", "inp_b", "inn_b"])
 
-    # current delivered into vgn falls as inp rises
-    pair = fit.read_wrdata(folder / "input_pair.txt")
-    differential = pair["v-sweep"] - COMMON_MODE
-    delivered = pair["i(vo)"]
-    vos = fit.crossing(differential, delivered)
-    gm1 = -fit.slope_at(differential, delivered, vos, SLOPE_SPAN)
-    if gm1 <= 0:
-        raise fit.FitError(f"input pair transconductance is {gm1:g} S, not positive")
-    if not delivered[0] > 0 > delivered[-1]:
-        raise fit.FitError("the pair does not steer its tail current both ways")
-    itail = (delivered[0] - delivered[-1]) / 2
+    vos, gm1, itail = pair_transfer(folder / "input_pair.txt")
+    vos_phase2, _, _ = pair_transfer(folder / "input_pair_phase2.txt")
 
     sweep = fit.read_wrdata(folder / "input_ro.txt")
     conductance = -fit.slope_at(sweep["v-sweep"], sweep["i(vo)"], vgn0, 0.1)
@@ -249,11 +261,26 @@ op
     low = fit.read_wrdata(folder / "input_low.txt")
     vgn_high = fit.crossing(high["v-sweep"], high["i(vo)"], itail / 2)
     vgn_low = fit.crossing(low["v-sweep"][::-1], low["i(vo)"][::-1], -itail / 2)
-    return {"gm1": gm1, "itail": itail, "vos": vos, "ro1": 1 / conductance,
+    return {"gm1": gm1, "itail": itail, "vos": vos, "vos_phase2": vos_phase2, "ro1": 1 / conductance,
             "bias_current": figures["bias"], "tail_current": figures["tail"],
             "output_c": capacitance(figures["output_b"]), "inp_c": capacitance(figures["inp_b"]),
             "inn_c": capacitance(figures["inn_b"]),
             "vgn_low": vgn_low, "vgn_high": vgn_high}
+
+
+def pair_transfer(path):
+    """(offset, gm1, itail) of a sweep of inp; the current delivered into vgn falls as inp rises in
+    either chopper phase, because phase 2 crosses the inputs and the mirror together."""
+    pair = fit.read_wrdata(path)
+    differential = pair["v-sweep"] - COMMON_MODE
+    delivered = pair["i(vo)"]
+    vos = fit.crossing(differential, delivered)
+    gm1 = -fit.slope_at(differential, delivered, vos, SLOPE_SPAN)
+    if gm1 <= 0:
+        raise fit.FitError(f"{path.name}: input pair transconductance is {gm1:g} S, not positive")
+    if not delivered[0] > 0 > delivered[-1]:
+        raise fit.FitError(f"{path.name}: the pair does not steer its tail current both ways")
+    return vos, gm1, (delivered[0] - delivered[-1]) / 2
 
 
 # passives and switches
@@ -401,7 +428,8 @@ echo "figure vdd = $vdd_value"
 # closed loop, transistors and model in the same fixture
 
 LOAD = """
-.param sel=0 force=0 sleep=0 node0=%(node)g node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1 clk_mhz=10
+.param sel=0 force=0 sleep=0 node0=%(node)g node1=0.3 node2=0.6 node3=0.9
+.param chop=%(chop)d phase=%(phase)d clk_mhz=%(clk_mhz)g
 rload pad mid 10k
 vmid mid 0 {vdd/2}
 cload pad 0 50p
@@ -416,33 +444,51 @@ wrdata %(name)s.txt v(pad)
 """
 
 
-def closed_loop(folder, header, netlist, name, fixture, preload=()):
-    body = (LOAD % {"node": COMMON_MODE}) + fixture
+def load(chop=0, phase=1):
+    return LOAD % {"node": COMMON_MODE, "chop": chop, "phase": phase, "clk_mhz": CHOP_CLK_MHZ}
+
+
+def closed_loop(folder, header, netlist, name, fixture, phase=1, preload=()):
+    body = load(phase=phase) + fixture
     figures = simulate(folder, name, deck(f"nentap closed loop, {name}", header, netlist, body,
                                           LOOP_CONTROL % {"name": name}, preload), ["supply"])
     data = fit.read_wrdata(folder / f"{name}.txt")
     return fit.bandwidth_3db(data["frequency"], data["v(pad)"]), figures["supply"]
 
 
+def chopped(folder, header, netlist, fixture):
+    """The transistors' mux_out less fb in chop mode, averaged over whole chop periods once the loop
+    has settled."""
+    period = CHOP_DIVIDE / (CHOP_CLK_MHZ * 1e6)
+    settle, averaged = CHOP_PERIODS
+    control = f"""tran {CHOP_STEP:g} {(settle + averaged) * period:.9g} 0 {CHOP_STEP:g}
+let input = v(xdut.mux_out) - v(xdut.fb)
+wrdata chop_transistor.txt input
+"""
+    simulate(folder, "chop_transistor", deck("nentap closed loop in chop mode", header, netlist,
+                                             load(chop=1) + fixture, control))
+    data = fit.read_wrdata(folder / "chop_transistor.txt")
+    time, value = data["time"], data["input"]
+
+    # the last period against the one before it
+    last = fit.period_average(time, value, period, 1)
+    before = fit.period_average(time, value, period, 1, end=time[-1] - period)
+    if abs(last - before) > CHOP_SETTLED:
+        raise fit.FitError(f"the average of mux_out less fb moves by {(last - before) * 1e6:.3g} uV "
+                           "from one chop period to the next")
+    return fit.period_average(time, value, period, averaged)
+
+
 # power-down, transistors and model in the same fixture
 
+# In power-down the pair's tail and drains, mux_out and an open pad are held by leakage alone, and at
+# ss, -40 C Newton's method needs 700 to 1,000 iterations from the fixture's guesses, against the
+# default limit of 100. The limit is raised for these decks only.
 ASLEEP = f"""
-.param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1 clk_mhz=10
+.param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
+.param chop=0 phase=1 clk_mhz={CHOP_CLK_MHZ}
+.options itl1={ASLEEP_ITERATIONS}
 """
-
-
-def simulate_asleep(folder, name, text, names):
-    """A power-down deck as it stands, and again with the operating point going straight to gmin
-    stepping if it failed. The open pad leaks femtoamperes at -40 C, where plain Newton fails at ss
-    and gmin stepping alone fails at ff."""
-    try:
-        return simulate(folder, name, text, names)
-    except SimulationError as first:
-        title, rest = text.split("\n", 1)
-        try:
-            return simulate(folder, f"{name}_noopiter", f"{title}\n.options noopiter\n{rest}", names)
-        except SimulationError as second:
-            raise SimulationError(f"{first}; with noopiter, {second}") from None
 
 
 def hold(name, vector):
@@ -457,9 +503,9 @@ def asleep(folder, header, netlist, name, fixture, preload=()):
 let supply_off = -supply
 echo "figure supply_off = $&supply_off"
 """
-    supply = simulate_asleep(folder, f"{name}_supply",
-                             deck(f"nentap in power-down, {name}, pad open", header, netlist,
-                                  ASLEEP + fixture, supply_control, preload), ["supply_off"])
+    supply = simulate(folder, f"{name}_supply",
+                      deck(f"nentap in power-down, {name}, pad open", header, netlist,
+                           ASLEEP + fixture, supply_control, preload), ["supply_off"])
 
     # the pad held at two levels, one transient each
     steps = []
@@ -474,18 +520,21 @@ echo "figure pad{index}_v = $&level{index}"
 """)
     pad_body = ASLEEP + fixture + ".param pad_share=0.5\nvpad pad 0 {pad_share*vdd}\n"
     names = [f"pad{index}{suffix}" for index in range(len(PAD_SHARES)) for suffix in ("", "_v")]
-    pad = simulate_asleep(folder, f"{name}_pad",
-                          deck(f"nentap in power-down, {name}, pad held", header, netlist, pad_body,
-                               "\n".join(steps), preload), names)
+    pad = simulate(folder, f"{name}_pad",
+                   deck(f"nentap in power-down, {name}, pad held", header, netlist, pad_body,
+                        "\n".join(steps), preload), names)
     return {"supply": supply["supply_off"],
             "pad": [(pad[f"pad{index}_v"], pad[f"pad{index}"]) for index in range(len(PAD_SHARES))]}
 
 
-WAKE = f"""
-.param sel=0 force=0 sleep=0 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1 clk_mhz=10
-%(fixture)s
-* sleep_in held high over the fixture's 1 kohm until the wake, with the drive already requested,
-* so that the ready signal alone sets the delay
+# The deck starts in power-down, the state that the fixture's guesses are made for. Its own sources
+# then raise the requests of measure mode on node 0 through 1 ohm, over the fixture's 1 kohm, before
+# the wake, so that the ready signal alone sets the delay.
+WAKE = ASLEEP + f"""%(fixture)s
+vrequest request 0 pwl(0 0 {WAKE_AT / 2:g} 0 {WAKE_AT / 2 + 1e-9:g} {{vddd}})
+rrequest0 request mux_in0 1
+rrequestd request drive_in 1
+rrequestg request ground_in 1
 vwake wake 0 pwl(0 {{vddd}} {WAKE_AT:g} {{vddd}} {WAKE_AT + 1e-9:g} 0)
 rwake wake sleep_in 1
 """
@@ -517,6 +566,8 @@ def model_parameters(blocks, loads):
         "itail": stage["itail"],
         "ro1": stage["ro1"],
         "vos": stage["vos"],
+        "vos_phase2": stage["vos_phase2"],
+        "vos_chop": blocks["chop"],
         "c_mux": stage["inp_c"] + GATES_ON_MUX_OUT * blocks["tgate"]["off_c"]
                  + loads.get("mux_out", 0.0),
         "c_fb": stage["inn_c"] + blocks["string"]["fb_c"] + loads.get("fb", 0.0),
@@ -543,7 +594,7 @@ def model_parameters(blocks, loads):
         "gpad_off": fit.leak_conductance(*blocks["asleep"]["pad"][0], *blocks["asleep"]["pad"][1]),
         "t_ready": blocks["ready"],
     }
-    negative = [key for key, value in parameters.items() if value < 0 and key != "vos"]
+    negative = [key for key, value in parameters.items() if value < 0 and not key.startswith("vos")]
     if negative:
         raise fit.FitError(f"negative parameters: {', '.join(negative)}")
     return parameters
@@ -552,7 +603,8 @@ def model_parameters(blocks, loads):
 # printed in engineering units
 FIGURES = {
     "gm1": ("gm1_us", 1e6), "itail": ("itail_ua", 1e6), "ro1": ("ro1_mohm", 1e-6),
-    "vos": ("offset_mv", 1e3), "c_mux": ("c_mux_ff", 1e15), "c_fb": ("c_fb_ff", 1e15),
+    "vos": ("offset_mv", 1e3), "vos_phase2": ("offset_phase2_mv", 1e3), "vos_chop": ("offset_chop_uv", 1e6),
+    "c_mux": ("c_mux_ff", 1e15), "c_fb": ("c_fb_ff", 1e15),
     "c_vgn": ("c_vgn_ff", 1e15), "cc": ("cc_pf", 1e12), "rz": ("rz_kohm", 1e-3),
     "gm2": ("gm2_us", 1e6), "ro2": ("ro2_kohm", 1e-3), "vgn0": ("vgn0_v", 1.0),
     "fp2": ("fp2_mhz", 1e-6), "iq": ("iq_ua", 1e6),
@@ -603,6 +655,7 @@ def main():
         fixture = FIXTURE.read_text()
         blocks["asleep"] = asleep(folder, header, netlist, "asleep_transistor", fixture)
         blocks["ready"] = wake(folder, header, netlist, fixture)
+        blocks["chop"] = chopped(folder, header, netlist, fixture)
         parameters = model_parameters(blocks, loads)
         unset = fit.parameter_names(MODEL.read_text()) - UNFITTED - set(parameters)
         if unset:
@@ -614,9 +667,18 @@ def main():
         instance = fit.instance_line("nbuffer", parameters)
         model_deck = fit.model_fixture(fixture, instance) + f".model nentap_model {fit.MODULE}\n"
         bw_model, supply_model = closed_loop(folder, header, netlist, "loop_model", model_deck,
-                                             [f"pre_osdi {osdi}"])
+                                             preload=[f"pre_osdi {osdi}"])
         error = fit.error_pct(bw_transistor, bw_model)
-        asleep_model = asleep(folder, header, netlist, "asleep_model", model_deck, [f"pre_osdi {osdi}"])
+
+        # chopper held in phase 2
+        bw_transistor2, _ = closed_loop(folder, header, netlist, "loop_phase2_transistor", fixture,
+                                        phase=2)
+        bw_model2, _ = closed_loop(folder, header, netlist, "loop_phase2_model", model_deck, phase=2,
+                                   preload=[f"pre_osdi {osdi}"])
+        error2 = fit.error_pct(bw_transistor2, bw_model2)
+
+        asleep_model = asleep(folder, header, netlist, "asleep_model", model_deck,
+                              preload=[f"pre_osdi {osdi}"])
         fit.write_parameters(folder / "parameters.json", where, parameters)
     except (OSError, NetlistError, SimulationError, fit.FitError) as problem:
         print(f"model: {problem}", file=sys.stderr)
@@ -625,6 +687,9 @@ def main():
     print(f"bw_transistor_hz = {bw_transistor:.6g}")
     print(f"bw_model_hz = {bw_model:.6g}")
     print(f"bw_error_pct = {error:.4g}")
+    print(f"bw_transistor_phase2_hz = {bw_transistor2:.6g}")
+    print(f"bw_model_phase2_hz = {bw_model2:.6g}")
+    print(f"bw_error_phase2_pct = {error2:.4g}")
     print(f"idd_transistor_ua = {supply_transistor * 1e6:.6g}")
     print(f"idd_model_ua = {supply_model * 1e6:.6g}")
 

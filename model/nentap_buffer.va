@@ -4,12 +4,12 @@
 // stands in for nentap_analog, pins in the same order
 
 module nentap_buffer(node0, node1, node2, node3, pad, mux_in0, mux_in1, mux_in2, mux_in3,
-                     force_in, drive_in, ground_in, sleep_in, vddd, vdd, vss);
+                     force_in, drive_in, ground_in, sleep_in, chop_in1, chop_in2, vddd, vdd, vss);
 inout node0, node1, node2, node3, pad, mux_in0, mux_in1, mux_in2, mux_in3;
-inout force_in, drive_in, ground_in, sleep_in, vddd, vdd, vss;
+inout force_in, drive_in, ground_in, sleep_in, chop_in1, chop_in2, vddd, vdd, vss;
 electrical node0, node1, node2, node3, pad, mux_in0, mux_in1, mux_in2, mux_in3;
-electrical force_in, drive_in, ground_in, sleep_in, vddd, vdd, vss;
-electrical mux_out, fb, vgn, cz, lag, x, sw, ready;
+electrical force_in, drive_in, ground_in, sleep_in, chop_in1, chop_in2, vddd, vdd, vss;
+electrical mux_out, fb, vgn, cz, lag, x, sw, ready, phase;
 
 // mux and force gates, ground switch
 (* type="instance" *) parameter real ron_gate = 200 from (0:inf);
@@ -22,10 +22,15 @@ electrical mux_out, fb, vgn, cz, lag, x, sw, ready;
 (* type="instance" *) parameter real gm1 = 75e-6 from (0:inf);
 (* type="instance" *) parameter real itail = 10e-6 from (0:inf);
 (* type="instance" *) parameter real ro1 = 5e6 from (0:inf);
-(* type="instance" *) parameter real vos = 0;
 (* type="instance" *) parameter real c_mux = 0.3e-12 from [0:inf);
 (* type="instance" *) parameter real c_fb = 0.1e-12 from [0:inf);
 (* type="instance" *) parameter real c_vgn = 0.5e-12 from [0:inf);
+
+// input offset in each held chopper phase and while chopping
+(* type="instance" *) parameter real vos = 0;
+(* type="instance" *) parameter real vos_phase2 = 0;
+(* type="instance" *) parameter real vos_chop = 0;
+(* type="instance" *) parameter real t_chop = 200e-6 from (0:inf);
 
 // miller compensation
 (* type="instance" *) parameter real cc = 7e-12 from (0:inf);
@@ -56,6 +61,7 @@ electrical mux_out, fb, vgn, cz, lag, x, sw, ready;
 (* type="instance" *) parameter real t_ready = 0.5e-6 from (0:inf);
 
 real half, on0, on1, on2, on3, on_force, on_drive, on_ground, awake, enabled;
+real held, offset;
 real demand, source_limit, sink_limit, delivered, pull_up, pull_down;
 
 analog function real step;
@@ -87,6 +93,15 @@ analog begin
     I(ready, vss) <+ t_ready / `M_LN2 * ddt(V(ready, vss));
     enabled = on_drive * step(V(ready, vss) - 0.5, switch_width);
 
+    // chopper phase: +1 held in phase 1, -1 held in phase 2, near 0 while chopping. t_chop spans
+    // several chop periods, so the phase pins are seen as their average and the ripple is not modelled
+    I(phase, vss) <+ V(phase, vss) - step(V(chop_in1, vss) - half, switch_width)
+                     + step(V(chop_in2, vss) - half, switch_width);
+    I(phase, vss) <+ t_chop * ddt(V(phase, vss));
+    held = V(phase, vss) * V(phase, vss);
+    offset = held * (0.5 * (1 + V(phase, vss)) * vos + 0.5 * (1 - V(phase, vss)) * vos_phase2)
+             + (1 - held) * vos_chop;
+
     // gates
     I(node0, mux_out) <+ (on0 / ron_gate + (1 - on0) * goff_gate) * V(node0, mux_out);
     I(node1, mux_out) <+ (on1 / ron_gate + (1 - on1) * goff_gate) * V(node1, mux_out);
@@ -100,7 +115,7 @@ analog begin
     I(sw, vss) <+ (on_ground / ron_ground + (1 - on_ground) * goff_ground) * V(sw, vss);
 
     // input stage, tail current limits the pair
-    I(vgn, vss) <+ awake * itail * tanh(gm1 * (V(mux_out, fb) - vos) / itail);
+    I(vgn, vss) <+ awake * itail * tanh(gm1 * (V(mux_out, fb) - offset) / itail);
     I(vgn, vss) <+ (V(vgn, vss) - vgn0) / ro1;
 
     // miller capacitor with its nulling resistor

@@ -10,7 +10,7 @@ from nentap_measure.netlist import cell_bounds, logical_lines, nested, tokens_of
 
 MODULE = "nentap_buffer"
 PINS = ("node0", "node1", "node2", "node3", "pad", "mux_in0", "mux_in1", "mux_in2", "mux_in3",
-        "force_in", "drive_in", "ground_in", "sleep_in", "vddd", "vdd", "vss")
+        "force_in", "drive_in", "ground_in", "sleep_in", "chop_in1", "chop_in2", "vddd", "vdd", "vss")
 CORNER_KEYS = ("corner", "process", "vdd", "vddd", "temp")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -148,6 +148,33 @@ def tanh_limit(low, current_low, high, current_high):
     return current_high / math.tanh(high / scale), scale
 
 
+def period_average(time, value, period, periods, end=None):
+    """Mean of value over whole periods that end at end (the record's end by default), integrated
+    by trapezoids on the record's own time steps, with the window's ends interpolated."""
+    time = finite(time, "time")
+    value = finite(value, "value")
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise FitError("time and value must be of equal length, two points at least")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not increase")
+    if not (math.isfinite(period) and period > 0):
+        raise FitError(f"period must be positive, got {period}")
+    if not (isinstance(periods, int) and periods >= 1):
+        raise FitError(f"periods must be a whole number of at least 1, got {periods}")
+    end = time[-1] if end is None else end
+    start = end - periods * period
+    if not time[0] <= start < end <= time[-1]:
+        raise FitError(f"{periods} periods of {period:g} s up to {end:g} s do not lie inside the "
+                       f"record from {time[0]:g} to {time[-1]:g} s")
+
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate([[start], time[inside], [end]])
+    window_value = np.concatenate([[np.interp(start, time, value)], value[inside],
+                                   [np.interp(end, time, value)]])
+    area = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2)
+    return float(area / (periods * period))
+
+
 def capacitance(frequency, admittance):
     """Capacitance of an admittance at one frequency, from its imaginary part."""
     if not (math.isfinite(frequency) and frequency > 0):
@@ -252,23 +279,30 @@ def control_block(control, preload=()):
             control.strip("\n"), ".endc", ".end", ""]
 
 
+GUESS = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\{[^}]*\}|[^\s{]+)", re.IGNORECASE)
+
+
 def model_fixture(fixture_text, instance):
-    """The transistors' fixture, with its parents' includes and its first guesses of their inner
-    nodes dropped, and nentap_analog defined as one instance of the model."""
+    """The transistors' fixture with nentap_analog defined as one instance of the model. The
+    parents' includes and the first guesses of their inner nodes are dropped, and the guesses of the
+    fixture's own nodes (the pad) are kept. The options and control lines that turn off stepping and
+    the transient fallback stay, so the model too must reach its operating point by Newton's method."""
     lines = fixture_text.splitlines()
     kept = [line for line in lines if not line.lower().startswith(".include")]
     if len(kept) == len(lines):
         raise FitError("the fixture includes no parent cells")
-    guesses = False
-    unguessed = []
-    for line in kept:
-        if line.lower().startswith(".nodeset"):
-            guesses = True
-        elif not line.startswith("+"):
-            guesses = False
-        if not guesses:
-            unguessed.append(line)
-    kept = unguessed
+
+    groups = logical_lines("\n".join(kept))
+    kept = []
+    for group in groups:
+        if not group[0].lower().startswith(".nodeset"):
+            kept += group
+            continue
+        joined = " ".join([group[0]] + [line[1:] for line in group[1:]])
+        entries = [match[0] for match in GUESS.finditer(joined) if "." not in match[1]]
+        if entries:
+            kept.append(".nodeset " + " ".join(entries))
+
     calls = [group for group in logical_lines("\n".join(kept))
              if [token.lower() for token in tokens_of(group)[-1:]] == ["nentap_analog"]]
     if len(calls) != 1:

@@ -10,13 +10,14 @@ from nentap_measure.ngspice import run_batch
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-# power-down parameters from the model bench at tt, which the parameter case predates
+# power-down and chopper parameters from the model bench at tt, which the parameter case predates
 POWER_DOWN = {"isupply_off": 36.4e-12, "gpad_off": 5.74e-12, "t_ready": 0.655e-6}
+CHOPPER = {"vos_phase2": 1.0003e-3, "vos_chop": 1.0402e-3}
 
 
 def case_parameters():
     corner, parameters = fit.read_parameters(CASES / "model_parameters.json")
-    return corner, {**parameters, **POWER_DOWN}
+    return corner, {**parameters, **POWER_DOWN, **CHOPPER}
 
 
 # bandwidth
@@ -55,6 +56,48 @@ def test_error_pct_in_both_orders():
     assert fit.error_pct(400e3, 800e3) == pytest.approx(100.0)
     with pytest.raises(fit.FitError):
         fit.error_pct(0.0, 1.0)
+
+
+# averages over whole periods
+
+def square(time, period, low, high):
+    return np.where(np.mod(time, period) < period / 2, high, low)
+
+
+def test_period_average_of_a_square_wave_on_uneven_steps():
+    generator = np.random.default_rng(5)
+    time = np.sort(np.concatenate([[0.0, 40e-6], generator.uniform(0, 40e-6, 20000)]))
+    value = square(time, 6.4e-6, -1.7e-3, 2.3e-3)
+    assert fit.period_average(time, value, 6.4e-6, 4) == pytest.approx(0.3e-3, abs=2e-6)
+    assert fit.period_average(time, -value, 6.4e-6, 2) == pytest.approx(-0.3e-3, abs=2e-6)
+
+
+def test_period_average_of_a_ramp_knows_its_window():
+    time = np.linspace(0, 10.0, 1001)
+    assert fit.period_average(time, time, 2.0, 1) == pytest.approx(9.0)
+    assert fit.period_average(time, time, 2.0, 3) == pytest.approx(7.0)
+    assert fit.period_average(time, time, 2.0, 2, end=5.05) == pytest.approx(3.05)
+
+
+def test_period_average_refuses_short_or_garbled_records():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.sin(2 * math.pi * time / 4e-6)
+    with pytest.raises(fit.FitError, match="do not lie inside"):
+        fit.period_average(time, value, 4e-6, 3)
+    with pytest.raises(fit.FitError, match="do not lie inside"):
+        fit.period_average(time, value, 4e-6, 1, end=12e-6)
+    with pytest.raises(fit.FitError, match="whole number"):
+        fit.period_average(time, value, 4e-6, 1.5)
+    with pytest.raises(fit.FitError, match="period must be positive"):
+        fit.period_average(time, value, 0.0, 1)
+    with pytest.raises(fit.FitError, match="does not increase"):
+        fit.period_average(time[::-1], value, 4e-6, 1)
+    with pytest.raises(fit.FitError, match="equal length"):
+        fit.period_average(time, value[:-1], 4e-6, 1)
+    broken = value.copy()
+    broken[50] = np.nan
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.period_average(time, broken, 4e-6, 1)
 
 
 # curves
@@ -210,12 +253,18 @@ def test_model_fixture_replaces_the_parents():
     assert text.startswith(".subckt nentap_analog node0 node1")
     assert "nbuffer node0 node1 node2 node3 pad" in text and "gm1=7e-05" in text
     assert "xdut node0" in text
-    assert "ground_in sleep_in vddd vdd vss nentap_model" in text
-    assert ".nodeset" not in text and "xdut.xbias" not in text
+    assert "ground_in sleep_in chop_in1 chop_in2 vddd vdd vss nentap_model" in text
+    assert "v(xdut" not in text and "v(pad)={" in text
+
+    # the model too is held to Newton's method from its first guesses
+    assert ".options gminsteps=0 srcsteps=0" in text and "optran 1 0 0 0 1u 0" in text
+
     guessed = ".include cells/nentap_analog.spice\n.nodeset v(xdut.a)=1\n+ v(xdut.b)=2\nr1 a 0 1k\n" \
+              ".nodeset v(xdut.c)={vdd} v(pad)={vdd/2 + 0.1}\n+ v(xdut.d)=0 v(top)=2\n" \
               "xdut a nentap_analog\n"
     kept = fit.model_fixture(guessed, instance)
     assert "v(xdut" not in kept and "r1 a 0 1k" in kept and "xdut a nentap_analog" in kept
+    assert ".nodeset v(pad)={vdd/2 + 0.1} v(top)=2\n" in kept and kept.count(".nodeset") == 1
     with pytest.raises(fit.FitError, match="0 nentap_analog"):
         fit.model_fixture(".include cells/nentap_analog.spice\nr1 a 0 1k\n", instance)
     with pytest.raises(fit.FitError, match="an OSDI instance"):
@@ -231,19 +280,22 @@ def test_parameter_names_of_the_model():
     assert {"gm1", "itail", "cc", "rz", "gm2", "fp2", "rs", "rf", "rg", "isupply"} <= names
     assert {"isupply_off", "gpad_off", "t_ready"} <= names
     _, parameters = case_parameters()
-    assert names - set(parameters) == {"switch_width"}
+    assert names - set(parameters) == {"switch_width", "t_chop"}
+    assert {"vos", "vos_phase2", "vos_chop"} <= names
     with pytest.raises(fit.FitError, match="no real parameters"):
         fit.parameter_names("module empty(a); endmodule")
 
 
-def model_run(folder, title, sleep, body, control, names, node0=0.5):
+def model_run(folder, title, sleep, body, control, names, node0=0.5, chop=0, changed=None):
     _, parameters = case_parameters()
+    parameters.update(changed or {})
     osdi = fit.compile_model(ROOT / "model" / "nentap_buffer.va", folder)
     instance = fit.instance_line("nbuffer", parameters)
     deck = folder / "model.sp"
     deck.write_text("\n".join([
         title,
         f".param vdd=3.3 vddd=1.2 sel=0 force=0 sleep={sleep} node0={node0} node1=0.3 node2=0.6 node3=0.9",
+        f".param chop={chop} phase=1 clk_mhz=10",
         fit.model_fixture((ROOT / "benches" / "fixture.inc").read_text(), instance),
         f".model nentap_model {fit.MODULE}",
         body,
@@ -262,7 +314,8 @@ def test_model_closes_the_loop_with_a_gain_of_two(tmp_path):
     control = """op
 let pad = v(pad)
 echo "figure pad = $&pad"
-alter vnode0 dc = 1.2
+alterparam node0 = 1.2
+reset
 op
 let pad_high = v(pad)
 echo "figure pad_high = $&pad_high"
@@ -320,3 +373,33 @@ echo "figure second = $&second"
     assert figures["first"] == pytest.approx(parameters["t_ready"], rel=0.02)
     assert figures["stop"] < 1e-9
     assert figures["second"] == pytest.approx(parameters["t_ready"], rel=0.02)
+
+
+def test_model_offset_follows_the_chopper(tmp_path):
+    # unequal offsets of both signs, so that a swapped phase or a lost residual shows at the pad
+    offsets = {"vos": 2.0e-3, "vos_phase2": -1.5e-3, "vos_chop": 0.4e-3, "t_chop": 20e-6}
+    period = 6.4e-6
+    control = f"""op
+let held1 = v(pad)
+echo "figure held1 = $&held1"
+alterparam phase = 2
+reset
+op
+let held2 = v(pad)
+echo "figure held2 = $&held2"
+alterparam phase = 1
+alterparam chop = 1
+reset
+tran 20n {30 * period:g} 0 20n
+meas tran chopping avg v(pad) from={26 * period:g} to={30 * period:g}
+echo "figure chopping = $&chopping"
+"""
+    _, figures = model_run(tmp_path, "model chopper", 0, "rload pad mid 10k\nvmid mid 0 1.65", control,
+                           ["held1", "held2", "chopping"], changed=offsets)
+
+    # the pad moves by twice the change of offset, less the 0.05 % of the finite loop gain
+    gain = 2 * 0.9995
+    assert figures["held1"] - figures["held2"] == pytest.approx(
+        -gain * (offsets["vos"] - offsets["vos_phase2"]), abs=0.05e-3)
+    assert figures["chopping"] - figures["held1"] == pytest.approx(
+        -gain * (offsets["vos_chop"] - offsets["vos"]), abs=0.05e-3)

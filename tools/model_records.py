@@ -43,12 +43,13 @@ def write_csv(name, columns, rows, failed):
             file.write(",".join([point] + ["failed"] * (len(columns) - 1)) + "\n")
 
 
-def model_deck(title, corner, parameters, osdi, body, control, vdd=None):
+def model_deck(title, corner, parameters, osdi, body, control, vdd=None, node0=0.75):
     instance = fit.instance_line("nbuffer", parameters)
     return "\n".join([
         title,
         f".param vdd={corner['vdd'] if vdd is None else vdd:g} vddd={corner['vddd']:g}",
-        ".param sel=0 force=0 sleep=0 node0=0.75 node1=0.3 node2=0.6 node3=0.9",
+        f".param sel=0 force=0 sleep=0 node0={node0:g} node1=0.3 node2=0.6 node3=0.9",
+        ".param chop=0 phase=1 clk_mhz=10",
         f".temp {corner['temp']:g}",
         # tight tolerances, because the model's distortion lies far under the default noise floor
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear",
@@ -141,13 +142,12 @@ vstep step 0 pulse(0.25 1.25 5u 10n 10n 15u 40u)
 rstep step node0 5k
 cload pad 0 {load}p
 """
-        control = f"""alter vnode0 dc = 0.25
-alter rnode0 r = 1e12
+        control = f"""alter rnode0 r = 1e12
 tran 5n 35u 0 5n
 wrdata {name}.txt v(pad)"""
         try:
             simulate(folder, name, model_deck(f"nentap model settling {load} pF", corner, parameters,
-                                              osdi, body, control))
+                                              osdi, body, control, node0=0.25))
             data = fit.read_wrdata(folder / f"{name}.txt")
             time, pad = data["time"], data["v(pad)"]
             rise = settling_time(time, pad, 5e-6, 19.9e-6)
