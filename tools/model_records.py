@@ -77,7 +77,7 @@ vmid mid 0 {vdd/2}
     control = f"""dc vnode0 {low:g} {high + step / 2:.9g} {step:.9g}
 wrdata linearity.txt v(node0) v(pad)"""
     simulate(folder, "linearity", model_deck("nentap model linearity", corner, parameters, osdi,
-                                             body, control))
+                                             body, control, node0=low))
     data = fit.read_wrdata(folder / "linearity.txt")
     inputs, pad = data["v(node0)"], data["v(pad)"]
     if len(inputs) != LINEARITY_POINTS:
