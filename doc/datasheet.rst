@@ -343,14 +343,19 @@ The model in model/nentap_buffer.va stands in for nentap_analog, with the same p
 - the mux gates, the force gate and the string's ground switch as conductances between their on resistance and their leakage, switched by the request pins against half of vddd;
 - the feedback string Rf and Rg;
 - the input pair as a transconductance gm1 limited by its tail current itail (so the slew rate is itail/Cc), the first stage's output resistance ro1 and the input offset;
+- the chopper, read from chop_in1 and chop_in2 against half of vddd. Their difference passes a first-order low-pass of t_chop (200 us, three chop periods at clk 1 MHz), whose output p is +1 with the chopper held in phase 1, -1 held in phase 2 and near 0 while it chops. The input offset is p^2 ((1 + p)/2 vos + (1 - p)/2 vos_phase2) + (1 - p^2) vos_chop, which is vos held in phase 1, vos_phase2 held in phase 2 and the residual vos_chop while the chopper runs;
 - the Miller capacitor Cc in series with its nulling resistor Rz;
 - the output stage as a transconductance gm2 behind one pole fp2, with its output resistance ro2, soft current limits near each rail, and a class-AB split in which the product of the two device currents is held at iq squared;
 - the series resistor Rs, the node capacitances, and the supply current of the bias, tail and replica branches;
 - power-down, with sleep_in above half of vddd: the tail stops, the drive is off, the supply current is the leakage isupply_off, and the pad carries a conductance gpad_off to vdd besides its capacitance and the leakage of the open gates and the string. After a wake the drive waits for an inner ready state, one pole of t_ready/ln 2 written with ddt() alone, to cross its midpoint, and power-down clears it at once.
 
-Every parameter is taken at each corner from simulations of the blocks in the model bench (``signoff sim signoff/nentap.toml model``), which then simulates the closed loop on the transistors and on the model with 10 kohm and 50 pF at the pad and compares their -3 dB bandwidths. No parameter is typed in. isupply_off is the transistors' vdd current in power-down with the pad open, from a 10 us transient, gpad_off the slope of their pad current between a quarter and three quarters of vdd, and t_ready the time from sleep_in falling to the output stage's enable rising, with the drive already requested. A single conductance has the slope of the transistors' pad current in power-down but under-reads its level, by up to 16 nA at ff, 125 C, 3.6 V, because that current is mostly Mp's off current from vdd and nearly constant. The vddd detector and the level shifters' delays are not modelled, and gm2 does not grow with the output current as the transistors' class-AB stage does, so the model's distortion is lower than the transistors'.
+Every parameter is taken at each corner from simulations of the blocks in the model bench (``signoff sim signoff/nentap.toml model``), which then simulates the closed loop on the transistors and on the model with 10 kohm and 50 pF at the pad and compares their -3 dB bandwidths, with chop off and again with the chopper held in phase 2. No parameter is typed in, and t_chop, like the smoothing width of the switches, is a constant of the model. vos and vos_phase2 are the offsets of the input stage's transfer with the chopper held in each phase. vos_chop is mux_out less fb of the transistors' closed loop in chop mode at clk 10 MHz (fch 156 kHz), averaged over two whole chop periods after one period of settling. isupply_off is the transistors' vdd current in power-down with the pad open, from a 10 us transient, gpad_off the slope of their pad current between a quarter and three quarters of vdd, and t_ready the time from sleep_in falling to the output stage's enable rising, with the drive already requested. A single conductance has the slope of the transistors' pad current in power-down but under-reads its level, by 16 to 18 nA at ff, 125 C, 3.6 V, because that current is mostly Mp's off current from vdd and nearly constant. The vddd detector and the level shifters' delays are not modelled, and gm2 does not grow with the output current as the transistors' class-AB stage does, so the model's distortion is lower than the transistors'.
 
-The agreement and the main parameters at each corner are from the model bench in ``signoff run signoff/nentap.toml --release`` on revision f39614c (row model_bandwidth, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure.
+Chop mode is modelled as a residual offset alone. The ripple at the pad is not modelled, because a model that switches at the chop edges needs transition(), timer() or cross(), which OpenVAF compiles but simulates wrongly, so the model stays continuous-time and sees the phase pins only through their average.
+
+The bench finds every operating point of the whole macro by Newton's method from the fixture's first guesses, with no stepping. In power-down several nodes (the pair's tail and drains, mux_out, an open pad) are held by leakage alone, so the power-down decks allow 5,000 Newton iterations in place of 100. The wake deck starts in power-down and raises the measure-mode requests itself 0.5 us before sleep_in falls.
+
+The agreement and the main parameters at each corner are from the model bench, ``signoff sim signoff/nentap.toml model --corner CORNER`` on revision 422a412, one corner at a time, schematic blocks and the extracted output core (rows model_bandwidth and model_bandwidth_phase2, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure. With the chopper held in phase 2 both bandwidths, and so the difference, equal those of phase 1 to five digits at every corner, and vos_phase2 equals vos, because without mismatch phase 2 is phase 1 with the pair's halves and the mirror's devices exchanged. The offset without mismatch is the stage's systematic offset, which stays with the mirror's diode side in both phases, so chopping does not cancel it. The residual in chop mode lies within -34 to +98 uV of the held-phase offset over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -365,13 +370,14 @@ The agreement and the main parameters at each corner are from the model bench in
      - Rz (kohm)
      - gm2 (uS)
      - fp2 (MHz)
-     - Offset (mV)
+     - Offset, held phase (mV)
+     - Offset, chop mode (mV)
      - Supply, transistors (uA)
      - Supply, model (uA)
    * - tt
-     - 823.5
-     - 807.7
-     - 1.91
+     - 825.4
+     - 808.2
+     - 2.08
      - 71.9
      - 10.14
      - 7.36
@@ -379,12 +385,13 @@ The agreement and the main parameters at each corner are from the model bench in
      - 2014
      - 6.2
      - 1.00
+     - 1.040
      - 87.8
      - 87.8
    * - ss_cold
-     - 673.2
-     - 651.3
-     - 3.26
+     - 674.5
+     - 651.7
+     - 3.39
      - 65.6
      - 7.20
      - 8.09
@@ -392,49 +399,53 @@ The agreement and the main parameters at each corner are from the model bench in
      - 1874
      - 6.2
      - 0.70
+     - 0.769
      - 65.6
      - 66.0
    * - ss_hot
-     - 637.8
-     - 614.3
-     - 3.67
-     - 61.6
-     - 11.05
+     - 639.0
+     - 614.4
+     - 3.87
+     - 61.5
+     - 11.04
      - 8.10
      - 2.95
      - 1609
      - 5.6
      - 1.24
+     - 1.341
      - 97.5
      - 97.3
    * - ff_cold
-     - 1,095.5
-     - 1,086.3
-     - 0.84
-     - 85.5
+     - 1,098.4
+     - 1,087.3
+     - 1.00
+     - 85.4
      - 10.34
      - 6.62
      - 2.36
      - 2605
      - 7.9
      - 0.99
+     - 0.993
      - 92.3
      - 92.4
    * - ff_hot
-     - 1,047.9
+     - 1,050.5
      - 1,032.4
-     - 1.48
-     - 79.3
-     - 15.29
+     - 1.73
+     - 79.2
+     - 15.25
      - 6.63
      - 2.42
      - 2142
      - 6.1
      - 1.87
+     - 1.832
      - 129.0
      - 129.2
 
-The power-down parameters at each corner, from the same run:
+The power-down parameters at each corner, from the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +455,27 @@ The power-down parameters at each corner, from the same run:
      - gpad_off (pS)
      - t_ready (us)
    * - tt
-     - 0.033
+     - 0.031
      - 4.7
      - 0.67
    * - ss_cold
      - 0.0002
      - 0.11
-     - 1.25
+     - 1.24
    * - ss_hot
-     - 3.61
+     - 3.84
      - 1,268
      - 1.32
    * - ff_cold
-     - 0.177
+     - 0.193
      - 35.3
      - 0.32
    * - ff_hot
-     - 23.4
+     - 24.6
      - 5,259
      - 0.41
 
-The model's fp2 at tt is 6.2 MHz, against 14.0 MHz in the model bench of revision c741834, before the replicas were redrawn. The cause of the change was not traced. The bandwidth still agrees within 1.9 % at tt and 3.7 % at every corner.
+The model's fp2 at tt is 6.2 MHz, against 14.0 MHz in the model bench of revision c741834, before the replicas were redrawn. The cause of the change was not traced. The bandwidth still agrees within 2.1 % at tt and 3.9 % at every corner.
 
 Long records
 ~~~~~~~~~~~~

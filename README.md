@@ -86,7 +86,7 @@ With en low the macro is in power-down, as it is after reset. The controller ope
 
 ## Verilog-A model
 
-model/nentap_buffer.va stands in for nentap_analog with the same pins. It holds the input pair's transconductance with its tail-current limit, the Miller capacitor with its nulling resistor, the output stage's transconductance, pole and output resistance, its rail limits and class-AB split, Rs, the string with its ground switch, the input offset, the gates as resistances with their leakage, and the supply current. The model bench (`benches/model.py`) takes every parameter from simulations of the blocks at the corner being run, compiles the model with OpenVAF, and compares the closed-loop -3 dB bandwidth of the model and of the transistors with 10 kohm and 50 pF at the pad. It also holds power-down, with sleep_in high: the supply current falls to a fitted leakage, the pad carries a fitted conductance, and after a wake the drive waits a fitted t_ready. The datasheet lists the parameters and the agreement at each corner, and the long records run through the model.
+model/nentap_buffer.va stands in for nentap_analog with the same pins. It holds the input pair's transconductance with its tail-current limit, the Miller capacitor with its nulling resistor, the output stage's transconductance, pole and output resistance, its rail limits and class-AB split, Rs, the string with its ground switch, the input offset with the chopper held in either phase and its residual in chop mode, the gates as resistances with their leakage, and the supply current. Chop mode is modelled as that residual offset, without the ripple. The model bench (`benches/model.py`) takes every parameter from simulations of the blocks at the corner being run, compiles the model with OpenVAF, and compares the closed-loop -3 dB bandwidth of the model and of the transistors with 10 kohm and 50 pF at the pad, with chop off and with the chopper held in phase 2. It also holds power-down, with sleep_in high: the supply current falls to a fitted leakage, the pad carries a fitted conductance, and after a wake the drive waits a fitted t_ready. The datasheet lists the parameters and the agreement at each corner, and the long records run through the model.
 
 ## Controller
 
