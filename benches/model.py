@@ -26,7 +26,6 @@ RAIL_HEADROOM = (0.2, 1.0)
 GATES_ON_MUX_OUT = 5
 PAD_SHARES = (0.25, 0.75)
 WAKE_AT = 1e-6
-ASLEEP_ITERATIONS = 5000
 
 # chop mode at the fixture's clk, fch = clk/64
 CHOP_CLK_MHZ = 10
@@ -197,7 +196,7 @@ def input_stage(folder, header, netlist, vgn0):
 vsupply vdd 0 {{vdd}}
 vstage vdd_stage 0 {{vdd}}
 xbias vbp vbn 0 vdd vdd 0 nentap_bias
-xinput inp inn vgn chop1 chop2 vbp vbn vdd_stage 0 nentap_input_stage
+xinput inp inn vgn chop1 chop2 0 vbp vbn vdd_stage 0 nentap_input_stage
 vchop1 chop1 0 {{vdd}}
 vchop2 chop2 0 0
 
@@ -481,13 +480,9 @@ wrdata chop_transistor.txt input
 
 # power-down, transistors and model in the same fixture
 
-# In power-down the pair's tail and drains, mux_out and an open pad are held by leakage alone, and at
-# ss, -40 C Newton's method needs 700 to 1,000 iterations from the fixture's guesses, against the
-# default limit of 100. The limit is raised for these decks only.
 ASLEEP = f"""
 .param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
 .param chop=0 phase=1 clk_mhz={CHOP_CLK_MHZ}
-.options itl1={ASLEEP_ITERATIONS}
 """
 
 
@@ -652,7 +647,7 @@ def main():
         blocks["protect"] = protect(folder, header, netlist)
         blocks["string"] = string(folder, header, netlist)
         blocks["tgate"] = tgate(folder, header, netlist)
-        fixture = FIXTURE.read_text()
+        fixture = fit.read_fixture(FIXTURE)
         blocks["asleep"] = asleep(folder, header, netlist, "asleep_transistor", fixture)
         blocks["ready"] = wake(folder, header, netlist, fixture)
         blocks["chop"] = chopped(folder, header, netlist, fixture)

@@ -2,6 +2,10 @@ nentap pad leakage in power-down
 .include cells/nentap_buffer.spice
 .include cells/nentap_analog.spice
 
+* force mode on node 0 with the pad held at 0 V, the state of the macro's first guesses below
+.param sel=0 force=1 sleep=0 node0=0.75 node1=0.3 node2=0.6 node3=0.9 chop=0 phase=1
+.include benches/guesses.inc
+
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 

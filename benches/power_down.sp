@@ -20,7 +20,7 @@ xmux1 node1 mux_out mux_on1 mux_off1 vdd_gates 0 nentap_tgate
 xmux2 node2 mux_out mux_on2 mux_off2 vdd_gates 0 nentap_tgate
 xmux3 node3 mux_out mux_on3 mux_off3 vdd_gates 0 nentap_tgate
 xforce pad mux_out force_on force_off vdd_gates 0 nentap_tgate
-xinput mux_out fb vgn phase1 phase2 vbp vbn vdd_input 0 nentap_input_stage
+xinput mux_out fb vgn phase1 phase2 sleep vbp vbn vdd_input 0 nentap_input_stage
 xmiller vgn x 0 nentap_miller
 xready diode vbn drive_on sleep drive_en drive_enb vdd_ready 0 nentap_ready
 xoutput vgn x drive_en drive_enb sleep sleepb diode vbp vbn vdd_output 0 nentap_output
@@ -73,6 +73,34 @@ rnode0 source0 node0 5k
 rnode1 source1 node1 5k
 rnode2 source2 node2 5k
 rnode3 source3 node3 5k
+
+* operating point as the fixture reaches it, in measure mode on node 0: first guesses for every latch
+* and switch drive, the bias and the loop's main nodes, Newton's method with gmin stepping as its continuation,
+* no source stepping and no transient fallback
+.options srcsteps=0
+.nodeset v(xbias.core_n)=0.79 v(xbias.core_p)={vdd-0.92} v(vbn)=0.79 v(vbp)={vdd-0.93}
++ v(xchop.q)={vdd} v(xchop.qb)=0 v(phase1)={vdd} v(phase2)=0 v(xchop.early1)=0 v(xchop.late1)={vdd}
++ v(xchop.early2)={vdd} v(xchop.late2)=0
++ v(vgn)=0.68 v(xinput.mirror)=0.68 v(xinput.source1)=0.11 v(xinput.source2)=0.11 v(xinput.branch1)=0.68
++ v(xinput.branch2)=0.68 v(xinput.tail)=1.98 v(mux_out)=0.75 v(fb)=0.75 v(pad)=1.5 v(x)=1.5
++ v(diode)={vdd-0.99} v(xoutput.vgp)={vdd-0.64} v(xoutput.vgpr)={vdd-0.64} v(xoutput.dr)=1.12
++ v(xoutput.cz)=1.12 v(xoutput.g20)=0.65
++ v(xshift0.inb)=0 v(xshift0.q)={vdd} v(xshift0.qb)=0 v(mux_on0)={vdd} v(mux_off0)=0
++ v(xshift1.inb)={vddd} v(xshift1.q)=0 v(xshift1.qb)={vdd} v(mux_on1)=0 v(mux_off1)={vdd}
++ v(xshift2.inb)={vddd} v(xshift2.q)=0 v(xshift2.qb)={vdd} v(mux_on2)=0 v(mux_off2)={vdd}
++ v(xshift3.inb)={vddd} v(xshift3.q)=0 v(xshift3.qb)={vdd} v(mux_on3)=0 v(mux_off3)={vdd}
++ v(xshiftf.inb)={vddd} v(xshiftf.q)=0 v(xshiftf.qb)={vdd} v(force_on)=0 v(force_off)={vdd}
++ v(xshiftd.inb)=0 v(xshiftd.q)={vdd} v(xshiftd.qb)=0 v(drive_on)={vdd} v(drive_off)=0
++ v(xshiftg.inb)=0 v(xshiftg.q)={vdd} v(xshiftg.qb)=0 v(ground_on)={vdd} v(ground_off)=0
++ v(xshifts.inb)={vddd} v(xshifts.q)=0 v(xshifts.qb)={vdd} v(sleep)=0 v(sleepb)={vdd}
++ v(xshiftc1.inb)=0 v(xshiftc1.q)={vdd} v(xshiftc1.qb)=0 v(chop1)={vdd} v(chop1b)=0
++ v(xshiftc2.inb)={vddd} v(xshiftc2.q)=0 v(xshiftc2.qb)={vdd} v(chop2)=0 v(chop2b)={vdd}
++ v(hold)=0 v(xdetect.sense)=0.04 v(xdetect.tail_n)={vdd-0.78} v(xdetect.tail_p)={vdd} v(xdetect.valid)={vdd}
++ v(xready.mid)=0 v(xready.ok)={vdd} v(xready.ready)={vdd} v(xready.readyb)=0 v(drive_en)={vdd} v(drive_enb)=0
+
+.control
+optran 1 1 0 0 1u 0
+.endc
 
 .control
 save vdetect#branch vshifters#branch vbias#branch vgates#branch vinput#branch vready#branch voutput#branch vclamps#branch

@@ -16,7 +16,7 @@ xsink_load supply sink_load supply rppd w=1u l=48u b=11
 
 * amplifier in its loop, the output cell on its own meter
 vout_meter supply out_vdd 0
-xinput inp fb vgn on 0 vbp vbn supply 0 nentap_input_stage
+xinput inp fb vgn on 0 0 vbp vbn supply 0 nentap_input_stage
 xmiller vgn x 0 nentap_miller
 xoutput vgn x on off 0 supply diode vbp vbn out_vdd 0 nentap_output
 xprotect x pad supply 0 nentap_pad_protect

@@ -1,4 +1,4 @@
-.subckt nentap_input_stage inp inn vgn chop1 chop2 vbp vbn vdd vss
+.subckt nentap_input_stage inp inn vgn chop1 chop2 sleep vbp vbn vdd vss
 
 * tail
 * ten bias units (2u/2u at 1 uA each), 10 uA
@@ -38,4 +38,8 @@ xdiode1 branch1 chop1 mirror vss sg13_hv_nmos w=1u l=0.45u
 xdrive2 branch2 chop1 vgn vss sg13_hv_nmos w=1u l=0.45u
 xdiode2 branch2 chop2 mirror vss sg13_hv_nmos w=1u l=0.45u
 xdrive1 branch1 chop2 vgn vss sg13_hv_nmos w=1u l=0.45u
+
+* power-down: with vbn at vss the cascodes are off and the mirror's gate and the diode branch would be
+* held by leakage alone, so they go to vss; a switch only, shortest length that takes 3.6 V
+xoff_mirror mirror sleep vss vss sg13_hv_nmos w=0.5u l=0.6u
 .ends

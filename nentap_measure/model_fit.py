@@ -282,11 +282,26 @@ def control_block(control, preload=()):
 GUESS = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\{[^}]*\}|[^\s{]+)", re.IGNORECASE)
 
 
+def read_fixture(path):
+    """The fixture's text with its own includes from benches/ written in place; the cells' includes
+    stay as they are."""
+    path = Path(path)
+    root = path.resolve().parent.parent
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 2 and tokens[0].lower() == ".include" and tokens[1].startswith("benches/"):
+            lines += (root / tokens[1]).read_text().splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def model_fixture(fixture_text, instance):
     """The transistors' fixture with nentap_analog defined as one instance of the model. The
     parents' includes and the first guesses of their inner nodes are dropped, and the guesses of the
     fixture's own nodes (the pad) are kept. The options and control lines that turn off stepping and
-    the transient fallback stay, so the model too must reach its operating point by Newton's method."""
+    the transient fallback stay, so the model too reaches its operating point in the fixture's way."""
     lines = fixture_text.splitlines()
     kept = [line for line in lines if not line.lower().startswith(".include")]
     if len(kept) == len(lines):

@@ -248,7 +248,7 @@ def test_spice_numbers():
 
 def test_model_fixture_replaces_the_parents():
     instance = fit.instance_line("nbuffer", {"gm1": 7e-5})
-    text = fit.model_fixture((ROOT / "benches" / "fixture.inc").read_text(), instance)
+    text = fit.model_fixture(fit.read_fixture(ROOT / "benches" / "fixture.inc"), instance)
     assert ".include" not in text
     assert text.startswith(".subckt nentap_analog node0 node1")
     assert "nbuffer node0 node1 node2 node3 pad" in text and "gm1=7e-05" in text
@@ -256,8 +256,8 @@ def test_model_fixture_replaces_the_parents():
     assert "ground_in sleep_in chop_in1 chop_in2 vddd vdd vss nentap_model" in text
     assert "v(xdut" not in text and "v(pad)={" in text
 
-    # the model too is held to Newton's method from its first guesses
-    assert ".options gminsteps=0 srcsteps=0" in text and "optran 1 0 0 0 1u 0" in text
+    # the model too reaches its operating point in the fixture's way
+    assert ".options srcsteps=0" in text and "optran 1 1 0 0 1u 0" in text
 
     guessed = ".include cells/nentap_analog.spice\n.nodeset v(xdut.a)=1\n+ v(xdut.b)=2\nr1 a 0 1k\n" \
               ".nodeset v(xdut.c)={vdd} v(pad)={vdd/2 + 0.1}\n+ v(xdut.d)=0 v(top)=2\n" \
@@ -296,7 +296,7 @@ def model_run(folder, title, sleep, body, control, names, node0=0.5, chop=0, cha
         title,
         f".param vdd=3.3 vddd=1.2 sel=0 force=0 sleep={sleep} node0={node0} node1=0.3 node2=0.6 node3=0.9",
         f".param chop={chop} phase=1 clk_mhz=10",
-        fit.model_fixture((ROOT / "benches" / "fixture.inc").read_text(), instance),
+        fit.model_fixture(fit.read_fixture(ROOT / "benches" / "fixture.inc"), instance),
         f".model nentap_model {fit.MODULE}",
         body,
         ".control",

@@ -24,11 +24,15 @@ def subcircuit(text, name):
 
 def bench_instances(text):
     lines = []
+    instance = False
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.startswith("x"):
-            lines.append(line)
+        if line.startswith("+"):
+            if instance:
+                lines[-1] += " " + line[1:]
+        else:
+            instance = line.startswith("x")
+            if instance:
+                lines.append(line)
     return [line.split() for line in lines]
 
 

@@ -53,7 +53,7 @@ def model_deck(title, corner, parameters, osdi, body, control, vdd=None, node0=0
         f".temp {corner['temp']:g}",
         # tight tolerances, because the model's distortion lies far under the default noise floor
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear",
-        fit.model_fixture(FIXTURE.read_text(), instance),
+        fit.model_fixture(fit.read_fixture(FIXTURE), instance),
         f".model nentap_model {fit.MODULE}",
         body.strip("\n"),
         "",
