@@ -64,6 +64,7 @@ echo "operating point from the macro's first guesses by Newton's method, gmin st
 + v(pad)={2*fx_node*fx_measure + vdd/2*sleep} v(xdut.x)={2*fx_node*fx_measure + vdd/2*sleep}
 + v(xdut.xstring.sw)={vdd/2*sleep}
 + v(xdut.xbuffer.xinput.gate1)={fx_node*fx_measure + vdd/2*sleep} v(xdut.xbuffer.xinput.gate2)={fx_node*(1-fx_force)}
++ v(xdut.xbuffer.xinput.drain1)={0.95*fx_on} v(xdut.xbuffer.xinput.drain2)={0.95*fx_on}
 + v(xdut.xbuffer.xinput.tail)={(1.43 + 0.73*fx_node*fx_measure)*fx_on + 1.2*sleep}
 + v(xdut.xbuffer.xinput.mirror)={0.68*fx_on} v(xdut.xbuffer.xinput.source1)={0.11*fx_on}
 + v(xdut.xbuffer.xinput.source2)={0.11*fx_on}
@@ -74,5 +75,5 @@ echo "operating point from the macro's first guesses by Newton's method, gmin st
 + v(xdut.xbuffer.drive_enb)={vdd*(1-fx_measure)}
 + v(xdut.xbuffer.xoutput.cz)={1.12*fx_on} v(xdut.xbuffer.xoutput.dr)={1.12*fx_on}
 + v(xdut.xbuffer.xoutput.g20)={0.65*fx_on + 0.36*sleep} v(xdut.xbuffer.xoutput.sd)={vdd*(1-fx_measure)}
-+ v(xdut.xbuffer.xoutput.sdr)={vdd*sleep} v(xdut.xbuffer.xoutput.vgp)={vdd-0.64*fx_measure}
++ v(xdut.xbuffer.xoutput.sdr)={vdd*sleep} v(xdut.xbuffer.xoutput.vgp)={vdd-(0.66+0.15*(fx_node-0.75))*fx_measure}
 + v(xdut.xbuffer.xoutput.vgpr)={vdd-0.64*fx_on}

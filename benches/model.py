@@ -26,6 +26,7 @@ RAIL_HEADROOM = (0.2, 1.0)
 GATES_ON_MUX_OUT = 5
 PAD_SHARES = (0.25, 0.75)
 WAKE_AT = 1e-6
+ASLEEP_ITERATIONS = 5000
 
 # chop mode at the fixture's clk, fch = clk/64
 CHOP_CLK_MHZ = 10
@@ -480,9 +481,13 @@ wrdata chop_transistor.txt input
 
 # power-down, transistors and model in the same fixture
 
+# In power-down the pair's tail and drains, mux_out and an open pad are held by leakage alone, and at
+# ss, -40 C Newton's method needs 700 to 1,000 iterations from the fixture's guesses, against the
+# default limit of 100. The limit is raised for these decks only.
 ASLEEP = f"""
 .param sel=0 force=0 sleep=1 node0={COMMON_MODE} node1=0.3 node2=0.6 node3=0.9
 .param chop=0 phase=1 clk_mhz={CHOP_CLK_MHZ}
+.options itl1={ASLEEP_ITERATIONS}
 """
 
 

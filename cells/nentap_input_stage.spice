@@ -13,13 +13,18 @@ xip1 gate1 chop2 inp vss sg13_hv_nmos w=1u l=0.45u
 xin2 gate2 chop2 inn vss sg13_hv_nmos w=1u l=0.45u
 
 * pair, wells on vdd
-* 60/2 at gm/id near 14: the length halves the drain conductance of 30/1, which the chopper leaves in
-* the offset because the two branches' drains sit at different levels whenever the load moves vgn
+* 60/2 at gm/id near 14, twice the area of 30/1 for the unchopped offset
 * the body effect raises vsg near 0.3 V at the bottom of the input range, which keeps the pair saturated down to 0.05 V
-xm1 branch1 gate1 tail vdd sg13_hv_pmos w=60u l=2u ng=6
-xm2 branch2 gate2 tail vdd sg13_hv_pmos w=60u l=2u ng=6
+xm1 drain1 gate1 tail vdd sg13_hv_pmos w=60u l=2u ng=6
+xm2 drain2 gate2 tail vdd sg13_hv_pmos w=60u l=2u ng=6
 
-* cascodes on vbn, so that the mirror's drains sit at one level in both phases
+* pair cascodes with their gates on vss and wells on their sources, so that the pair's drains sit near
+* 0.95 V whatever vgn does; 8/2 for a vsg that leaves 0.3 V across them above the branch nodes
+xp1 branch1 vss drain1 drain1 sg13_hv_pmos w=8u l=2u
+xp2 branch2 vss drain2 drain2 sg13_hv_pmos w=8u l=2u
+
+* mirror cascodes on vbn, so that the mirror's drains sit at one level in both phases. the chopper leaves
+* in the offset whatever turns a difference between the branch nodes into current
 * wide and short, so that vgs stays well under vbn and the mirror keeps about 0.1 V of drain
 xc1 branch1 vbn source1 vss sg13_hv_nmos w=40u l=1u ng=4
 xc2 branch2 vbn source2 vss sg13_hv_nmos w=40u l=1u ng=4
