@@ -65,11 +65,12 @@ echo "operating point from the macro's first guesses by Newton's method, gmin st
 + v(xdut.xstring.sw)={vdd/2*sleep}
 + v(xdut.xbuffer.xinput.gate1)={fx_node*fx_measure + vdd/2*sleep} v(xdut.xbuffer.xinput.gate2)={fx_node*(1-fx_force)}
 + v(xdut.xbuffer.xinput.drain1)={0.95*fx_on} v(xdut.xbuffer.xinput.drain2)={0.95*fx_on}
-+ v(xdut.xbuffer.xinput.tail)={(1.43 + 0.73*fx_node*fx_measure)*fx_on + 1.2*sleep}
-+ v(xdut.xbuffer.xinput.mirror)={0.68*fx_on} v(xdut.xbuffer.xinput.source1)={0.11*fx_on}
-+ v(xdut.xbuffer.xinput.source2)={0.11*fx_on}
-+ v(xdut.xbuffer.xinput.branch1)={0.68*fx_measure + 0.68*fx_force*chop_first}
-+ v(xdut.xbuffer.xinput.branch2)={0.68*fx_measure + 0.68*fx_force*(1-chop_first)}
++ v(xdut.xbuffer.xinput.tail)={(1.51 + 0.73*fx_node*fx_measure)*fx_on + 1.2*sleep}
++ v(xdut.xbuffer.xinput.mirror)={0.68*fx_measure + 0.55*fx_force}
++ v(xdut.xbuffer.xinput.source1)={0.11*fx_measure + (0.16*chop_first + 0.01*(1-chop_first))*fx_force}
++ v(xdut.xbuffer.xinput.source2)={0.11*fx_measure + (0.01*chop_first + 0.16*(1-chop_first))*fx_force}
++ v(xdut.xbuffer.xinput.branch1)={0.68*fx_measure + (0.55*chop_first + 0.02*(1-chop_first))*fx_force}
++ v(xdut.xbuffer.xinput.branch2)={0.68*fx_measure + (0.02*chop_first + 0.55*(1-chop_first))*fx_force}
 + v(xdut.xbuffer.vgn)={fx_vgn*fx_measure} v(xdut.xbuffer.xmiller.mid)={fx_vgn*fx_measure}
 + v(xdut.xbuffer.diode)={vdd-0.99*fx_on-0.53*sleep} v(xdut.xbuffer.drive_en)={vdd*fx_measure}
 + v(xdut.xbuffer.drive_enb)={vdd*(1-fx_measure)}

@@ -175,6 +175,43 @@ rst_n must be held low from before vddd rises until vddd is valid, at power-up a
 
 The detector's load is a pmos on the bias line vbp, so it works only while the bias runs. Because hold forces sleep low, a loss of vddd while the macro is awake leaves the bias running and the detector loaded. In power-down the bias is off and the detector has no load. A switch on sleep then holds its sense node low, so hold stays low whatever vddd does, and the level shifters keep their latched state, with sleep high and every switch open, through a loss and return of vddd. rst_n held low across the return resets the controller to power-down, which is the state that the shifters hold (design review V5). The supply current stays at leakage throughout, as the power-down bench and the system deck show. From power-up until vddd is valid and the controller has been reset, hold keeps the bias running, which draws its own and the servo's current but drives nothing.
 
+Chop mode
+~~~~~~~~~
+
+With chop high in measure mode the first stage is chopped, which takes its offset and flicker noise from DC to the chop frequency fch = clk/64. An input chopper exchanges mux_out and fb at the pair's gates, and one switch set at the branch nodes exchanges which branch is the mirror's diode and which drives vgn, so that both the pair's and the mirror's mismatch change sign with the phase. The Miller capacitor stays on vgn, which is never switched. The controller makes the two phase requests, each high for 31 clocks with one clock of both low between them, and two level shifters carry them to the vdd domain, where a latch holds the phase and two gates make non-overlapping phases with a gap of a few ns. A change of chop alone is not a new configuration: in measure mode it starts or stops the divider without opening a gate or running the gap, and in force mode and power-down chop is ignored and the chopper rests in its first phase, which is the unchopped stage.
+
+Chop mode is specified for clk from 1 to 10 MHz, which puts fch from 15.6 to 156 kHz. Above 10 MHz the residual offset grows with fch.
+
+The residual offset is the input-referred intercept of the endpoint line through the pad, with the node's source at 0.15 and 1.35 V, 10 kohm to mid-supply and 50 pF, each end averaged over one whole chop period. This is the definition that the gain error uses with the offset removed, so the feedback string's ratio mismatch appears in the gain error and in the error at 1.2 V but not in the offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Chop off
+     - Chop on
+   * - Offset, 3 sigma about the mean of 50 samples at tt
+     - OFFSET_OFF
+     - OFFSET_ON
+   * - Offset without mismatch, worst corner
+     - OFFSET_OFF_CORNER
+     - OFFSET_ON_CORNER
+   * - The pad, halved, less the node at 1.2 V, 50 samples at tt
+     -
+     - ERROR_1V2
+   * - Ripple at the pad, peak to peak, worst of 50 samples at tt, clk 1 and 10 MHz
+     -
+     - RIPPLE
+   * - Supply current, worst corner and supply
+     - IDD_OFF
+     - IDD_ON
+
+A tester averages the pad over a whole number of chop periods, 64 clocks each, for example 64 us at clk 1 MHz. Below the loop's bandwidth the ripple is a square wave at fch of twice the stage's own offset at the pad, so an average over a part of a period reads up to half the ripple away from the mean.
+
+ngspice's devices are silent in transient, so the noise in chop mode is an estimate. The noise bench runs .noise with the chopper held, takes the input stage's own share of the input-referred density, fits it as S_white + K/f from 10 Hz to 100 kHz, and replaces it by its flat value S_white + K/fch, while every other part (the node's 5 kohm, the feedback string, the bias and the output stage) keeps its own spectrum. NOISE_TEXT
+
+The Verilog-A model holds chop mode as a residual offset (see Verilog-A model). Figures in this section are from RUN_TEXT.
+
 Electrical characteristics
 --------------------------
 

@@ -26,3 +26,8 @@ With the fix above the first cut still misses in these places, so it has not lan
 - The model bench's power-down decks took their operating point in power-down itself, and at tt the 10 us hold after it stopped (``Transient solution failed``). They now enter power-down as the controller does, from measure mode with the pad on 50 pF and 1 Gohm, or from force mode with the pad held, and read their means from 40 to 60 us. The supply deck then gives 0.67 nA at tt. The pad deck runs, but at tt the pad current is a few tens of pA and still follows the string's slow charge 40 us after entry, so it falls as the pad rises and no leakage conductance fits.
 - With 2 um input switches the system deck counted three errors at tt: the unselected nodes strayed 1.05 to 1.08 mV (limit 1 mV), kicked through the open gates at each chop edge. With 1 um switches it counts none at tt (0.547 mV at most); the other corners were not run.
 - With mismatch (50 samples at tt, clk 8 MHz) the amplifier's residual, mux_out less fb over whole chop periods, lies between -0.018 and 0.059 mV (3 sigma about the mean -0.035 to 0.079 mV), but the pad over whole periods, halved, less the node spreads from -1.18 to 1.05 mV (3 sigma 1.68 mV), because the feedback string's mismatch, which chopping does not touch, sets the gain. The ripple reaches 13.4 mV peak to peak in the worst sample.
+
+Fix
+---
+
+The landed stage removes the floating nodes rather than working round them. The shifted phase requests set and reset a latch in the vdd domain that keeps the chopper in its last phase through the controller's clock with both requests low, so no switch node of the stage floats between phases, and in power-down the mirror's gate is held at vss. Every deck that places the macro takes first guesses for every latch and switch drive and for the loop's main nodes, in the state that its pins ask for, and reaches its operating point by Newton's method with dynamic gmin stepping from the same guesses as its continuation. Source stepping and the transient fallback are off, so a guess that leads nowhere stops the run with an error, and every run.log states the way. The operating-point deck checks the way on the quiescent state at every corner against gmin stepping from ngspice's own guess, and in chop mode from either starting phase (rows op_newton_gmin and op_chop_phases). The way costs no more CPU than the gmin stepping of the first version, against about 22 s a run for the powered-up transient.
