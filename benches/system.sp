@@ -35,12 +35,15 @@ ren enable en_pin 1k
 rmode mode mode_pin 1k
 rsel0 sel0 sel0_pin 1k
 rsel1 sel1 sel1_pin 1k
+vchop chop 0 0
+rchop chop chop_pin 1k
 
 * controller rtl through d_cosim
-apins [clk rst_n en_pin mode_pin sel1_pin sel0_pin] [d_clk d_rst_n d_en d_mode d_sel1 d_sel0] pin_bridge
+apins [clk rst_n en_pin mode_pin sel1_pin sel0_pin chop_pin] [d_clk d_rst_n d_en d_mode d_sel1 d_sel0 d_chop]
++ pin_bridge
 .model pin_bridge adc_bridge in_low=0.5 in_high=0.6 rise_delay=100p fall_delay=100p
-acontrol [d_clk d_rst_n d_en d_mode d_sel1 d_sel0]
-+ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep] control
+acontrol [d_clk d_rst_n d_en d_mode d_sel1 d_sel0 d_chop]
++ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep d_chop1 d_chop2] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/nentap_control.vvp"]
 
 * flops wake in any state while vddd is low: drive, force, sleep and two mux gates are flipped there
@@ -56,8 +59,8 @@ awake_sleep [d_sleep d_absent] d_sleep_out wake_xor
 .model wake_xor d_xor rise_delay=100p fall_delay=100p
 
 * controller output cells on vddd
-aout [d_mux3 d_mux2_out d_mux1_out d_mux0 d_force_out d_drive_out d_ground d_sleep_out]
-+ [a_mux3 a_mux2 a_mux1 a_mux0 a_force a_drive a_ground a_sleep] out_bridge
+aout [d_mux3 d_mux2_out d_mux1_out d_mux0 d_force_out d_drive_out d_ground d_sleep_out d_chop1 d_chop2]
++ [a_mux3 a_mux2 a_mux1 a_mux0 a_force a_drive a_ground a_sleep a_chop1 a_chop2] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=200p t_fall=200p
 xbuf0 mux_in0 a_mux0 vddd 0 sg13g2_buf_1
 xbuf1 mux_in1 a_mux1 vddd 0 sg13g2_buf_1
@@ -67,10 +70,12 @@ xbuff force_in a_force vddd 0 sg13g2_buf_1
 xbufd drive_in a_drive vddd 0 sg13g2_buf_1
 xbufg ground_in a_ground vddd 0 sg13g2_buf_1
 xbufs sleep_in a_sleep vddd 0 sg13g2_buf_1
+xbufc1 chop_in1 a_chop1 vddd 0 sg13g2_buf_1
+xbufc2 chop_in2 a_chop2 vddd 0 sg13g2_buf_1
 
 * analog macro
 xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
-+ force_in drive_in ground_in sleep_in vddd vdd 0 nentap_analog
++ force_in drive_in ground_in sleep_in chop_in1 chop_in2 vddd vdd 0 nentap_analog
 
 * pad: 50 pF, and the tester through 1 kohm in force mode
 cpad pad 0 50p

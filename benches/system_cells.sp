@@ -33,6 +33,8 @@ ren enable en_pin 1k
 rmode mode mode_pin 1k
 rsel0 sel0 sel0_pin 1k
 rsel1 sel1 sel1_pin 1k
+vchop chop 0 0
+rchop chop chop_pin 1k
 
 * the clock drives clk directly with 0.2 ns edges. with 2 ns edges ngspice stopped with a
 * timestep too small within a clock edge, inside the kit's cells (see make kit-flops), and
@@ -45,9 +47,10 @@ cen en_pin 0 100f
 cmode mode_pin 0 100f
 csel0 sel0_pin 0 100f
 csel1 sel1_pin 0 100f
+cchop chop_pin 0 100f
 
 * whole macro, the controller typed out from the routed netlist
-xdut node0 node1 node2 node3 pad clk rst_n en_pin mode_pin sel0_pin sel1_pin vddd vdd 0 nentap
+xdut node0 node1 node2 node3 pad clk rst_n en_pin mode_pin sel0_pin sel1_pin chop_pin vddd vdd 0 nentap
 
 * pad: 50 pF, and the tester through 1 kohm in force mode
 cpad pad 0 50p

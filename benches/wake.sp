@@ -21,13 +21,13 @@ rrst reset rst_n 1k
 ren enable en_pin 1k
 
 * controller rtl through d_cosim, measure mode on node 0
-apins [clk rst_n en_pin low low low] [d_clk d_rst_n d_en d_mode d_sel1 d_sel0] pin_bridge
+apins [clk rst_n en_pin low low low low] [d_clk d_rst_n d_en d_mode d_sel1 d_sel0 d_chop] pin_bridge
 .model pin_bridge adc_bridge in_low=0.5 in_high=0.6 rise_delay=100p fall_delay=100p
-acontrol [d_clk d_rst_n d_en d_mode d_sel1 d_sel0]
-+ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep] control
+acontrol [d_clk d_rst_n d_en d_mode d_sel1 d_sel0 d_chop]
++ [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep d_chop1 d_chop2] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/nentap_control.vvp"]
-aout [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep]
-+ [a_mux3 a_mux2 a_mux1 a_mux0 a_force a_drive a_ground a_sleep] out_bridge
+aout [d_mux3 d_mux2 d_mux1 d_mux0 d_force d_drive d_ground d_sleep d_chop1 d_chop2]
++ [a_mux3 a_mux2 a_mux1 a_mux0 a_force a_drive a_ground a_sleep a_chop1 a_chop2] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=200p t_fall=200p
 
 * controller output cells on vddd
@@ -39,6 +39,8 @@ xbuff force_in a_force vddd 0 sg13g2_buf_1
 xbufd drive_in a_drive vddd 0 sg13g2_buf_1
 xbufg ground_in a_ground vddd 0 sg13g2_buf_1
 xbufs sleep_in a_sleep vddd 0 sg13g2_buf_1
+xbufc1 chop_in1 a_chop1 vddd 0 sg13g2_buf_1
+xbufc2 chop_in2 a_chop2 vddd 0 sg13g2_buf_1
 
 * node 0 behind 5 kohm, the others at mid-range
 vnode0 source0 0 {node0}
@@ -51,7 +53,7 @@ rnode2 source2 node2 5k
 rnode3 source3 node3 5k
 
 xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
-+ force_in drive_in ground_in sleep_in vddd vdd 0 nentap_analog
++ force_in drive_in ground_in sleep_in chop_in1 chop_in2 vddd vdd 0 nentap_analog
 
 * 50 pF at the pad, held by the tester at the far rail until en rises
 cpad pad 0 50p

@@ -66,6 +66,10 @@ Pins
      - logic in
      - vddd
      - asynchronous reset, active low, which opens every switch, turns the drive off and puts the macro in power-down
+   * - chop
+     - logic in
+     - vddd
+     - 1 for a chopped first stage in measure mode, ignored in force mode and power-down
 
 Operation
 ---------
@@ -90,7 +94,7 @@ On leaving power-down the bias starts first. The drive must not turn on before t
 Controller sequence
 ~~~~~~~~~~~~~~~~~~~
 
-The controller synchronises {en, mode, sel} as one word through two flip-flops and accepts a request after two equal samples, so a change of several pins across a clock edge never forms a code that was not asked for. When the accepted request differs from the applied configuration the controller steps through the following sequence. A new request inside the gap restarts it.
+The controller synchronises {en, chop, mode, sel} as one word through two flip-flops and accepts a request after two equal samples, so a change of several pins across a clock edge never forms a code that was not asked for. When the accepted request differs from the applied configuration the controller steps through the following sequence. A new request inside the gap restarts it.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +118,8 @@ The controller synchronises {en, mode, sel} as one word through two flip-flops a
      - 200 ns
 
 A request is accepted on the fourth clock edge after a pin change, so the new configuration is applied 14 clocks after it (1.4 us at 10 MHz, 280 ns at 50 MHz). Reset loads an idle code that matches no request and puts the macro in power-down, so the configuration on the pins is applied after every reset. With en low, mode and sel are ignored.
+
+chop enters the request only as chop and en and not mode, so a change of chop alone is not a new configuration. It opens no gate and runs no gap, and in force mode and power-down it is ignored. In an applied measure configuration with chop accepted, a divider of clk by 64 drives the chopper phases, chop1 (unchopped connection) and chop2 (inputs crossed), through their own level shifters. Each phase is high for 31 clocks, and both are low for one clock at each change, so the phases never overlap. The chop frequency is 156 kHz at 10 MHz. The first phase 1 ends 31 clocks after the selected gate closed, or after chop was accepted. The phases rest with chop1 high and chop2 low in reset, in power-down, in force mode, through every gap and while chop is low or not yet accepted. When chopping stops during phase 2, chop2 falls at once and chop1 rises one clock later. A gap that starts during phase 2 therefore drops chop2 in the clock that opens the gates. An asynchronous reset during phase 2 moves both phases in the same instant, as it moves every other output.
 
 Power-down is entered and left in the same sequence, break-before-make in both directions:
 
@@ -497,7 +503,7 @@ Controller
 
 The controller is rtl/nentap_control.sv, synthesised, placed and routed by the stock OpenROAD flow for the ihp-sg13g2 platform (``make flow``, settings in flow/config.mk and constraints in flow/constraint.sdc) with a 20 ns clock, the fastest of the pin table. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The flow bench (``signoff sim signoff/nentap.toml flow``) runs it from scratch and times the routed netlist with OpenSTA at each corner alone, with the routed parasitics and a derate of 0.95 early and 1.05 late.
 
-The pins en, mode, sel and rst_n change with no relation to clk. Their paths to the first flip-flops, and every output path, are bounded to half a period (10 ns) with no hold check, so that the bits of one code reach the synchroniser together and every switch request has settled before the next step of the gap.
+The pins en, chop, mode, sel and rst_n change with no relation to clk. Their paths to the first flip-flops, and every output path, are bounded to half a period (10 ns) with no hold check, so that the bits of one code reach the synchroniser together and every switch request has settled before the next step of the gap.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +524,7 @@ The pins en, mode, sel and rst_n change with no relation to clk. Their paths to 
 
 The detailed router leaves no violation (row flow_violations, met). The routed controller has 141 cells, 38 of them flip-flops, in 2,812 um2 of cells on a core of 4,380 um2. The flow bench took 72 s of wall time and 62 s of CPU time in that run, on a machine shared with the other benches.
 
-The logic bench (``make -s logic``) runs the self-checking testbench on the RTL and on the synthesised netlist with the kit's cell models in Icarus. Its reset test fails on any unknown output in both. The top cell nentap (cells/nentap.spice) joins nentap_analog and the routed controller as the kit's cell SPICE. It is typed out by ``make top-cell`` from the routed netlist, which leaves out the fill cells.
+The logic bench (``make -s logic``) runs the self-checking testbench on the RTL and on the synthesised netlist with the kit's cell models in Icarus. Its reset test fails on any unknown output in both. It also toggles chop in measure mode, force mode, power-down, the gap and reset, and fails when a gate moves or a gap runs because of it, when the phases overlap or leave out the clock of both low, when a phase is not exactly 31 clocks, or when the phases leave their rest state outside an applied measure configuration with chop. The top cell nentap (cells/nentap.spice) joins nentap_analog and the routed controller as the kit's cell SPICE. It is typed out by ``make top-cell`` from the routed netlist, which leaves out the fill cells.
 
 ``make system-cells`` runs the system deck once at typical on the top cell, with the controller as transistors. Its last record, on revision 89d2b0b, simulated the output core from its schematic (``make system-cells SYSTEM_CELLS_VIEW=--schematic``), because the core was being redrawn for power-down at the time. The whole sequence passes with no error. In measure mode the pad is within -2.15 to -1.95 mV of twice its node, and again -2.01 mV on the second visit of node 2. In force mode node 1 moves 94.6 % of the way to the pad, before and after the loss and return of vddd and after a power-down, and node 3 moves 97.9 %. In power-down the supply current is 9.7 nA. The unselected nodes stay within 0.03 uV of their sources, no two mux gates and never the force gate with the drive are on together, and no switch is closed while vddd is absent or the bias is off. The 96 us run took 1 h 36 min of wall time and 5,753 s of CPU time on one thread, on a machine shared with other runs.
 

@@ -5,15 +5,15 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-set asynchronous_inputs [get_ports {rst_n en mode sel[0] sel[1]}]
+set asynchronous_inputs [get_ports {rst_n en mode sel[0] sel[1] chop}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
 # a level shifter's input with its wire
 set_load 0.02 [all_outputs]
 
-# bound en, mode and sel to half a period, so that the bits of one code reach the
+# bound en, mode, sel and chop to half a period, so that the bits of one code reach the
 # synchroniser's first stage together. they change with no relation to clk.
-set_max_delay -ignore_clock_latency 10.0 -from [get_ports {en mode sel[0] sel[1]}]
+set_max_delay -ignore_clock_latency 10.0 -from [get_ports {en mode sel[0] sel[1] chop}]
 
 # bound the release of rst_n to half a period, so that every register leaves reset
 # within one clock. the release has no relation to clk, and only the synchronisers'

@@ -6,17 +6,22 @@ module nentap_control_tb;
     localparam int GAP = 8;
     localparam int SETTLE = 24;
     localparam int MESSAGES = 30;
+    localparam int PHASE_HIGH = 31;
+    localparam int CHOP_PERIOD = 64;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       en = 1'b0;
     logic       mode = 1'b0;
     logic [1:0] sel = 2'b00;
+    logic       chop = 1'b0;
     logic [3:0] mux_on;
     logic       force_on;
     logic       drive_on;
     logic       ground_on;
     logic       sleep;
+    logic       chop1;
+    logic       chop2;
 
     int failures = 0;
     int seed = 20240611;
@@ -27,11 +32,14 @@ module nentap_control_tb;
         .en(en),
         .mode(mode),
         .sel(sel),
+        .chop(chop),
         .mux_on(mux_on),
         .force_on(force_on),
         .drive_on(drive_on),
         .ground_on(ground_on),
-        .sleep(sleep)
+        .sleep(sleep),
+        .chop1(chop1),
+        .chop2(chop2)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -51,31 +59,41 @@ module nentap_control_tb;
         return code[3] ? {code[2], 4'b0001 << code[1:0]} : 5'b0;
     endfunction
 
-    // requests that any conforming design accepts, codes seen by two consecutive clock edges
+    // requests that any conforming design accepts, codes seen by two consecutive clock edges.
+    // chop is part of the sampled pins but enters the request only as chop in measure mode
     localparam int LATENCY = 6;
 
-    logic [3:0] pin_sample = 4'b0000;
+    logic [4:0] pin_sample = 5'b00000;
     logic [3:0] request = 4'b0000;
+    logic       chop_request = 1'b0;
     int         request_age = 0;
     logic [3:0] request_history[LATENCY + 1];
     int         age_history[LATENCY + 1];
+    logic       chop_history[LATENCY + 1];
 
     always @(posedge clk) begin
         request_age++;
-        if ({en, mode, sel} == pin_sample && word({en, mode, sel}) != request) begin
-            request = word({en, mode, sel});
-            request_age = 0;
+        if ({chop, en, mode, sel} == pin_sample) begin
+            if (word({en, mode, sel}) != request) begin
+                request = word({en, mode, sel});
+                request_age = 0;
+            end
+            chop_request = chop && en && !mode;
         end
-        if (!rst_n)
+        if (!rst_n) begin
             request_age = 0;
-        pin_sample = {en, mode, sel};
+            chop_request = 1'b0;
+        end
+        pin_sample = {chop, en, mode, sel};
 
         for (int index = LATENCY; index > 0; index--) begin
             request_history[index] = request_history[index - 1];
             age_history[index] = age_history[index - 1];
+            chop_history[index] = chop_history[index - 1];
         end
         request_history[0] = request;
         age_history[0] = request_age;
+        chop_history[0] = chop_request;
     end
 
     // the request of the gates just closed was held through the gap within the last few edges
@@ -91,6 +109,13 @@ module nentap_control_tb;
     function automatic logic power_down_served();
         for (int index = 0; index <= LATENCY; index++)
             if (!request_history[index][3] && age_history[index] >= GAP)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic logic chop_requested();
+        for (int index = 0; index <= LATENCY; index++)
+            if (chop_history[index])
                 return 1'b1;
         return 1'b0;
     endfunction
@@ -113,6 +138,9 @@ module nentap_control_tb;
     int         open_samples = 0;
     int         quiet_samples = 0;
     int         awake_samples = 0;
+    int         chop_changes = 0;
+    int         phase2_samples = 0;
+    logic       reset_since_sample = 1'b0;
 
     logic [4:0] previous_gates = 5'b0;
     logic [6:0] previous_switches = 7'b0;
@@ -120,22 +148,58 @@ module nentap_control_tb;
     logic       previous_ground = 1'b0;
     logic       previous_drive = 1'b0;
     logic       previous_sleep = 1'b1;
+    logic [1:0] previous_phases = 2'b10;
+
+    always @(negedge rst_n)
+        reset_since_sample = 1'b1;
 
     always @(negedge clk) begin
         logic [4:0] gates;
         logic [6:0] switches;
         logic [7:0] outputs;
+        logic [1:0] phases;
+        logic       measuring;
+        logic       leaving_phase2;
 
         gates = {force_on, mux_on};
         switches = {mux_on, force_on, drive_on, ground_on};
         outputs = {switches, sleep};
+        phases = {chop1, chop2};
+        measuring = drive_on && ground_on && !force_on && !sleep && $countones(mux_on) == 1;
+        leaving_phase2 = phases == 2'b00 && previous_phases == 2'b01;
 
         if (checking) begin
-            if ($isunknown(outputs))
-                fail($sformatf("unknown output %b", outputs));
+            if ($isunknown(outputs) || $isunknown(phases))
+                fail($sformatf("unknown output %b, chop phases %b", outputs, phases));
 
-            if (!rst_n && outputs != 8'b0000_0001)
-                fail($sformatf("outputs %b while in reset", outputs));
+            if (!rst_n && {outputs, phases} != 10'b0000_0001_10)
+                fail($sformatf("outputs %b, chop phases %b while in reset", outputs, phases));
+
+            // chop phases never overlap, and each change passes through one clock of both low
+            if (phases == 2'b11)
+                fail("both chop phases high");
+
+            if (rst_n && !reset_since_sample) begin
+                if (chop1 && !previous_phases[1] && previous_phases != 2'b00)
+                    fail($sformatf("chop1 rose from phases %b", previous_phases));
+                if (chop2 && !previous_phases[0] && previous_phases != 2'b00)
+                    fail($sformatf("chop2 rose from phases %b", previous_phases));
+                if (phases == 2'b00 && previous_phases == 2'b00)
+                    fail("both chop phases low for more than one clock");
+            end
+
+            if (chop2 && phase2_samples >= PHASE_HIGH)
+                fail($sformatf("chop2 high for more than %0d clocks", PHASE_HIGH));
+
+            // away from rest only while an applied measure configuration asks for chop
+            if (rst_n && phases != 2'b10 && !leaving_phase2) begin
+                if (!measuring)
+                    fail($sformatf("chop phases %b with switches %b, sleep %b",
+                                   phases, switches, sleep));
+                if (!chop_requested())
+                    fail($sformatf("chop phases %b with no chop request, pins %b",
+                                   phases, {chop, en, mode, sel}));
+            end
 
             if (sleep && switches != 7'b0)
                 fail($sformatf("switches %b closed in power-down", switches));
@@ -207,6 +271,9 @@ module nentap_control_tb;
 
             if (outputs != previous_outputs)
                 output_changes++;
+
+            if (phases != previous_phases)
+                chop_changes++;
         end
 
         open_samples = (gates == 5'b0) ? open_samples + 1 : 0;
@@ -218,6 +285,9 @@ module nentap_control_tb;
         previous_ground = ground_on;
         previous_drive = drive_on;
         previous_sleep = sleep;
+        previous_phases = phases;
+        phase2_samples = chop2 ? phase2_samples + 1 : 0;
+        reset_since_sample = !rst_n;
     end
 
     // stimulus helpers
@@ -235,11 +305,14 @@ module nentap_control_tb;
         return {4'b0001 << code[1:0], code[2], !code[2], !code[2], 1'b0};
     endfunction
 
+    // the chop phases rest unless chop is asked for in measure mode
     task automatic check_final(input logic [3:0] code);
         logic [7:0] outputs;
         outputs = {mux_on, force_on, drive_on, ground_on, sleep};
         if (outputs !== settled(code))
             fail($sformatf("pins %b give outputs %b, expected %b", code, outputs, settled(code)));
+        if (!(chop && code[3] && !code[2]) && {chop1, chop2} !== 2'b10)
+            fail($sformatf("pins %b, chop %b give chop phases %b at rest", code, chop, {chop1, chop2}));
     endtask
 
     task automatic apply(input logic [3:0] code);
@@ -257,6 +330,8 @@ module nentap_control_tb;
         #1;
         if ({mux_on, force_on, drive_on, ground_on, sleep} !== 8'b0000_0001)
             fail("reset did not open every switch and power down at once");
+        if ({chop1, chop2} !== 2'b10)
+            fail("reset did not put the chop phases at rest at once");
         clocks(3);
         #(PERIOD * 0.37);
         rst_n = 1'b1;
@@ -521,7 +596,7 @@ module nentap_control_tb;
             end
     endtask
 
-    // seeded bursts of pin changes at arbitrary times
+    // seeded bursts of pin changes at arbitrary times, chop among them
     task automatic bursts();
         #0.5;
         for (int burst = 0; burst < 300; burst++) begin
@@ -529,11 +604,253 @@ module nentap_control_tb;
             changes = 1 + ($unsigned($random(seed)) % 4);
             for (int change = 0; change < changes; change++) begin
                 #(($unsigned($random(seed)) % (12 * 100)) * PERIOD / 100);
-                set_pins($random(seed));
+                {chop, en, mode, sel} = $random(seed);
             end
             clocks(SETTLE);
             check_final({en, mode, sel});
         end
+        chop = 1'b0;
+        clocks(SETTLE);
+    endtask
+
+    // chop phases clock by clock against the divider's pattern, from the clock after phase 1
+    task automatic check_pattern(input int periods, input string context_text);
+        int errors;
+        int last;
+        errors = 0;
+        last = PHASE_HIGH + periods * CHOP_PERIOD;
+        for (int position = PHASE_HIGH; position < last; position++) begin
+            int place;
+            logic [1:0] expected;
+            place = position % CHOP_PERIOD;
+            if (place < PHASE_HIGH)
+                expected = 2'b10;
+            else if (place >= PHASE_HIGH + 1 && place < 2 * PHASE_HIGH + 1)
+                expected = 2'b01;
+            else
+                expected = 2'b00;
+            if ({chop1, chop2} !== expected)
+                errors++;
+            @(negedge clk);
+        end
+        if (errors != 0)
+            fail($sformatf("%s: chop phases off the clk/64 pattern at %0d clocks",
+                           context_text, errors));
+    endtask
+
+    // waits for the clock of both phases low that follows a phase 1
+    task automatic phase1_end(input int limit, output logic found);
+        logic in_phase1;
+        found = 1'b0;
+        in_phase1 = 1'b0;
+        for (int clock = 0; clock < limit && !found; clock++) begin
+            @(negedge clk);
+            found = in_phase1 && !chop1 && !chop2;
+            in_phase1 = chop1;
+        end
+    endtask
+
+    // chop pulses shorter and longer than a phase in every code. no switch moves, the phases rest
+    // outside measure mode, and in measure mode the divider starts 31 clocks after acceptance
+    task automatic chop_toggles();
+        int widths[4] = '{2, 20, 40, 150};
+        for (int code = 0; code < 16; code++)
+            for (int index = 0; index < 4; index++)
+                for (int skew = 0; skew < 2; skew++) begin
+                    int changes;
+                    int moved;
+                    int started;
+                    logic chopping;
+                    chopping = code[3] && !code[2];
+                    chop = 1'b0;
+                    apply(code[3:0]);
+                    changes = output_changes;
+                    moved = chop_changes;
+                    @(negedge clk);
+                    #(skew ? PERIOD / 2 - 0.2 : PERIOD / 2 + 0.2);
+                    chop = 1'b1;
+                    started = -1;
+                    for (int clock = 1; clock <= widths[index]; clock++) begin
+                        @(negedge clk);
+                        if (started < 0 && !chop1)
+                            started = clock;
+                    end
+                    chop = 1'b0;
+                    clocks(SETTLE);
+                    if (output_changes != changes)
+                        fail($sformatf("switches moved on a chop pulse of %0d clocks, pins %b",
+                                       widths[index], code[3:0]));
+                    if ((!chopping || widths[index] < PHASE_HIGH) && chop_changes != moved)
+                        fail($sformatf("chop phases moved on a chop pulse of %0d clocks, pins %b",
+                                       widths[index], code[3:0]));
+                    if (chopping && widths[index] > PHASE_HIGH + LATENCY
+                        && (started < PHASE_HIGH || started > PHASE_HIGH + LATENCY))
+                        fail($sformatf("chop1 fell %0d clocks after chop rose, pins %b",
+                                       started, code[3:0]));
+                    check_final(code[3:0]);
+                end
+    endtask
+
+    // the divide by 64 over several periods, then chop dropped at every clock of a period
+    task automatic chop_divide();
+        logic found;
+        for (int code = 8; code < 12; code++)
+            for (int stop = 0; stop < CHOP_PERIOD; stop++) begin
+                int changes;
+                int rest;
+                chop = 1'b0;
+                apply(code[3:0]);
+                changes = output_changes;
+                @(negedge clk);
+                #(PERIOD / 10);
+                chop = 1'b1;
+                phase1_end(2 * CHOP_PERIOD, found);
+                if (!found) begin
+                    fail($sformatf("no chop phase change, pins %b", code[3:0]));
+                    continue;
+                end
+                check_pattern(stop == 0 ? 4 : 1, $sformatf("pins %b", code[3:0]));
+                clocks(stop);
+                #(PERIOD / 10);
+                chop = 1'b0;
+                rest = 0;
+                for (int clock = 1; clock <= SETTLE; clock++) begin
+                    @(negedge clk);
+                    if ({chop1, chop2} != 2'b10)
+                        rest = clock + 1;
+                end
+                if (rest > LATENCY + 2)
+                    fail($sformatf("chop phases at rest %0d clocks after chop fell, pins %b, stop %0d",
+                                   rest, code[3:0], stop));
+                if (output_changes != changes)
+                    fail($sformatf("switches moved as chop ran and stopped, pins %b, stop %0d",
+                                   code[3:0], stop));
+                check_final(code[3:0]);
+            end
+    endtask
+
+    // a new configuration while chopping: chop2 falls with the gates, the phases rest through the gap,
+    // and chopping goes on only in a measure configuration, its first phase 1 ending 31 clocks after
+    // the gate closed
+    task automatic chop_gap();
+        logic [3:0] targets[5] = '{4'b1001, 4'b1011, 4'b1100, 4'b1110, 4'b0000};
+        logic found;
+        for (int index = 0; index < 5; index++)
+            for (int offset = 0; offset < CHOP_PERIOD; offset += 3) begin
+                int opened;
+                int phase2_opened;
+                int closed;
+                int resumed;
+                chop = 1'b1;
+                apply(4'b1000);
+                phase1_end(2 * CHOP_PERIOD, found);
+                clocks(offset);
+                #(PERIOD / 10);
+                set_pins(targets[index]);
+                opened = -1;
+                closed = -1;
+                resumed = -1;
+                phase2_opened = 0;
+                for (int clock = 1; clock <= 3 * SETTLE; clock++) begin
+                    @(negedge clk);
+                    if (opened < 0 && mux_on == 4'b0) begin
+                        opened = clock;
+                        phase2_opened = chop2;
+                    end
+                    if (opened >= 0 && closed < 0 && {mux_on, force_on} != 5'b0)
+                        closed = clock;
+                    if (closed >= 0 && resumed < 0 && !chop1)
+                        resumed = clock;
+                    if (opened >= 0 && clock > opened + 1 && closed < 0 && {chop1, chop2} != 2'b10)
+                        fail($sformatf("chop phases %b in the gap to pins %b",
+                                       {chop1, chop2}, targets[index]));
+                end
+                if (phase2_opened)
+                    fail($sformatf("chop2 still high as the gates opened for pins %b",
+                                   targets[index]));
+                if (targets[index][3] && !targets[index][2] && resumed != closed + PHASE_HIGH)
+                    fail($sformatf("chop1 fell at clock %0d, the gates closed at %0d, pins %b",
+                                   resumed, closed, targets[index]));
+                chop = 1'b0;
+                clocks(SETTLE);
+                check_final(targets[index]);
+            end
+    endtask
+
+    // chop toggled inside a gap neither restarts it nor lengthens it. a toggle within the two samples
+    // that accept the new code delays it by one clock, as any skewed pin does
+    task automatic chop_in_gap();
+        logic [3:0] pairs[4][2] = '{'{4'b1000, 4'b1010}, '{4'b1001, 4'b1111},
+                                    '{4'b1101, 4'b1000}, '{4'b0000, 4'b1011}};
+        for (int index = 0; index < 4; index++) begin
+            int reference;
+            for (int delay = 0; delay <= GAP + 4; delay++) begin
+                int opened;
+                int closed;
+                chop = 1'b0;
+                apply(pairs[index][0]);
+                @(negedge clk);
+                #(PERIOD / 10);
+                set_pins(pairs[index][1]);
+                opened = -1;
+                closed = -1;
+                for (int clock = 1; clock <= SETTLE; clock++) begin
+                    @(negedge clk);
+                    if (opened < 0 && {mux_on, force_on} == 5'b0)
+                        opened = clock;
+                    if (opened >= 0 && closed < 0 && {mux_on, force_on} != 5'b0)
+                        closed = clock;
+                    if (delay > 0 && (clock == delay || clock == delay + 3))
+                        #(PERIOD / 10) chop = !chop;
+                end
+                if (delay == 0)
+                    reference = closed;
+                else if (closed < 0 || closed > reference + (delay == 1) || closed < reference)
+                    fail($sformatf("gates closed at clock %0d with chop toggled at %0d, %0d without, %b",
+                                   closed, delay, reference, pairs[index][1]));
+                check_final(pairs[index][1]);
+            end
+        end
+    endtask
+
+    // chop around reset: reset in either phase, chop moved in reset, and reset released with chop high
+    task automatic chop_reset();
+        logic found;
+        for (int in_phase2 = 0; in_phase2 < 2; in_phase2++) begin
+            chop = 1'b1;
+            apply(4'b1010);
+            phase1_end(2 * CHOP_PERIOD, found);
+            clocks(in_phase2 ? 10 : 40);
+            reset_pulse();
+            clocks(SETTLE);
+            check_final(4'b1010);
+        end
+        for (int code = 0; code < 16; code++) begin
+            int changes;
+            chop = 1'b0;
+            apply(code[3:0]);
+            @(negedge clk);
+            #(PERIOD * 0.3);
+            rst_n = 1'b0;
+            clocks(1);
+            chop = 1'b1;
+            clocks(1);
+            chop = 1'b0;
+            clocks(1);
+            chop = code[0];
+            #(PERIOD * 0.37);
+            rst_n = 1'b1;
+            clocks(SETTLE);
+            check_final(code[3:0]);
+            changes = output_changes;
+            chop = !chop;
+            clocks(SETTLE);
+            if (output_changes != changes)
+                fail($sformatf("switches moved on chop after reset, pins %b", code[3:0]));
+            check_final(code[3:0]);
+        end
+        chop = 1'b0;
+        clocks(SETTLE);
     endtask
 
     initial begin
@@ -553,6 +870,11 @@ module nentap_control_tb;
         glitches();
         en_pulses();
         gap_restart();
+        chop_toggles();
+        chop_divide();
+        chop_gap();
+        chop_in_gap();
+        chop_reset();
         bursts();
 
         $display("failures = %0d", failures);

@@ -18,6 +18,12 @@ EXPECTED = {
     "mux1_on_us": (5.30, 5.40),
     "gap_ns": (800.0, 1000.0),
     "final_code": (19.99, 20.01),
+    "force_held_us": (1.05, 1.15),
+    "chop_start_ns": (3050.0, 3150.0),
+    "both_low_ns": (95.0, 105.0),
+    "phase2_ns": (3095.0, 3105.0),
+    "both_low_again_ns": (95.0, 105.0),
+    "phases_overlap": (0.0, 0.0),
 }
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -138,3 +139,28 @@ def test_garbled_inputs_fail(tmp_path):
     (run / "inputs.sha256").write_text("rtl/nentap_control.sv\n")
     with pytest.raises(bench.ReportError, match="unreadable line"):
         bench.check_inputs(run, root)
+
+
+def rtl_inputs():
+    text = (ROOT / "rtl" / "nentap_control.sv").read_text()
+    names = []
+    for high, low, name in re.findall(r"input\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", text):
+        if high:
+            names += [f"{name}[{index}]" for index in range(int(low), int(high) + 1)]
+        else:
+            names.append(name)
+    return set(names)
+
+
+def sdc_ports(pattern):
+    match = re.search(pattern, (ROOT / "flow" / "constraint.sdc").read_text())
+    assert match, pattern
+    return set(match.group(1).split())
+
+
+def test_constraints_name_every_asynchronous_input():
+    inputs = rtl_inputs()
+    assert {"clk", "rst_n", "en", "chop", "sel[1]"} <= inputs
+    assert sdc_ports(r"set asynchronous_inputs \[get_ports \{([^}]*)\}\]") == inputs - {"clk"}
+    assert sdc_ports(r"set_max_delay -ignore_clock_latency \S+ -from \[get_ports \{([^}]*)\}\]") == \
+        inputs - {"clk", "rst_n"}

@@ -8,15 +8,17 @@ from pathlib import Path
 MODULE = "nentap_control"
 TOP = "nentap"
 TOP_PINS = ["node0", "node1", "node2", "node3", "pad", "clk", "rst_n", "en", "mode", "sel0", "sel1",
-            "vddd", "vdd", "vss"]
+            "chop", "vddd", "vdd", "vss"]
 ANALOG = ("xanalog node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3 "
-          "force_in drive_in ground_in sleep_in vddd vdd vss nentap_analog")
+          "force_in drive_in ground_in sleep_in chop_in1 chop_in2 vddd vdd vss nentap_analog")
 
 # controller port bits and the top cell's nets they join
 PORT_NETS = {
     "clk": "clk", "rst_n": "rst_n", "en": "en", "mode": "mode", "sel[0]": "sel0", "sel[1]": "sel1",
+    "chop": "chop",
     "mux_on[0]": "mux_in0", "mux_on[1]": "mux_in1", "mux_on[2]": "mux_in2", "mux_on[3]": "mux_in3",
     "force_on": "force_in", "drive_on": "drive_in", "ground_on": "ground_in", "sleep": "sleep_in",
+    "chop1": "chop_in1", "chop2": "chop_in2",
 }
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 CONSTANTS = {"1'b0": "vss", "1'b1": "vddd"}

@@ -1,4 +1,7 @@
-module nentap_control (clk,
+module nentap_control (chop,
+    chop1,
+    chop2,
+    clk,
     drive_on,
     en,
     force_on,
@@ -8,6 +11,9 @@ module nentap_control (clk,
     mux_on,
     sel,
     sleep);
+ input chop;
+ output chop1;
+ output chop2;
  input clk;
  output drive_on;
  input en;
@@ -42,5 +48,10 @@ module nentap_control (clk,
  sg13g2_inv_1 _14_ (.A(en),
     .Y(sleep));
  sg13g2_inv_1 clkload0 (.A(clk));
+ sg13g2_buf_1 output2 (.A(\state[0] ),
+    .X(chop1));
+ sg13g2_nand2_1 _15_ (.Y(chop2),
+    .A(chop),
+    .B(net1));
  sg13g2_fill_1 FILLER_0_0 ();
 endmodule

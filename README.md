@@ -71,6 +71,7 @@ The drawn core has its own configuration, whose CI run gives zero DRC errors in 
 | sel[1:0] | logic in | vddd | selected node |
 | clk | logic in | 1 to 50 MHz | controller clock |
 | rst_n | logic in | vddd | asynchronous reset, active low: every switch open, drive off, power-down |
+| chop | logic in | vddd | 1 chops the first stage in measure mode, ignored in force mode and power-down |
 
 rst_n must be held low from before vddd rises until vddd is valid, at power-up and after any loss of vddd, because the controller's flops wake in any state. While vddd is below 0.78 to 0.86 V (over the corners) the vddd detector holds every switch open and the drive off. On a 2 us fall of vddd, hold comes up at least 214 ns before vddd passes 0.5 V (project row detect_fall). The detector's load is a small pmos on the bias line vbp, so hold relies on the bias running while vddd is absent. hold forces the power-down request low, so a loss of vddd while the macro is awake leaves the bias running. In power-down the detector has no load, a switch holds its sense node low, and the level shifters keep power-down latched through a loss and return of vddd, which rst_n low across the return then matches. Gates that see the full supply are at least 0.6 um (nmos) and 0.5 um (pmos) long. At 3.6 V they exceed the 3.3 V gate rating of the kit's hv devices.
 
@@ -80,7 +81,9 @@ In measure mode the selected transmission gate joins its node to mux_out, the no
 
 In force mode drive_on is low, so Mp's gate is pulled to vdd, Mn's gate to vss and the shifter's drain path is opened. The string's ground switch opens and the force gate joins the pad to mux_out and, through the selected gate, to the node.
 
-The controller synchronises {en, mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
+The controller synchronises {en, chop, mode, sel} as one word and accepts a request after two equal samples. On a new request it opens every gate (and turns the drive off when leaving measure mode), waits 8 clocks, restarted by any change, sets the ground switch, turns on the drive or the force gate, and closes the selected gate. At 10 MHz the new configuration is applied 1.4 us after the pin change.
+
+chop is not part of the configuration, so a change of chop alone opens no gate and runs no gap. It counts only as chop and en and not mode. In an applied measure configuration with chop accepted, the controller divides clk by 64 into the chopper phases chop1 and chop2, each high for 31 clocks with one clock of both low at each change (156 kHz at 10 MHz). Otherwise the phases rest in phase 1, with chop1 high and chop2 low, which is the unchopped connection. That holds in reset, power-down, force mode and every gap. A gap that starts during phase 2 drops chop2 in the clock that opens the gates, and chop1 rises one clock later.
 
 With en low the macro is in power-down, as it is after reset. The controller opens every gate and turns the drive off first, and raises sleep after the gap. sleep pulls the bias lines to their rails and holds the beta multiplier off, opens Ms_r's drain, pulls vgpr to vdd and dr to vss, so that the servo, the replica and the shifter carry nothing, and the pad is high-impedance. When en rises the bias starts first. The output stage turns on only once the controller's gap has passed and a ready signal, raised when a sense of the servo's current at its diode node beats a quarter of a bias unit, is high, because with no current in Ms the drive would pull the pad toward vdd.
 
