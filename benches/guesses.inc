@@ -64,7 +64,7 @@ echo "operating point from the macro's first guesses by Newton's method, gmin st
 + v(pad)={2*fx_node*fx_measure + vdd/2*sleep} v(xdut.x)={2*fx_node*fx_measure + vdd/2*sleep}
 + v(xdut.xstring.sw)={vdd/2*sleep}
 + v(xdut.xbuffer.xinput.gate1)={fx_node*fx_measure + vdd/2*sleep} v(xdut.xbuffer.xinput.gate2)={fx_node*(1-fx_force)}
-+ v(xdut.xbuffer.xinput.drain1)={0.95*fx_on} v(xdut.xbuffer.xinput.drain2)={0.95*fx_on}
++ v(xdut.xbuffer.xinput.drain1)={(0.93 + 0.2*fx_node)*fx_on} v(xdut.xbuffer.xinput.drain2)={(0.93 + 0.2*fx_node)*fx_on}
 + v(xdut.xbuffer.xinput.tail)={(1.51 + 0.73*fx_node*fx_measure)*fx_on + 1.2*sleep}
 + v(xdut.xbuffer.xinput.mirror)={0.68*fx_measure + 0.55*fx_force}
 + v(xdut.xbuffer.xinput.source1)={0.11*fx_measure + (0.16*chop_first + 0.01*(1-chop_first))*fx_force}

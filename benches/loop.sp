@@ -42,8 +42,8 @@ vmid mid 0 {vdd/2}
 .nodeset v(xbias.core_n)=0.79 v(xbias.core_p)={vdd-0.92} v(vbn)=0.79 v(vbp)={vdd-0.93}
 + v(xbias.degen)=0.1 v(xbias.start)=0 v(xbias.start_top)={vdd}
 + v(mux_out)=0.75 v(fb)=0.75 v(pad)=1.5 v(x)=1.5
-+ v(xbuffer.xinput.gate1)=0.75 v(xbuffer.xinput.gate2)=0.75 v(xbuffer.xinput.tail)=1.98
-+ v(xbuffer.xinput.drain1)=0.95 v(xbuffer.xinput.drain2)=0.95
++ v(xbuffer.xinput.gate1)=0.75 v(xbuffer.xinput.gate2)=0.75 v(xbuffer.xinput.tail)=2.06
++ v(xbuffer.xinput.drain1)=1.08 v(xbuffer.xinput.drain2)=1.08
 + v(xbuffer.xinput.mirror)=0.68 v(xbuffer.xinput.source1)=0.11 v(xbuffer.xinput.source2)=0.11
 + v(xbuffer.xinput.branch1)=0.68 v(xbuffer.xinput.branch2)=0.68
 + v(xbuffer.vgn)=0.68 v(xbuffer.xmiller.mid)=0.68 v(xbuffer.diode)={vdd-0.99}

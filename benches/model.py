@@ -192,23 +192,38 @@ def interpolate(x, y, at):
 
 # input stage
 
-def input_stage(folder, header, netlist, vgn0):
-    body = f"""
+# overdrive of the pair for the output sweeps at full tail current; at 0.5 V the starved side's nodes
+# are held by leakage alone and ngspice finds no operating point at ss, -40 C
+STEER = 0.35
+
+
+def stage_body(vgn0, phase):
+    """The input stage on the bias with its chopper held in one phase; the branch that is the mirror's
+    diode follows the phase."""
+    diode, other = ("branch1", "branch2") if phase == 1 else ("branch2", "branch1")
+    chop1, chop2 = ("{vdd}", "0") if phase == 1 else ("0", "{vdd}")
+    return f"""
 vsupply vdd 0 {{vdd}}
 vstage vdd_stage 0 {{vdd}}
 xbias vbp vbn 0 vdd vdd 0 nentap_bias
 xinput inp inn vgn chop1 chop2 0 vbp vbn vdd_stage 0 nentap_input_stage
-vchop1 chop1 0 {{vdd}}
-vchop2 chop2 0 0
+vchop1 chop1 0 {chop1}
+vchop2 chop2 0 {chop2}
 
 vinp inp 0 dc {COMMON_MODE} ac 0
 vinn inn 0 dc {COMMON_MODE} ac 0
 vo vgn 0 dc {vgn0:.6g} ac 0
 
-* with the pair steered away from the mirror's diode its gate is held by leakage alone, and at
-* ss, -40 C ngspice finds no operating point there from its own first guess
-.nodeset v(xinput.mirror)=0.65
+* with the pair steered away from the mirror's diode its gate and cascodes are held by leakage alone,
+* and at ss, -40 C ngspice finds no operating point there from its own first guess
+.nodeset v(xinput.mirror)=0.65 v(xinput.{diode})=0.65 v(xinput.{other})={vgn0:.6g}
++ v(xinput.source1)=0.11 v(xinput.source2)=0.11 v(xinput.drain1)=1.08 v(xinput.drain2)=1.08
++ v(xinput.tail)=2.06
 """
+
+
+def input_stage(folder, header, netlist, vgn0):
+    body = stage_body(vgn0, 1)
     control = f"""op
 let vdd_now = v(vdd)
 set vdd_value = $&vdd_now
@@ -218,16 +233,15 @@ echo "figure bias = $&bias"
 echo "figure tail = $&tail"
 
 * pair transfer with the gate of Mn at its quiescent level
-dc vinp {COMMON_MODE - 0.5:g} {COMMON_MODE + 0.5:g} 1m
-wrdata input_pair.txt i(vo)
+{pair_sweeps("input_pair")}
 
 * output resistance, and how far the output can swing at full tail current
 dc vo {vgn0 - 0.2:.6g} {vgn0 + 0.2:.6g} 5m
 wrdata input_ro.txt i(vo)
-alter vinp dc = {COMMON_MODE - 0.5:g}
+alter vinp dc = {COMMON_MODE - STEER:g}
 dc vo {vgn0:.6g} $vdd_value 5m
 wrdata input_high.txt i(vo)
-alter vinp dc = {COMMON_MODE + 0.5:g}
+alter vinp dc = {COMMON_MODE + STEER:g}
 dc vo 0 {vgn0:.6g} 5m
 wrdata input_low.txt i(vo)
 alter vinp dc = {COMMON_MODE:g}
@@ -236,19 +250,18 @@ op
 {susceptance("vo", "output_b")}
 {susceptance("vinp", "inp_b", ["vo"])}
 {susceptance("vinn", "inn_b", ["vinp"])}
-
-* pair transfer with the chopper held in phase 2
-alter vchop1 dc = 0
-alter vchop2 dc = $vdd_value
-dc vinp {COMMON_MODE - 0.5:g} {COMMON_MODE + 0.5:g} 1m
-wrdata input_pair_phase2.txt i(vo)
 """
     figures = simulate(folder, "input_stage",
                        deck("nentap_input_stage", header, netlist, body, control),
                        ["bias", "tail", "output_b", "inp_b", "inn_b"])
 
-    vos, gm1, itail = pair_transfer(folder / "input_pair.txt")
-    vos_phase2, _, _ = pair_transfer(folder / "input_pair_phase2.txt")
+    # pair transfer with the chopper held in phase 2, from a first guess in that phase
+    simulate(folder, "input_stage_phase2",
+             deck("nentap_input_stage", header, netlist, stage_body(vgn0, 2),
+                  pair_sweeps("input_pair_phase2")))
+
+    vos, gm1, itail = pair_transfer(folder, "input_pair")
+    vos_phase2, _, _ = pair_transfer(folder, "input_pair_phase2")
 
     sweep = fit.read_wrdata(folder / "input_ro.txt")
     conductance = -fit.slope_at(sweep["v-sweep"], sweep["i(vo)"], vgn0, 0.1)
@@ -268,18 +281,33 @@ wrdata input_pair_phase2.txt i(vo)
             "vgn_low": vgn_low, "vgn_high": vgn_high}
 
 
-def pair_transfer(path):
+def pair_sweeps(name):
+    """Sweeps of inp outward from the balanced pair, each half from the operating point at
+    balance: a sweep that starts with the pair steered hard to one side leaves the other side's
+    cascode and mirror nodes to leakage, where ngspice finds no operating point at ss, -40 C."""
+    return f"""dc vinp {COMMON_MODE:g} {COMMON_MODE - 0.5:g} -1m
+wrdata {name}_low.txt i(vo)
+dc vinp {COMMON_MODE:g} {COMMON_MODE + 0.5:g} 1m
+wrdata {name}_high.txt i(vo)
+"""
+
+
+def pair_transfer(folder, name):
     """(offset, gm1, itail) of a sweep of inp; the current delivered into vgn falls as inp rises in
     either chopper phase, because phase 2 crosses the inputs and the mirror together."""
-    pair = fit.read_wrdata(path)
-    differential = pair["v-sweep"] - COMMON_MODE
-    delivered = pair["i(vo)"]
+    low = fit.read_wrdata(folder / f"{name}_low.txt")
+    high = fit.read_wrdata(folder / f"{name}_high.txt")
+    sweep = np.concatenate([low["v-sweep"][:0:-1], high["v-sweep"]])
+    delivered = np.concatenate([low["i(vo)"][:0:-1], high["i(vo)"]])
+    if np.any(np.diff(sweep) <= 0):
+        raise fit.FitError(f"{name}: the two halves of the sweep do not join at balance")
+    differential = sweep - COMMON_MODE
     vos = fit.crossing(differential, delivered)
     gm1 = -fit.slope_at(differential, delivered, vos, SLOPE_SPAN)
     if gm1 <= 0:
-        raise fit.FitError(f"{path.name}: input pair transconductance is {gm1:g} S, not positive")
+        raise fit.FitError(f"{name}: input pair transconductance is {gm1:g} S, not positive")
     if not delivered[0] > 0 > delivered[-1]:
-        raise fit.FitError(f"{path.name}: the pair does not steer its tail current both ways")
+        raise fit.FitError(f"{name}: the pair does not steer its tail current both ways")
     return vos, gm1, (delivered[0] - delivered[-1]) / 2
 
 

@@ -82,7 +82,7 @@ rnode3 source3 node3 5k
 + v(xchop.q)={vdd} v(xchop.qb)=0 v(phase1)={vdd} v(phase2)=0 v(xchop.early1)=0 v(xchop.late1)={vdd}
 + v(xchop.early2)={vdd} v(xchop.late2)=0
 + v(vgn)=0.68 v(xinput.mirror)=0.68 v(xinput.source1)=0.11 v(xinput.source2)=0.11 v(xinput.branch1)=0.68
-+ v(xinput.branch2)=0.68 v(xinput.tail)=1.98 v(xinput.drain1)=0.95 v(xinput.drain2)=0.95
++ v(xinput.branch2)=0.68 v(xinput.tail)=2.06 v(xinput.drain1)=1.08 v(xinput.drain2)=1.08
 + v(mux_out)=0.75 v(fb)=0.75 v(pad)=1.5 v(x)=1.5
 + v(diode)={vdd-0.99} v(xoutput.vgp)={vdd-0.64} v(xoutput.vgpr)={vdd-0.64} v(xoutput.dr)=1.12
 + v(xoutput.cz)=1.12 v(xoutput.g20)=0.65

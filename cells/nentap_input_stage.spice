@@ -18,10 +18,11 @@ xin2 gate2 chop2 inn vss sg13_hv_nmos w=1u l=0.45u
 xm1 drain1 gate1 tail vdd sg13_hv_pmos w=60u l=2u ng=6
 xm2 drain2 gate2 tail vdd sg13_hv_pmos w=60u l=2u ng=6
 
-* pair cascodes with their gates on vss and wells on their sources, so that the pair's drains sit near
-* 0.95 V whatever vgn does; 8/2 for a vsg that leaves 0.3 V across them above the branch nodes
-xp1 branch1 vss drain1 drain1 sg13_hv_pmos w=8u l=2u
-xp2 branch2 vss drain2 drain2 sg13_hv_pmos w=8u l=2u
+* pair cascodes with their gates on vss, so that the pair's drains sit near 1 V whatever vgn does; their
+* well is the tail, a low-impedance node that follows the input, which lifts the drains with the input
+* and keeps the pair 0.2 V from triode at 0.15 V. 40/1 for a vsg that leaves 0.3 V across them
+xp1 branch1 vss drain1 tail sg13_hv_pmos w=40u l=1u ng=4
+xp2 branch2 vss drain2 tail sg13_hv_pmos w=40u l=1u ng=4
 
 * mirror cascodes on vbn, so that the mirror's drains sit at one level in both phases. the chopper leaves
 * in the offset whatever turns a difference between the branch nodes into current
