@@ -1,16 +1,15 @@
 * first guesses of the whole macro, instance xdut, in the state that the deck's parameters sel, force,
 * sleep, node0 to node3 and phase ask for; the fixture and every deck that places the macro include them
 * operating point: first guesses for every latch and switch drive, in the state that the deck's pins
-* ask for, and for the loop's main nodes; Newton's method from them, continued by dynamic gmin
-* stepping from the same guesses where Newton's method alone does not converge. From ngspice's own
-* guess the latches can settle in states that the pins do not ask for. Source stepping and the
-* transient fallback are off, so that a failed solution stops the run and is never replaced by the
-* end of a transient. measure-mode values are from the typical corner at 3.3 V, written against vdd
-* where a node follows it
-.options srcsteps=0
+* ask for, and for the loop's main nodes; Newton's method from them, continued by gmin stepping and
+* then source stepping from the same guesses where Newton's method alone does not converge. From
+* ngspice's own guess the latches can settle in states that the pins do not ask for. The transient
+* fallback is off, so that a failed solution stops the run and is never replaced by the end of a
+* transient. measure-mode values are from the typical corner at 3.3 V, written against vdd where a
+* node follows it
 .control
-optran 1 1 0 0 1u 0
-echo "operating point from the macro's first guesses by Newton's method, gmin stepping where it does not converge, no source stepping and no transient fallback"
+optran 1 1 1 0 1u 0
+echo "operating point from the macro's first guesses by Newton's method, gmin and source stepping where it does not converge, no transient fallback"
 .endc
 .param chop_first={phase==1}
 .param fx_on={1-sleep} fx_measure={(1-force)*(1-sleep)} fx_force={force*(1-sleep)}
@@ -64,8 +63,9 @@ echo "operating point from the macro's first guesses by Newton's method, gmin st
 + v(pad)={2*fx_node*fx_measure + vdd/2*sleep} v(xdut.x)={2*fx_node*fx_measure + vdd/2*sleep}
 + v(xdut.xstring.sw)={vdd/2*sleep}
 + v(xdut.xbuffer.xinput.gate1)={fx_node*fx_measure + vdd/2*sleep} v(xdut.xbuffer.xinput.gate2)={fx_node*(1-fx_force)}
-+ v(xdut.xbuffer.xinput.drain1)={(0.93 + 0.2*fx_node)*fx_on} v(xdut.xbuffer.xinput.drain2)={(0.93 + 0.2*fx_node)*fx_on}
-+ v(xdut.xbuffer.xinput.tail)={(1.51 + 0.73*fx_node*fx_measure)*fx_on + 1.2*sleep}
++ v(xdut.xbuffer.xinput.drain1)={(0.93 + 0.2*fx_node)*fx_measure + 0.82*fx_force}
++ v(xdut.xbuffer.xinput.drain2)={(0.93 + 0.2*fx_node)*fx_measure + 0.82*fx_force}
++ v(xdut.xbuffer.xinput.tail)={(1.51 + 0.73*fx_node)*fx_measure + 1.31*fx_force + 1.2*sleep}
 + v(xdut.xbuffer.xinput.mirror)={0.68*fx_measure + 0.55*fx_force}
 + v(xdut.xbuffer.xinput.source1)={0.11*fx_measure + (0.16*chop_first + 0.01*(1-chop_first))*fx_force}
 + v(xdut.xbuffer.xinput.source2)={0.11*fx_measure + (0.01*chop_first + 0.16*(1-chop_first))*fx_force}
@@ -78,3 +78,22 @@ echo "operating point from the macro's first guesses by Newton's method, gmin st
 + v(xdut.xbuffer.xoutput.g20)={0.65*fx_on + 0.36*sleep} v(xdut.xbuffer.xoutput.sd)={vdd*(1-fx_measure)}
 + v(xdut.xbuffer.xoutput.sdr)={vdd*sleep} v(xdut.xbuffer.xoutput.vgp)={vdd-(0.66+0.15*(fx_node-0.75))*fx_measure}
 + v(xdut.xbuffer.xoutput.vgpr)={vdd-0.64*fx_on}
+
+* feedback string: its taps between pad and fb and between fb and the ground switch in measure mode,
+* and at the pad with the switch open, where the chain hangs from the pad alone and Newton's method
+* does not settle its taps without guesses
+.nodeset v(xdut.xstring.rf1)={(2 - 1/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf2)={(2 - 2/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf3)={(2 - 3/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf4)={(2 - 4/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf5)={(2 - 5/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf6)={(2 - 6/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf7)={(2 - 7/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf8)={(2 - 8/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf9)={(2 - 9/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf10)={(2 - 10/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf11)={(2 - 11/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf12)={(2 - 12/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf13)={(2 - 13/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf14)={(2 - 14/16)*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rf15)={(2 - 15/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg1)={(16 - 1)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg2)={(16 - 2)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg3)={(16 - 3)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg4)={(16 - 4)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg5)={(16 - 5)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg6)={(16 - 6)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg7)={(16 - 7)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg8)={(16 - 8)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg9)={(16 - 9)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg10)={(16 - 10)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg11)={(16 - 11)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg12)={(16 - 12)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg13)={(16 - 13)/16*fx_node*fx_measure + vdd/2*sleep}
++ v(xdut.xstring.rg14)={(16 - 14)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg15)={(16 - 15)/16*fx_node*fx_measure + vdd/2*sleep}

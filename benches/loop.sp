@@ -36,9 +36,8 @@ cload pad 0 {cload}
 vmid mid 0 {vdd/2}
 
 * operating point as the fixture reaches it: first guesses for the bias and the loop's main nodes,
-* Newton's method from them with gmin stepping as its continuation, no source stepping and no
+* Newton's method from them with gmin and source stepping as its continuation, and no
 * transient fallback
-.options srcsteps=0
 .nodeset v(xbias.core_n)=0.79 v(xbias.core_p)={vdd-0.92} v(vbn)=0.79 v(vbp)={vdd-0.93}
 + v(xbias.degen)=0.1 v(xbias.start)=0 v(xbias.start_top)={vdd}
 + v(mux_out)=0.75 v(fb)=0.75 v(pad)=1.5 v(x)=1.5
@@ -52,7 +51,7 @@ vmid mid 0 {vdd/2}
 + v(xbuffer.xoutput.vgpr)={vdd-0.64}
 
 .control
-optran 1 1 0 0 1u 0
+optran 1 1 1 0 1u 0
 .endc
 
 .control

@@ -75,9 +75,8 @@ rnode2 source2 node2 5k
 rnode3 source3 node3 5k
 
 * operating point as the fixture reaches it, in measure mode on node 0: first guesses for every latch
-* and switch drive, the bias and the loop's main nodes, Newton's method with gmin stepping as its continuation,
-* no source stepping and no transient fallback
-.options srcsteps=0
+* and switch drive, the bias and the loop's main nodes, Newton's method with gmin and source stepping as its
+* continuation, and no transient fallback
 .nodeset v(xbias.core_n)=0.79 v(xbias.core_p)={vdd-0.92} v(vbn)=0.79 v(vbp)={vdd-0.93}
 + v(xchop.q)={vdd} v(xchop.qb)=0 v(phase1)={vdd} v(phase2)=0 v(xchop.early1)=0 v(xchop.late1)={vdd}
 + v(xchop.early2)={vdd} v(xchop.late2)=0
@@ -100,7 +99,7 @@ rnode3 source3 node3 5k
 + v(xready.mid)=0 v(xready.ok)={vdd} v(xready.ready)={vdd} v(xready.readyb)=0 v(drive_en)={vdd} v(drive_enb)=0
 
 .control
-optran 1 1 0 0 1u 0
+optran 1 1 1 0 1u 0
 .endc
 
 .control

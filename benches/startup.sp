@@ -50,10 +50,13 @@ if live_gate < 0.4
   quit 1
 end
 
-* supply ramp, the step capped at a thousandth of the ramp and at 100 ns for the fast one
+* supply ramp, the step capped at a three-thousandth of the ramp, and not below 100 ns for the fast one.
+* with a thousandth ngspice's step control stalled on the bias core near 1.4 V of the slow ramp in some
+* mismatch samples at the cold corners (timestep too small), a trap of the solver that moved from
+* sample to sample
 let tstop = ramp_time + 100e-6
 let tail_start = tstop - 10e-6
-let max_step = ramp_time/1000
+let max_step = ramp_time/3000
 if max_step < 100e-9
   let max_step = 100e-9
 end
@@ -61,7 +64,7 @@ set tstop = $&tstop
 set tail_start = $&tail_start
 set ramp = $&ramp_time
 set max_step = $&max_step
-tran 20n $tstop 0 $max_step
+tran 1n $tstop 0 $max_step
 meas tran ifinal avg i(vbias_meter) from=$tail_start to=$tstop
 let ibias_ua = ifinal*1e6
 echo "ibias_ua = $&ibias_ua"

@@ -257,7 +257,7 @@ def test_model_fixture_replaces_the_parents():
     assert "v(xdut" not in text and "v(pad)={" in text
 
     # the model too reaches its operating point in the fixture's way
-    assert ".options srcsteps=0" in text and "optran 1 1 0 0 1u 0" in text
+    assert "optran 1 1 1 0 1u 0" in text
 
     guessed = ".include cells/nentap_analog.spice\n.nodeset v(xdut.a)=1\n+ v(xdut.b)=2\nr1 a 0 1k\n" \
               ".nodeset v(xdut.c)={vdd} v(pad)={vdd/2 + 0.1}\n+ v(xdut.d)=0 v(top)=2\n" \
