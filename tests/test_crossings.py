@@ -58,6 +58,13 @@ def test_every_planned_corner_is_configured(tmp_path):
         assert set(run.corners) <= names, run.bench
 
 
+def test_power_down_runs_at_the_skewed_hot_crossing():
+    runs = {run.bench: run for run in crossings.PLAN}
+    assert set(runs["power_down"].corners) == {"ss_cold_3v6", "ff_hot_3v0", "sf_cold_3v6", "sf_hot_3v6",
+                                                "fs_cold_3v6", "fs_hot_3v6"}
+    assert runs["power_down"].options == ("--at", "vdd=3.0,3.1,3.2,3.3,3.4,3.5,3.6")
+
+
 def test_missing_source_fails(tmp_path):
     with pytest.raises(crossings.CrossingsError):
         crossings.write_config(tmp_path, "signoff/nentap.toml", "build/crossings")

@@ -110,6 +110,8 @@ PLAN = [
     Run("servo", "input stage and output", LOW_SUPPLY),
     Run("quiescent", "input stage and output", HIGH_SUPPLY),
     Run("system", "whole circuit", tuple(DIAGONAL + passive_crossings("3v0", "3v0"))),
+    Run("power_down", "power-down", tuple(DIAGONAL + skew_crossings("3v6")),
+        ("--at", "vdd=3.0,3.1,3.2,3.3,3.4,3.5,3.6")),
 ]
 
 
