@@ -94,7 +94,7 @@ vddd follows vdd in every crossing, 1.08 V with 3.0 V and 1.32 V with 3.6 V. The
 Benches and supplies
 --------------------
 
-Every bench runs at ss_cold_3v6 and ff_hot_3v0. At the passive crossings each bench runs at the supply where its rows bind, which may differ between the slow and the fast transistors. The detector runs at both, because its rows bind at opposite supplies. The sf and fs crossings are run for the benches of the input pair, its mirror and the output pair. A preliminary pass of every bench except system at all eighteen corners confirmed the supplies below. Each bench's binding figure was worst at the chosen supply or within 2% of it there.
+Every bench runs at ss_cold_3v6 and ff_hot_3v0. At the passive crossings each bench runs at the supply where its rows bind, which may differ between the slow and the fast transistors. The detector runs at both, because its rows bind at opposite supplies. The sf and fs crossings are run for the benches of the input pair, its mirror and the output pair, and for the power-down bench. A preliminary pass of every bench except system at all eighteen corners confirmed the supplies below. Each bench's binding figure was worst at the chosen supply or within 2% of it there.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,12 @@ Every bench runs at ss_cold_3v6 and ff_hot_3v0. At the passive crossings each be
      - 3.0 V
      -
      - The force path and the pad's headroom are tightest at the low supply. One run takes about 55 s at tt.
+   * - power_down
+     - power-down
+     -
+     -
+     - 3.6 V
+     - The bench is swept over seven supplies from 3.0 to 3.6 V at every corner, because it stopped between the row's own three supplies at sf, 125 C. The corner's supply sets only vddd.
 
 The thd bench is left out. Its row fixes vdd at 3.0 V, so the locked ss and ff corners already run it at the low supply, and after system it is the longest bench. The settling row is a stretch row, force_leak fixes 125 C and both supplies in its own row (the transmission gate is shown by force_path), and the logic and output_bias benches have no analog corner or run only at typical.
 
@@ -643,6 +649,36 @@ Whole circuit
      - 0
      - 0
 
+Power-down
+~~~~~~~~~~
+
+These figures come from ``python3 tools/crossings.py --bench power_down``, started on Sat Dec 26 17:43:29 UTC 2026 (``date -u``) in the work tree of revision 1227ae1 after ``make all``, with the output core taken from its extracted layout as the configuration gives it. Each cell is the worst of the seven supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - off_supply_current (at most 1 uA)
+     - off_held (at least 1, at most 1)
+   * - ss_cold_3v6
+     - 0.0002359
+     - 1
+   * - ff_hot_3v0
+     - 0.04559
+     - 1
+   * - sf_cold_3v6
+     - 0.0003036
+     - 1
+   * - sf_hot_3v6
+     - failed
+     - failed
+   * - fs_cold_3v6
+     - 0.000237
+     - 1
+   * - fs_hot_3v6
+     - failed
+     - failed
+
 Misses
 ------
 
@@ -659,7 +695,9 @@ Close to a limit, though met, are detect_threshold at ss_cold_3v6 (0.927 V again
 Failures
 --------
 
-No run failed in this record.
+No run failed in this record, apart from the power-down bench below.
+
+The power-down bench stops at sf_hot_3v6 and fs_hot_3v6 in the run of revision 1227ae1. At sf_hot_3v6 ngspice stopped with ``Timestep too small`` at 3.4 V (2.20921 us, trouble with node xinput.tail) and 3.5 V (2.20947 us, xstring.rg4), and at fs_hot_3v6 at 3.2 V (2.00801 us, ground_on) and 3.4 V (2.00767 us, hold). The other supplies of both corners ran and met both rows. Both stops fall at an edge into power-down, when the requests fall or when sleep rises, and they come from the vddd detector's pmos load on its sense node. They are open, and the note on the power-down bench at the skewed hot corners gives the evidence and the attempt at a fix. At the row's own supplies (3.0, 3.3 and 3.6 V) the bench runs at every crossing of the plan, so the stops show only in the sweep of seven supplies.
 
 The same tool run on the previous schematic of the detector (``python3 tools/crossings.py`` on Fri Dec 25 12:19:47 UTC 2026, clean copy of revision 0d89953, whose configuration had no layout) failed at two corners with ``Timestep too small``. The detect bench stopped at ss_bcs_cold_3v6 as sense crossed the trip (trouble at xdut.sense, 141.7 us), and the system deck stopped at ss_bcs_cold_3v0 during the power-up ramp (trouble at node0, 0.97 us). Both are artefacts of the benches' time stepping and not defects. The decks from those runs converged with the typical MIM library, with reltol 1e-3, with the trapezoidal method, or with a maximum step (50 ns for detect, 5 ns for system), and then gave a release of 0.869 V with one clean transition of hold, and no error in the system deck. Both corners converge with the present detector, probably because its weaker feedback makes the trip less abrupt. A maximum step in ``tran`` of those two decks would guard against a recurrence. That run also gave detect_fall of 488.1 ns (ff_hot_3v0), 512.6 ns (ff_wcs_hot_3v0) and 225.5 ns (ss_bcs_hot_3v6) with the earlier detector.
 
@@ -686,5 +724,9 @@ Time
      - 106
      - 8 min 12 s
      - 988 s
+   * - power-down bench alone, revision 1227ae1
+     - 6, of seven supplies each
+     - 2 min 11 s
+     - 253 s
 
 The two runs were made side by side. The system deck takes most of either run. Two simulations of each run go at a time, each on one core.
