@@ -38,6 +38,8 @@ The detector's pmos load is what brings them. The same 68 copies were run with o
      - 4
    * - impact ionisation switched off in the kit's hv pmos model
      - 16
+   * - gate current and GIDL switched off in the kit's hv pmos model
+     - 6
    * - 30 fF on each level shifter's outputs
      - 16
 
