@@ -19,12 +19,16 @@ rnode3 source3 node3 5k
 
 * pins: reset at the default code, measure on each node, force on nodes 1 and 3,
 * measure on node 2, force on node 1, then vddd removed with rst_n held low across its return;
-* power-down from 80 us, vddd removed and restored in it as before, and measure on node 1 from 120 us
+* power-down from 80 us, vddd removed and restored in it as before, and measure on node 1 from 120 us.
+* chop from 140 us: measure on node 1, force on node 1 from 155 us with chop low from 157.2 to 157.8 us,
+* measure again from 158.6 us, power-down from 167 to 169 us, and measure to the end
 vclk clock 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
 vrst reset 0 pwl(0 0 3.5u 0 3.502u {vddd} 64u {vddd} 64.002u 0 72u 0 72.002u {vddd}
 + 94u {vddd} 94.002u 0 102u 0 102.002u {vddd})
-ven enable 0 pwl(0 0 1u {vddd} 80u {vddd} 80.002u 0 120u 0 120.002u {vddd})
-vmode mode 0 pwl(0 0 32u 0 32.002u {vddd} 48u {vddd} 48.002u 0 56u 0 56.002u {vddd} 110u {vddd} 110.002u 0)
+ven enable 0 pwl(0 0 1u {vddd} 80u {vddd} 80.002u 0 120u 0 120.002u {vddd}
++ 167u {vddd} 167.002u 0 169u 0 169.002u {vddd})
+vmode mode 0 pwl(0 0 32u 0 32.002u {vddd} 48u {vddd} 48.002u 0 56u 0 56.002u {vddd} 110u {vddd} 110.002u 0
++ 155u 0 155.002u {vddd} 158.6u {vddd} 158.602u 0)
 vsel0 sel0 0 pwl(0 0 8u 0 8.002u {vddd} 16u {vddd} 16.002u 0 24u 0 24.002u {vddd}
 + 48u {vddd} 48.002u 0 56u 0 56.002u {vddd})
 vsel1 sel1 0 pwl(0 0 16u 0 16.002u {vddd} 32u {vddd} 32.002u 0 40u 0 40.002u {vddd}
@@ -35,7 +39,7 @@ ren enable en_pin 1k
 rmode mode mode_pin 1k
 rsel0 sel0 sel0_pin 1k
 rsel1 sel1 sel1_pin 1k
-vchop chop 0 0
+vchop chop 0 pwl(0 0 140u 0 140.002u {vddd} 157.2u {vddd} 157.202u 0 157.8u 0 157.802u {vddd})
 rchop chop chop_pin 1k
 
 * controller rtl through d_cosim
@@ -81,15 +85,16 @@ xdut node0 node1 node2 node3 pad mux_in0 mux_in1 mux_in2 mux_in3
 cpad pad 0 50p
 vtester tester 0 pwl(0 2.0 40u 2.0 40.01u 0.2 48u 0.2 48.01u 2.0)
 stester tester pad connect 0 tester_switch
-vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1 80u 1 80.01u 0)
+vconnect connect 0 pwl(0 0 32.8u 0 32.81u 1 48u 1 48.01u 0 56.8u 0 56.81u 1 80u 1 80.01u 0
++ 155.8u 0 155.81u 1 158.6u 1 158.61u 0)
 .model tester_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
 set num_threads=1
 save pad node0 node1 node2 node3 source0 source1 source2 source3 vdd vddd xdut.mux_out
 + xdut.mux_on0 xdut.mux_on1 xdut.mux_on2 xdut.mux_on3 xdut.force_on xdut.drive_on xdut.ground_on
-+ xdut.sleep xdut.vbn vsupply#branch
-tran 10n 140u 0 20n
++ xdut.sleep xdut.vbn xdut.chop1 xdut.chop2 vsupply#branch
+tran 10n 175.3u 0 20n
 
 * switches, the shifters' mux outputs first in the order of their nodes
 set switches = ( mux_on0 mux_on1 mux_on2 mux_on3 force_on drive_on ground_on )
@@ -220,16 +225,137 @@ end
 echo "selection_charge_fc = $&selection_charge_fc"
 echo "crosstalk_charge_fc = $&crosstalk_charge_fc"
 
-* unselected nodes within 1 mV of their sources from 200 ns after each edge until 20 ns before the next
+* unselected nodes within 1 mV of their sources from 200 ns after each edge until 20 ns before the next.
+* chop edges are not among the switch edges, so with chop high from 140 us every instant counts but
+* those next to a gate's own edge
+let chop_time = time ge 140u
 let unselected_max_mv = 0
 foreach node 0 1 2 3
   let strayed = abs(v(node$node) - v(source$node))*quiet*(v(xdut.mux_on$node) lt half)
-  let strayed_mv = 1000*vecmax(strayed)
+  let strayed_mv = 1000*vecmax(strayed*(1 - chop_time))
+  let chop_strayed_mv = 1000*vecmax(strayed*chop_time)
   echo "unselected_node{$node}_mv = $&strayed_mv"
-  let errors = errors + (strayed_mv gt 1)
-  let unselected_max_mv = max(unselected_max_mv, strayed_mv)
+  echo "chop_unselected_node{$node}_mv = $&chop_strayed_mv"
+  let errors = errors + (strayed_mv gt 1) + (chop_strayed_mv gt 1)
+  let unselected_max_mv = max(unselected_max_mv, max(strayed_mv, chop_strayed_mv))
+  let chop_strayed_us = 1e6*vecmax(time*(1000*strayed*chop_time ge chop_strayed_mv))
+  echo "chop_unselected_node{$node}_us = $&chop_strayed_us"
 end
 echo "unselected_max_mv = $&unselected_max_mv"
+
+* chop phases: never both high, running in each measure stretch with chop high, and at rest in force
+* mode and power-down
+let phase1 = v(xdut.chop1) gt half
+let phase2 = v(xdut.chop2) gt half
+let chop_overlap = vecmax(phase1*phase2)
+echo "chop_overlap = $&chop_overlap"
+let errors = errors + chop_overlap
+let points = length(phase2)
+let phase2_rises = (phase2[1,points-1] gt phase2[0,points-2])
+let later = time[1,points-1]
+let chop_periods_measure = floor(mean(phase2_rises*(later gt 140u)*(later lt 155u))*(points-1) + 0.5)
+let chop_periods_force = floor(mean(phase2_rises*(later gt 155u)*(later lt 159u))*(points-1) + 0.5)
+let chop_periods_remeasure = floor(mean(phase2_rises*(later gt 159u)*(later lt 167.2u))*(points-1) + 0.5)
+let chop_periods_asleep = floor(mean(phase2_rises*(later gt 167.2u)*(later lt 170.3u))*(points-1) + 0.5)
+let chop_periods_wake = floor(mean(phase2_rises*(later gt 170.3u))*(points-1) + 0.5)
+echo "chop_periods_measure = $&chop_periods_measure"
+echo "chop_periods_force = $&chop_periods_force"
+echo "chop_periods_remeasure = $&chop_periods_remeasure"
+echo "chop_periods_asleep = $&chop_periods_asleep"
+echo "chop_periods_wake = $&chop_periods_wake"
+let errors = errors + (chop_periods_measure lt 2) + (chop_periods_force ne 0) + (chop_periods_remeasure lt 1)
+let errors = errors + (chop_periods_asleep ne 0) + (chop_periods_wake lt 1)
+
+* the pins are timed so that no chop edge falls inside a gate edge's window, where it would be masked
+let phase_edges = (phase1[1,points-1] ne phase1[0,points-2]) + (phase2[1,points-1] ne phase2[0,points-2])
+let chop_edges_masked = floor(mean(phase_edges*(1 - quiet[1,points-1])*(later ge 140u))*(points-1) + 0.5)
+echo "chop_edges_masked = $&chop_edges_masked"
+let errors = errors + (chop_edges_masked gt 0)
+
+* chop mode on node 1: the pad over two whole chop periods from mid phase 1, and the net charge into each
+* unselected node in each period
+meas tran chop_start when v(xdut.chop1)=$&half fall=1 td=140u
+let period_start = chop_start - 1.6u
+let period_stop = chop_start + 11.2u
+meas tran chop_pad avg v(pad) from=$&period_start to=$&period_stop
+meas tran chop_node avg v(node1) from=$&period_start to=$&period_stop
+meas tran chop_pad_high max v(pad) from=$&period_start to=$&period_stop
+meas tran chop_pad_low min v(pad) from=$&period_start to=$&period_stop
+let chop_measure_node1_mv = 1000*(chop_pad - 2*chop_node)
+let chop_ripple_mv = 1000*(chop_pad_high - chop_pad_low)
+echo "chop_measure_node1_mv = $&chop_measure_node1_mv"
+echo "chop_ripple_mv = $&chop_ripple_mv"
+let errors = errors + (abs(chop_measure_node1_mv) gt 30)
+let chop_charge_fc = 0
+foreach period 1 2
+  let from = period_start + ($period - 1)*6.4u
+  let to = from + 6.4u
+  foreach node 0 2 3
+    meas tran charge integ current$node from=$&from to=$&to
+    let charge_fc = 1e15*charge
+    echo "chop_charge_node{$node}_period{$period}_fc = $&charge_fc"
+    let worse = abs(charge_fc) gt abs(chop_charge_fc)
+    let chop_charge_fc = worse*charge_fc + (1 - worse)*chop_charge_fc
+  end
+end
+echo "chop_charge_fc = $&chop_charge_fc"
+
+* the same length of time unchopped on node 1 just before chop rises, for the leakage alone
+foreach node 0 2 3
+  meas tran charge integ current$node from=133.6u to=140u
+  let charge_fc = 1e15*charge
+  echo "unchopped_charge_node{$node}_fc = $&charge_fc"
+end
+
+* the unselected nodes' worst excursion at each chop edge of the first period, up to the next edge
+meas tran phase2_rise when v(xdut.chop2)=$&half rise=1 td=140u
+meas tran phase2_fall when v(xdut.chop2)=$&half fall=1 td=140u
+meas tran phase1_rise when v(xdut.chop1)=$&half rise=1 td=$&chop_start
+let phase1_fall = chop_start
+foreach edge phase1_fall phase2_rise phase2_fall phase1_rise
+  let kick = (time ge $edge - 20n)*(time le $edge + 90n)
+  let kick_mv = 0
+  foreach node 0 2 3
+    let kick_mv = max(kick_mv, 1000*vecmax(abs(v(node$node) - v(source$node))*kick))
+  end
+  let edge_us = 1e6*$edge
+  echo "chop_{$edge}_us = $&edge_us"
+  echo "chop_kick_{$edge}_mv = $&kick_mv"
+end
+
+* force mode entered from chop mode: chop low and high again moves no switch, no chop phase and not
+* the forced node
+meas tran pad_k find v(pad) at=157u
+meas tran node_k find v(node1) at=157u
+let chop_force_node1_share = (node_k - 0.6)/(pad_k - 0.6)
+echo "chop_force_node1_share = $&chop_force_node1_share"
+let errors = errors + (chop_force_node1_share lt 0.75)
+let toggled = (time ge 157u)*(time le 158.5u)
+let forced_moved_mv = 1000*vecmax(abs(v(node1) - node_k)*toggled)
+echo "force_chop_node1_mv = $&forced_moved_mv"
+let force_chop_moves = 0
+set watched = ( $switches sleep chop1 chop2 )
+foreach switch $watched
+  meas tran held find v(xdut.$switch) at=157u
+  let force_chop_moves = force_chop_moves + vecmax(((v(xdut.$switch) gt half) ne (held gt half))*toggled)
+end
+echo "force_chop_moves = $&force_chop_moves"
+let errors = errors + (forced_moved_mv gt 1) + (force_chop_moves gt 0)
+
+* measure again after force mode and after power-down, each in phase 2 of its first chop period
+meas tran remeasure_phase2 when v(xdut.chop2)=$&half rise=1 td=159u
+meas tran wake_phase2 when v(xdut.chop2)=$&half rise=1 td=170.3u
+let remeasure_at = remeasure_phase2 + 1.5u
+let wake_at = wake_phase2 + 1.5u
+meas tran pad_l find v(pad) at=$&remeasure_at
+meas tran node_l find v(node1) at=$&remeasure_at
+meas tran pad_m find v(pad) at=$&wake_at
+meas tran node_m find v(node1) at=$&wake_at
+let chop_remeasure_node1_mv = 1000*(pad_l - 2*node_l)
+let chop_wake_node1_mv = 1000*(pad_m - 2*node_m)
+echo "chop_remeasure_node1_mv = $&chop_remeasure_node1_mv"
+echo "chop_wake_node1_mv = $&chop_wake_node1_mv"
+let errors = errors + (abs(chop_remeasure_node1_mv) gt 30) + (abs(chop_wake_node1_mv) gt 30)
 
 * no two mux gates together, never the force gate with the drive
 let gates_on = (v(xdut.mux_on0) gt half) + (v(xdut.mux_on1) gt half) + (v(xdut.mux_on2) gt half) + (v(xdut.mux_on3) gt half)
@@ -256,6 +382,12 @@ let asleep = (asleep_low gt half) * (asleep_vbn lt 0.1)
 echo "asleep_through_outage = $&asleep"
 let errors = errors + (asleep eq 0)
 let closed_asleep = vecmax(closed * (time gt 82u) * (time lt 120u))
+* the power-down entered from chop mode, sleep high and every switch open
+meas tran chop_asleep_low min v(xdut.sleep) from=168.5u to=169.3u
+let chop_asleep = chop_asleep_low gt half
+echo "chop_asleep = $&chop_asleep"
+let errors = errors + (chop_asleep eq 0)
+let closed_asleep = max(closed_asleep, vecmax(closed * (time gt 168.5u) * (time lt 169.3u)))
 echo "closed_while_asleep = $&closed_asleep"
 let errors = errors + (closed_asleep gt 0)
 meas tran off_valid avg i(vsupply) from=85u to=95u
