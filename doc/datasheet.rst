@@ -174,6 +174,44 @@ Every edge of a mux gate gives its node the gate's channel charge, and closing a
 
 Unselected nodes stay within 0.07 mV of their sources at every instant from 200 ns after each edge, at every corner.
 
+In chop mode the input chopper's switches turn on and off at every chop edge, and their channel charge reaches mux_out and, through the open gates' capacitance, the unselected nodes (design review C4). The system deck measures node 1 in chop mode from 140 us with clk at 10 MHz (fch 156 kHz) for two whole chop periods, then enters force mode and power-down from chop mode and returns to it, and drops chop for 0.6 us while node 1 is forced. The chop edges are not among the masked switch edges, so from 140 us each unselected node is judged against 1 mV at every instant outside the windows of the gates' own edges, and the pins are timed so that no chop edge falls in such a window. The figures below are from ``signoff sim signoff/nentap.toml system --corner C`` on revision d398c48. The excursion is the worst of nodes 0, 2 and 3, the same at every chop period, and the charge is that of node 0 over one whole period from the middle of phase 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Excursion where a phase rises
+     - Excursion where a phase falls
+     - Charge per chop period
+     - Charge over the same time unchopped
+   * - tt
+     - 0.865 mV
+     - 0.742 mV
+     - 0.0145 fC
+     - 0.0143 fC
+   * - ss, -40 C
+     - 0.659 mV
+     - 0.452 mV
+     - 0.0002 fC
+     - 0.0000 fC
+   * - ss, 125 C
+     - 0.427 mV
+     - 0.360 mV
+     - 1.019 fC
+     - 1.019 fC
+   * - ff, -40 C
+     - 1.830 mV
+     - 1.335 mV
+     - 0.184 fC
+     - 0.184 fC
+   * - ff, 125 C
+     - 1.103 mV
+     - 0.957 mV
+     - 3.788 fC
+     - 3.787 fC
+
+The excursion is largest at the edge where a phase rises, one clock after the other phase fell, when the rising phase's switches take their channel charge from mux_out. It exceeds 1 mV at ff, -40 C and ff, 125 C, where the deck counts one error for each unselected node, so the system row is missed at those corners. The kicks of the rising and the falling edges cancel within each period, and the charge per period equals the gates' leakage over the same time within 0.001 fC. The forced node moves by under 3 uV while chop is dropped and raised again, and no switch and no chop phase moves.
+
 Power-up and loss of vddd
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
