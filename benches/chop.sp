@@ -2,13 +2,13 @@ nentap chop mode
 .param sel=0 force=0 sleep=0 node0=0.15 node1=0.3 node2=0.6 node3=0.9 chop=1 phase=1 clk_mhz=10
 .include benches/fixture.inc
 
-* the node's source stepped from 0.15 to 1.2 and 1.35 V, each level held for 6 us and then one
-* whole chop period over which the pad is averaged
+* the node's source stepped from 0.15 to 1.2 and 1.35 V in 1 us ramps, each level held for 6 us and
+* then one whole chop period over which the pad is averaged; a 10 ns step stalled ngspice at ss, -40 C
 .param settle=6u window={64u/clk_mhz} span={settle + window}
 .csparam settle={settle}
 .csparam span={span}
 .csparam window={window}
-vlevel level 0 pwl(0 0.15 {span} 0.15 {span + 10n} 1.2 {2*span} 1.2 {2*span + 10n} 1.35)
+vlevel level 0 pwl(0 0.15 {span} 0.15 {span + 1u} 1.2 {2*span} 1.2 {2*span + 1u} 1.35)
 rlevel level node0 5k
 
 * test load

@@ -78,22 +78,3 @@ echo "operating point from the macro's first guesses by Newton's method, gmin an
 + v(xdut.xbuffer.xoutput.g20)={0.65*fx_on + 0.36*sleep} v(xdut.xbuffer.xoutput.sd)={vdd*(1-fx_measure)}
 + v(xdut.xbuffer.xoutput.sdr)={vdd*sleep} v(xdut.xbuffer.xoutput.vgp)={vdd-(0.66+0.15*(fx_node-0.75))*fx_measure}
 + v(xdut.xbuffer.xoutput.vgpr)={vdd-0.64*fx_on}
-
-* feedback string: its taps between pad and fb and between fb and the ground switch in measure mode,
-* and at the pad with the switch open, where the chain hangs from the pad alone and Newton's method
-* does not settle its taps without guesses
-.nodeset v(xdut.xstring.rf1)={(2 - 1/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf2)={(2 - 2/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf3)={(2 - 3/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf4)={(2 - 4/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf5)={(2 - 5/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf6)={(2 - 6/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf7)={(2 - 7/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf8)={(2 - 8/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf9)={(2 - 9/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf10)={(2 - 10/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf11)={(2 - 11/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf12)={(2 - 12/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf13)={(2 - 13/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rf14)={(2 - 14/16)*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rf15)={(2 - 15/16)*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg1)={(16 - 1)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg2)={(16 - 2)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg3)={(16 - 3)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg4)={(16 - 4)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg5)={(16 - 5)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg6)={(16 - 6)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg7)={(16 - 7)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg8)={(16 - 8)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg9)={(16 - 9)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg10)={(16 - 10)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg11)={(16 - 11)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg12)={(16 - 12)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg13)={(16 - 13)/16*fx_node*fx_measure + vdd/2*sleep}
-+ v(xdut.xstring.rg14)={(16 - 14)/16*fx_node*fx_measure + vdd/2*sleep} v(xdut.xstring.rg15)={(16 - 15)/16*fx_node*fx_measure + vdd/2*sleep}
