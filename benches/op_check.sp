@@ -13,7 +13,7 @@ let tmax = period/64
 set stop = "$&tstop"
 set step = "$&tmax"
 
-* Newton's method from the first guesses, then dynamic gmin stepping from ngspice's own guess
+* the fixture's way, then gmin stepping alone without Newton's first try
 op
 print all > newton.txt
 optran 0 1 0 0 1u 0

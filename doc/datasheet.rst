@@ -174,7 +174,7 @@ Every edge of a mux gate gives its node the gate's channel charge, and closing a
 
 Unselected nodes stay within 0.07 mV of their sources at every instant from 200 ns after each edge, at every corner.
 
-In chop mode the input chopper's switches turn on and off at every chop edge, and their channel charge reaches mux_out and, through the open gates' capacitance, the unselected nodes (design review C4). The system deck measures node 1 in chop mode from 140 us with clk at 10 MHz (fch 156 kHz) for two whole chop periods, then enters force mode and power-down from chop mode and returns to it, and drops chop for 0.6 us while node 1 is forced. The chop edges are not among the masked switch edges, so from 140 us each unselected node is judged against 1 mV at every instant outside the windows of the gates' own edges, and the pins are timed so that no chop edge falls in such a window. The figures below are from ``signoff sim signoff/nentap.toml system --corner C`` on revision d398c48. The excursion is the worst of nodes 0, 2 and 3, the same at every chop period, and the charge is that of node 0 over one whole period from the middle of phase 1.
+In chop mode the input chopper's switches turn on and off at every chop edge, and their channel charge reaches mux_out and, through the open gates' capacitance, the unselected nodes (design review C4). The system deck measures node 1 in chop mode from 140 us with clk at 10 MHz (fch 156 kHz) for two whole chop periods, then enters force mode and power-down from chop mode and returns to it, and drops chop for 0.6 us while node 1 is forced. The chop edges are not among the masked switch edges, so from 140 us each unselected node is judged against 1 mV at every instant outside the windows of the gates' own edges, and the pins are timed so that no chop edge falls in such a window. The figures below are from the system deck of ``signoff run signoff/nentap.toml`` on revision 71da343, the run that CI makes. The excursion is the worst of the unselected nodes, and the charge is that of node 0 over one whole chop period.
 
 .. list-table::
    :header-rows: 1
@@ -183,34 +183,28 @@ In chop mode the input chopper's switches turn on and off at every chop edge, an
      - Excursion where a phase rises
      - Excursion where a phase falls
      - Charge per chop period
-     - Charge over the same time unchopped
    * - tt
-     - 0.865 mV
-     - 0.742 mV
-     - 0.0145 fC
-     - 0.0143 fC
+     - 0.178 mV
+     - 0.001 mV
+     - 0.014 fC
    * - ss, -40 C
-     - 0.659 mV
-     - 0.452 mV
-     - 0.0002 fC
-     - 0.0000 fC
+     - 0.130 mV
+     - 0.001 mV
+     - -0.0001 fC
    * - ss, 125 C
-     - 0.427 mV
-     - 0.360 mV
-     - 1.019 fC
-     - 1.019 fC
+     - 0.108 mV
+     - 0.001 mV
+     - 1.02 fC
    * - ff, -40 C
-     - 1.830 mV
-     - 1.335 mV
-     - 0.184 fC
-     - 0.184 fC
+     - 0.249 mV
+     - 0.002 mV
+     - 0.183 fC
    * - ff, 125 C
-     - 1.103 mV
-     - 0.957 mV
-     - 3.788 fC
-     - 3.787 fC
+     - 0.193 mV
+     - 0.004 mV
+     - 3.79 fC
 
-The excursion is largest at the edge where a phase rises, one clock after the other phase fell, when the rising phase's switches take their channel charge from mux_out. It exceeds 1 mV at ff, -40 C and ff, 125 C, where the deck counts one error for each unselected node, so the system row is missed at those corners. The kicks of the rising and the falling edges cancel within each period, and the charge per period equals the gates' leakage over the same time within 0.001 fC. The forced node moves by under 3 uV while chop is dropped and raised again, and no switch and no chop phase moves.
+The excursion is largest where a phase rises and its switches take their channel charge from mux_out; where a phase falls the nodes move by under 5 uV. The charge per period equals the gates' leakage over the same time to within 0.001 fC at every corner but ss, -40 C, so the chopper adds no charge of its own over a period. The system deck counts no error at any corner. The forced node does not move while chop is dropped and raised again, and no switch and no chop phase moves.
 
 Power-up and loss of vddd
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,33 +229,33 @@ The residual offset is the input-referred intercept of the endpoint line through
      - Chop off
      - Chop on
    * - Offset, 3 sigma about the mean of 50 samples at tt
-     - OFFSET_OFF
-     - OFFSET_ON
-   * - Offset without mismatch, worst corner
-     - OFFSET_OFF_CORNER
-     - OFFSET_ON_CORNER
+     - -4.43 to 4.69 mV (row offset, mux_out less fb at 0.75 V)
+     - -0.011 to 0.091 mV (row offset_chop)
+   * - Residual offset without mismatch, worst corner and clk
+     -
+     - 0.085 mV (ss, 125 C, clk 10 MHz; row offset_chop_corners)
    * - The pad, halved, less the node at 1.2 V, 50 samples at tt
      -
-     - ERROR_1V2
+     - -3.08 to 1.89 mV, set by the feedback string's ratio mismatch (row error_1v2_chop)
    * - Ripple at the pad, peak to peak, worst of 50 samples at tt, clk 1 and 10 MHz
      -
-     - RIPPLE
+     - 15.8 mV at clk 1 MHz, 16.0 mV at clk 10 MHz (rows ripple_chop_slow and ripple_chop)
    * - Supply current, worst corner and supply
-     - IDD_OFF
-     - IDD_ON
+     - 145.2 uA (ff, 125 C, 3.6 V; row quiescent_current_corners)
+     - 145.5 uA (ff, 125 C, 3.6 V, clk 10 MHz; row quiescent_current_chop)
 
 A tester averages the pad over a whole number of chop periods, 64 clocks each, for example 64 us at clk 1 MHz. Below the loop's bandwidth the ripple is a square wave at fch of twice the stage's own offset at the pad, so an average over a part of a period reads up to half the ripple away from the mean.
 
-ngspice's devices are silent in transient, so the noise in chop mode is an estimate. The noise bench runs .noise with the chopper held, takes the input stage's own share of the input-referred density, fits it as S_white + K/f from 10 Hz to 100 kHz, and replaces it by its flat value S_white + K/fch, while every other part (the node's 5 kohm, the feedback string, the bias and the output stage) keeps its own spectrum. NOISE_TEXT
+ngspice's devices are silent in transient, so the noise in chop mode is an estimate. The noise bench runs .noise with the chopper held, takes the input stage's own share of the input-referred density, fits it as S_white + K/f from 10 Hz to 100 kHz, and replaces it by its flat value S_white + K/fch, while every other part (the node's 5 kohm, the feedback string, the bias and the output stage) keeps its own spectrum. At tt the input-referred density at 1 Hz is 5.08 uV/rtHz with chop off and an estimated 0.39 uV/rtHz in chop mode, and the noise from 0.1 to 10 Hz is 72 uV peak to peak with chop off against an estimated 5.6 uV in chop mode at either end of the clk range (5.5 to 5.7 uV over the corners). With chop on the flicker noise of the feedback string and the bias, which the chopper does not reach, sets the estimate, and the input stage's own share falls to its flat density of about 33 to 53 nV/rtHz. The floor at 100 kHz is 43 nV/rtHz at tt, 35 to 55 nV/rtHz over the corners, with the node's 5 kohm included.
 
-The Verilog-A model holds chop mode as a residual offset (see Verilog-A model). Figures in this section are from RUN_TEXT.
+The Verilog-A model holds chop mode as a residual offset (see Verilog-A model). Figures in this section are from ``signoff run signoff/nentap.toml`` on revision 71da343, the run that CI makes, at the five corners or over 50 fixed-seed samples at tt as the rows name.
 
 Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and every project row. Unless a row says otherwise, the conditions are the five corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, wcs passives, -40 and 125 C) and fast (ff, 3.6 V, bcs passives, -40 and 125 C), with vddd at 1.2, 1.08 and 1.32 V. The typical column is the tt corner. The worst column is the figure nearest its limit over the corners, or over the 50 fixed-seed mismatch samples drawn at tt, with the corner or sample named. The netlist column tells whether the figure comes from the schematic, from the whole circuit with the output core extracted from its layout (the other blocks as schematics), from the Verilog-A model, or from the controller's flow.
 
-Every figure below is from ``signoff run signoff/nentap.toml --release`` and ``signoff run signoff/nentap_output.toml`` on revision f39614c, the runs that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
+Every figure below is from ``signoff run signoff/nentap.toml`` and ``signoff run signoff/nentap_output.toml`` on revision 71da343, the runs that CI makes. The table is generated from that run's spec/values.csv and spec/table.md by ``tools/datasheet_table.py``, and the status of each unmet row is its reason in signoff/pending.
 
 .. include:: datasheet_table.rst
 
@@ -436,7 +430,7 @@ Chop mode is modelled as a residual offset alone. The ripple at the pad is not m
 
 The bench finds every operating point of the whole macro by Newton's method from the fixture's first guesses, with no stepping. In power-down several nodes (the pair's tail and drains, mux_out, an open pad) are held by leakage alone, so the power-down decks allow 5,000 Newton iterations in place of 100. The wake deck starts in power-down and raises the measure-mode requests itself 0.5 us before sleep_in falls.
 
-The agreement and the main parameters at each corner are from the model bench, ``signoff sim signoff/nentap.toml model --corner CORNER`` on revision 422a412, one corner at a time, schematic blocks and the extracted output core (rows model_bandwidth and model_bandwidth_phase2, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure. With the chopper held in phase 2 both bandwidths, and so the difference, equal those of phase 1 to five digits at every corner, and vos_phase2 equals vos, because without mismatch phase 2 is phase 1 with the pair's halves and the mirror's devices exchanged. The offset without mismatch is the stage's systematic offset, which stays with the mirror's diode side in both phases, so chopping does not cancel it. The residual in chop mode lies within -34 to +98 uV of the held-phase offset over the corners.
+The agreement and the main parameters at each corner are from the model bench of ``signoff run signoff/nentap.toml`` on revision 71da343, schematic blocks and the extracted output core (rows model_bandwidth and model_bandwidth_phase2, at most 15 %). The supply currents are those of the model bench's own closed loop with 10 kohm to mid-supply, so they differ from the quiescent bench's figure. With the chopper held in phase 2 both bandwidths, and so the difference, equal those of phase 1 to four digits at every corner, and vos_phase2 equals vos, because without mismatch phase 2 is phase 1 with the pair's halves and the mirror's devices exchanged. Without mismatch the held-phase offset is under 0.02 mV and the residual in chop mode under 0.02 mV at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -456,75 +450,75 @@ The agreement and the main parameters at each corner are from the model bench, `
      - Supply, transistors (uA)
      - Supply, model (uA)
    * - tt
-     - 825.4
-     - 808.2
-     - 2.08
-     - 71.9
-     - 10.14
+     - 864.9
+     - 824.0
+     - 4.72
+     - 70.4
+     - 10.18
      - 7.36
      - 2.64
      - 2014
      - 6.2
-     - 1.00
-     - 1.040
-     - 87.8
-     - 87.8
+     - -0.003
+     - 0.003
+     - 87.9
+     - 87.9
    * - ss_cold
-     - 674.5
-     - 651.7
-     - 3.39
-     - 65.6
-     - 7.20
+     - 706.1
+     - 665.0
+     - 5.82
+     - 64.7
+     - 7.22
      - 8.09
      - 2.87
      - 1874
      - 6.2
-     - 0.70
-     - 0.769
-     - 65.6
-     - 66.0
+     - -0.002
+     - 0.011
+     - 65.7
+     - 66.1
    * - ss_hot
-     - 639.0
-     - 614.4
-     - 3.87
-     - 61.5
-     - 11.04
+     - 662.3
+     - 620.4
+     - 6.33
+     - 60.2
+     - 11.11
      - 8.10
      - 2.95
      - 1609
      - 5.6
-     - 1.24
-     - 1.341
+     - -0.016
+     - -0.015
+     - 97.6
      - 97.5
-     - 97.3
    * - ff_cold
-     - 1,098.4
-     - 1,087.3
-     - 1.00
-     - 85.4
-     - 10.34
+     - 1,173.1
+     - 1,124.9
+     - 4.11
+     - 83.9
+     - 10.38
      - 6.62
      - 2.36
      - 2605
      - 7.9
-     - 0.99
-     - 0.993
-     - 92.3
+     - 0.009
+     - 0.018
+     - 92.4
      - 92.4
    * - ff_hot
-     - 1,050.5
-     - 1,032.4
-     - 1.73
-     - 79.2
-     - 15.25
+     - 1,119.3
+     - 1,063.9
+     - 4.95
+     - 77.5
+     - 15.46
      - 6.63
      - 2.42
      - 2142
      - 6.1
-     - 1.87
-     - 1.832
-     - 129.0
+     - -0.008
+     - -0.007
      - 129.2
+     - 129.3
 
 The power-down parameters at each corner, from the same runs:
 
@@ -540,23 +534,23 @@ The power-down parameters at each corner, from the same runs:
      - 4.7
      - 0.67
    * - ss_cold
-     - 0.0002
+     - 0.0004
      - 0.11
-     - 1.24
+     - 1.25
    * - ss_hot
-     - 3.84
+     - 4.63
      - 1,268
      - 1.32
    * - ff_cold
-     - 0.193
+     - 0.210
      - 35.3
      - 0.32
    * - ff_hot
-     - 24.6
+     - 26.9
      - 5,259
      - 0.41
 
-The model's fp2 at tt is 6.2 MHz, against 14.0 MHz in the model bench of revision c741834, before the replicas were redrawn. The cause of the change was not traced. The bandwidth still agrees within 2.1 % at tt and 3.9 % at every corner.
+The model's fp2 at tt is 6.2 MHz, against 14.0 MHz in the model bench of revision c741834, before the replicas were redrawn. The cause of the change was not traced. The bandwidth agrees within 4.7 % at tt and 6.3 % at every corner in the run of revision 71da343.
 
 Long records
 ~~~~~~~~~~~~

@@ -176,7 +176,7 @@ Review of the second version
 Review of chop mode
 -------------------
 
-The chopped first stage was reviewed before its first cut (V1) and again after it (C1 to C7). Figures without a named run are from ``signoff sim signoff/nentap.toml BENCH`` on revision 57a5d2c at the corners named, 50 fixed-seed samples at tt where a row asks for them.
+The chopped first stage was reviewed before its first cut (V1) and again after it (C1 to C7). Figures without a named run are from ``signoff run signoff/nentap.toml`` on revision 71da343, the run that CI makes, at the five corners or over 50 fixed-seed samples at tt where a row asks for them.
 
 .. list-table::
    :header-rows: 1
@@ -190,32 +190,32 @@ The chopped first stage was reviewed before its first cut (V1) and again after i
    * - V1
      - The output chopper and the mirror swap move nodes between the mirror's diode (about 0.88 V) and vgn (0.63 V), so each edge dumps charge of one sign into vgn, near 0.5 mV input-referred at fch 1 MHz.
      - high
-     - One switch set at the branch nodes chooses which branch is the mirror's diode and which drives vgn, so that both the pair's and the mirror's mismatch change sign. The mirror is 40/2 um in moderate inversion, so its diode sits near vgn's quiescent level (0.63 V against 0.64 V at tt), and fch is clk/64, at most 156 kHz over the specified chop clk of 1 to 10 MHz. The residual offset without mismatch differs by at most 0.015 mV between clk 1 and 10 MHz at any corner, which bounds the charge term (row offset_chop_corners).
+     - One switch set at the branch nodes chooses which branch is the mirror's diode and which drives vgn, so that both the pair's and the mirror's mismatch change sign. The mirror is 40/2 um in moderate inversion, so its diode sits near vgn's quiescent level (0.63 V against 0.64 V at tt), and fch is clk/64, at most 156 kHz over the specified chop clk of 1 to 10 MHz. The residual offset without mismatch differs by at most 0.024 mV between clk 1 and 10 MHz at any corner (ss, 125 C), which bounds the charge term (row offset_chop_corners).
      - chop deck at every corner at clk 1 and 10 MHz (offset_chop_corners), 50 samples at tt (offset_chop)
    * - C1
      - The residual offset defined as the pad over whole chop periods, halved, less the node counts the feedback string's ratio mismatch, a gain error, as offset.
      - high
-     - The residual offset is the input-referred intercept of the endpoint line through the pad, node at 0.15 and 1.35 V, 10 kohm to mid-supply and 50 pF, each end averaged over one whole chop period. At tt over 50 samples it lies within -0.013 to 0.088 mV at 3 sigma, against the amplifier's own residual (mux_out less fb) of 0.003 to 0.072 mV and an error at 1.2 V (the pad, halved, less the node) of -3.08 to 1.89 mV, which the string's mismatch sets.
+     - The residual offset is the input-referred intercept of the endpoint line through the pad, node at 0.15 and 1.35 V, 10 kohm to mid-supply and 50 pF, each end averaged over one whole chop period. At tt over 50 samples it lies within -0.011 to 0.091 mV at 3 sigma, against the amplifier's own residual (mux_out less fb) of -0.002 to 0.081 mV and an error at 1.2 V (the pad, halved, less the node) of -3.08 to 1.89 mV, which the string's mismatch sets.
      - chop deck, rows offset_chop, offset_chop_amplifier, error_1v2_chop, gain_error_chop
    * - C2
      - Newton's method found no operating point of the macro from ngspice's own guess, and with the first cut's switches gmin and source stepping failed at the cold corners.
      - high
-     - Every deck that places the macro reaches its operating point from first guesses for every latch and switch drive and the loop's main nodes, in the state that its pins ask for, by Newton's method with gmin stepping as its continuation. Source stepping and the transient fallback are off, so a failed solution stops the run. The chopper's phases come from a latch that holds the phase while both requests are low, so no switch node floats, and in power-down the mirror's gate is held at vss. On the quiescent deck the solution lies within 0.08 mV of dynamic gmin stepping from ngspice's own guess at every corner, and in chop mode the averages over the last whole period from either starting phase agree within 0.00001 mV (rows op_newton_gmin and op_chop_phases). The way costs no more than the gmin stepping that the first version used; a powered-up transient took about 22 s of CPU a run on the quiescent deck.
+     - Every deck that places the macro reaches its operating point from first guesses for every latch and switch drive and the loop's main nodes, in the state that its pins ask for, by Newton's method with gmin and source stepping as its continuation. The transient fallback is off, so a failed solution stops the run. The chopper's phases come from a latch that holds the phase while both requests are low, so no switch node floats, and in power-down the mirror's gate is held at vss. On the quiescent deck the solution lies within 0.08 mV of gmin stepping alone, without Newton's first try, at every corner, and in chop mode the averages over the last whole period from either starting phase agree within 0.00001 mV (rows op_newton_gmin and op_chop_phases). The way costs no more than the gmin stepping that the first version used; a powered-up transient took about 22 s of CPU a run on the quiescent deck.
      - op_check deck at every corner; every run.log states the way
    * - C3
      - The phase drivers switch continuously in chop mode, where the supply current at ff, 125 C, 3.6 V had 4.8 uA of margin.
      - high
-     - fch is at most 156 kHz, so the phase drivers' and switches' charge costs well under 1 uA. Row quiescent_current_chop holds the supply current in chop mode at clk 10 MHz at every corner and supply.
+     - fch is at most 156 kHz, so the phase drivers' and switches' charge costs well under 1 uA: at ff, 125 C, 3.6 V the supply current is 145.5 uA in chop mode at clk 10 MHz against 145.2 uA with chop off (rows quiescent_current_chop and quiescent_current_corners).
      - chop_supply deck at every corner at 3.0, 3.3 and 3.6 V
    * - C4
      - Masking chop edges in the system deck would hide the input chopper's kicks into the unselected nodes.
      - high
-     - Chop edges are not masked: in chop mode every unselected node is held within 1 mV of its source at every instant, and the charge per chop period into each unselected node is printed.
+     - Chop edges are not masked: in chop mode every unselected node is held within 1 mV of its source at every instant, and the charge per chop period into each unselected node is printed. The phases change in the vdd domain with a gap of a few ns, and the worst excursion is 0.249 mV at ff, -40 C, where a phase rises; the system deck counts no error at any corner.
      - system deck at every corner
    * - C5
      - A mirror diode at vgn's quiescent level matches vgn only in the middle of the range; with 10 kohm to mid-supply vgn moves 60 to 90 mV at the ends.
      - high
-     - Whatever turns a difference between the two branch nodes into current stays in the residual offset, because the stage in one phase is the mirror image of the other (failure note "Systematic offset that the chopper leaves"). The mirror is cascoded on vbn and the pair by pmos with their gates on vss, so neither sees the branch nodes, and the stage gives about 0.4 mV of offset per volt of vgn, against 3.8 mV/V for the first cut. The residual offset without mismatch is 0.005 to 0.085 mV over the corners at both ends of the chop clk range, with the 10 kohm load.
+     - Whatever turns a difference between the two branch nodes into current stays in the residual offset, because the stage in one phase is the mirror image of the other (failure note "Systematic offset that the chopper leaves"). The mirror is cascoded on vbn and the pair by pmos with their gates on vss, so neither sees the branch nodes, and in a probe of the stage alone, run outside the committed benches, it gives about 0.4 mV of offset per volt of vgn, against 3.8 mV/V for the first cut. The residual offset without mismatch is 0.011 to 0.085 mV over the corners at both ends of the chop clk range, with the 10 kohm load.
      - chop deck at every corner, both ends of the range, 10 kohm (offset_chop_corners)
    * - C6
      - A fixed divide by 8 puts fch at 6.25 MHz at clk 50 MHz, and the residual terms scale with fch.

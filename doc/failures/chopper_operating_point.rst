@@ -30,4 +30,4 @@ With the fix above the first cut still misses in these places, so it has not lan
 Fix
 ---
 
-The landed stage removes the floating nodes rather than working round them. The shifted phase requests set and reset a latch in the vdd domain that keeps the chopper in its last phase through the controller's clock with both requests low, so no switch node of the stage floats between phases, and in power-down the mirror's gate is held at vss. Every deck that places the macro takes first guesses for every latch and switch drive and for the loop's main nodes, in the state that its pins ask for, and reaches its operating point by Newton's method with dynamic gmin stepping from the same guesses as its continuation. Source stepping and the transient fallback are off, so a guess that leads nowhere stops the run with an error, and every run.log states the way. The operating-point deck checks the way on the quiescent state at every corner against gmin stepping from ngspice's own guess, and in chop mode from either starting phase (rows op_newton_gmin and op_chop_phases). The way costs no more CPU than the gmin stepping of the first version, against about 22 s a run for the powered-up transient.
+The landed stage removes the floating nodes rather than working round them. The shifted phase requests set and reset a latch in the vdd domain that keeps the chopper in its last phase through the controller's clock with both requests low, so no switch node of the stage floats between phases, and in power-down the mirror's gate is held at vss. Every deck that places the macro takes first guesses for every latch and switch drive and for the loop's main nodes, in the state that its pins ask for, and reaches its operating point by Newton's method with gmin and source stepping from the same guesses as its continuation. The transient fallback is off, so a guess that leads nowhere stops the run with an error, and every run.log states the way. The operating-point deck checks the way on the quiescent state at every corner against gmin stepping alone, without Newton's first try, and in chop mode from either starting phase (rows op_newton_gmin and op_chop_phases). The way costs no more CPU than the gmin stepping of the first version, against about 22 s a run for the powered-up transient.

@@ -52,6 +52,22 @@ The full table of every row, with its limit, typical and worst figure, corner an
 | flow_setup_slack, flow_hold_slack (routed controller, 50 MHz, 5 % derate) | 0 ns | 8.87 ns, 0.122 ns | worst of the slow and fast corners | met |
 | flow_violations (detailed routing) | 0 | 0 | | met |
 
+Chop mode (project rows, from `signoff run signoff/nentap.toml` on revision 71da343, the run that CI makes; chop mode is specified for clk from 1 to 10 MHz, fch = clk/64):
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| offset_chop (residual offset, intercept of the endpoint line, 3 sigma about the mean of 50 samples, clk 10 MHz) | 0.5 mV | -0.011 to 0.091 mV | typical only | met |
+| offset_chop_corners (the same without mismatch, clk 1 and 10 MHz) | 0.2 mV | 0.040 mV | 0.085 mV (ss_hot, 10 MHz) | met |
+| gain_error_chop (clk 1 and 10 MHz) | 0.3 % | 0.0075 % | 0.027 % (ss_hot) | met |
+| quiescent_current_chop (every corner at 3.0, 3.3 and 3.6 V, clk 10 MHz) | 150 uA | 89.7 to 103.3 uA | 145.5 uA (ff_hot, 3.6 V) | met |
+| thd_chop (clk 1 MHz, 3.0 V) | -60 dBc | -88.2 dBc | -84.8 dBc (ff_cold) | met |
+| phase_margin_chop (each chopper phase held) | 55 deg | 72.0 to 86.5 deg | 68.4 deg (ff_hot) | met |
+| settling_chop (stretch, clk 10 MHz) | 5 us | 1.83 us | 2.65 us (ss_cold) | met |
+| ripple_chop, ripple_chop_slow (stretch, worst of 50 samples, 10 kohm and 50 pF) | printed | | 16.0 mV (10 MHz), 15.8 mV (1 MHz) | printed |
+| op_newton_gmin, op_chop_phases (the fixture's operating point against gmin stepping alone, and from either chopper phase) | 1 mV | 0.012 mV | 0.079 mV (ss_hot) | met |
+
+The error at 1.2 V in chop mode (the pad, halved, less the node) spreads from -3.08 to 1.89 mV over the 50 samples, set by the feedback string's ratio mismatch. The noise from 0.1 to 10 Hz is 72 uV peak to peak with chop off and an estimated 5.6 uV in chop mode, where the feedback string's and the bias's flicker noise, outside the chopper, set it.
+
 The selection rows stay open. Precharged measure gates met both in simulation (-12.9 fC and 1.14 fC over the five corners) but left ngspice without an operating point in benches that held before, so the macro keeps the first version's mux (design review D2).
 
 The swing_high row cannot be met at 3.3 or 3.6 V. With the input 100 mV above its range the loop asks for 2.90 V at the pad, which is 0.40 V below vdd at 3.3 V and 0.70 V below it at 3.6 V, and a gain high enough to reach vdd less 0.25 V would miss gain_error by a factor of 17 at least (design review, R1). The row is run at every corner and stays printed as unmet. The stage itself is shown by the swing_deep row, and the specified case at 3.0 V by swing_high_3v0.
