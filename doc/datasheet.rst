@@ -246,7 +246,7 @@ The residual offset is the input-referred intercept of the endpoint line through
 
 A tester averages the pad over a whole number of chop periods, 64 clocks each, for example 64 us at clk 1 MHz. Below the loop's bandwidth the ripple is a square wave at fch of twice the stage's own offset at the pad, so an average over a part of a period reads up to half the ripple away from the mean.
 
-ngspice's devices are silent in transient, so the noise in chop mode is an estimate. The noise bench runs .noise with the chopper held, takes the input stage's own share of the input-referred density, fits it as S_white + K/f from 10 Hz to 100 kHz, and replaces it by its flat value S_white + K/fch, while every other part (the node's 5 kohm, the feedback string, the bias and the output stage) keeps its own spectrum. At tt the input-referred density at 1 Hz is 5.08 uV/rtHz with chop off and an estimated 0.39 uV/rtHz in chop mode, and the noise from 0.1 to 10 Hz is 72 uV peak to peak with chop off against an estimated 5.6 uV in chop mode at either end of the clk range (5.5 to 5.7 uV over the corners). With chop on the flicker noise of the feedback string and the bias, which the chopper does not reach, sets the estimate, and the input stage's own share falls to its flat density of about 33 to 53 nV/rtHz. The floor at 100 kHz is 43 nV/rtHz at tt, 35 to 55 nV/rtHz over the corners, with the node's 5 kohm included.
+ngspice's devices are silent in transient, so the noise in chop mode is an estimate. The noise bench runs .noise with the chopper held, takes the input stage's own share of the input-referred density, fits it as S_white + K/f from 10 Hz to 100 kHz, and replaces it by its flat value S_white + K/fch, while every other part (the node's 5 kohm, the feedback string, the bias and the output stage) keeps its own spectrum. At tt the input-referred density at 1 Hz is 5.08 uV/rtHz with chop off and an estimated 0.39 uV/rtHz in chop mode, and the noise from 0.1 to 10 Hz is 72 uV peak to peak with chop off against an estimated 5.6 uV in chop mode at either end of the clk range (5.5 to 5.7 uV over the corners). With chop on the flicker noise of the feedback string and the bias, which the chopper does not reach, sets the estimate. The floor at 100 kHz is 43 nV/rtHz at tt, 35 to 55 nV/rtHz over the corners, with the node's 5 kohm included.
 
 The Verilog-A model holds chop mode as a residual offset (see Verilog-A model). Figures in this section are from ``signoff run signoff/nentap.toml`` on revision 71da343, the run that CI makes, at the five corners or over 50 fixed-seed samples at tt as the rows name.
 
